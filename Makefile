@@ -1,0 +1,39 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG ?= signoff/sacram.toml
+BENCH ?= pattern
+CORNER ?= tt
+JOBS ?= 6
+
+GENERATED = build/sacram_seq.spice spice/sacram_core.spice
+
+.PHONY: all sim test check stimulus clean
+
+all: $(GENERATED)
+
+build/sacram_seq.spice: rtl/sacram_seq.sv scripts/synth_seq.sh
+	bash scripts/synth_seq.sh
+
+spice/sacram_core.spice: scripts/gen_core.py
+	$(PYTHON) scripts/gen_core.py $@
+
+stimulus:
+	$(PYTHON) scripts/gen_stimulus.py benches/stim
+
+sim: all
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, then what is still open
+check: all test
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== $(SIGNOFF) run $$config -j $(JOBS)"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+"""Read access time: clock at 50% to the last q within 10% of its final level."""
+
+import argparse
+import os
+import sys
+
+from sacram_tools.readback import count_errors, load_expectations, run_folder, supply_volts
+from sacram_tools.waves import Waves, WaveError
+
+
+def clock_edge(waves, edge_ns, vdd):
+    """The clock's rising 50% crossing at the nominal edge."""
+    found = waves.crossings("clk", 0.5 * vdd, True, (edge_ns - 1.0) * 1e-9, (edge_ns + 2.0) * 1e-9)
+    if not found:
+        raise WaveError(f"no rising clock edge near {edge_ns} ns")
+    return found[0]
+
+
+def settle_time(waves, bit, final, start, stop, vdd):
+    """Last entry of q into the 10% band around its final level."""
+    level = 0.9 * vdd if final else 0.1 * vdd
+    found = waves.crossings(f"q{bit}", level, bool(final), start, stop)
+    if not found:
+        raise WaveError(f"q{bit} never reached {level:.3f} V between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return found[-1]
+
+
+def access_times(waves, expectations, vdd):
+    """Delay of every q that changes between consecutive checked reads, in ns."""
+    bits = expectations["bits"]
+    reads = expectations["reads"]
+    delays = []
+    for previous, read in zip(reads, reads[1:]):
+        start = clock_edge(waves, read["edge_ns"], vdd)
+        stop = read["strobe_ns"] * 1e-9
+        for bit in range(bits):
+            final = (read["expect"] >> bit) & 1
+            if final == (previous["expect"] >> bit) & 1:
+                continue
+            delays.append((settle_time(waves, bit, final, start, stop, vdd) - start) * 1e9)
+    if not delays:
+        raise WaveError("no q changes between the checked reads")
+    return delays
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("expectations")
+    parser.add_argument("--waves")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else supply_volts()
+        waves = Waves.read(args.waves or os.path.join(run_folder(), "q.txt"))
+        expectations = load_expectations(args.expectations)
+        errors, total = count_errors(waves, expectations, vdd)
+        print(f"read_errors = {errors}")
+        if errors:
+            print(f"access: {errors} of {total} bits read wrong, so no access time", file=sys.stderr)
+            return 0
+        delays = access_times(waves, expectations, vdd)
+    except WaveError as error:
+        print(f"access: {error}", file=sys.stderr)
+        return 2
+    print(f"access_ns = {max(delays):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

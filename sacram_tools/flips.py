@@ -1,0 +1,46 @@
+"""Counts array cells whose stored value differs from what was written."""
+
+import argparse
+import os
+import sys
+
+from sacram_tools.readback import load_expectations, run_folder
+from sacram_tools.waves import Waves, WaveError
+
+
+def flipped_cells(waves, cells, resolve=0.2):
+    """Cells whose q - qb at the last time point has the wrong sign, or is within `resolve` of the supply."""
+    last = len(waves.time) - 1
+    supply = waves.vector("vdda")[last]
+    if supply <= 0:
+        raise WaveError("vdda is not up at the end of the run")
+    flipped = 0
+    for cell in cells:
+        split = waves.vector(cell["q"])[last] - waves.vector(cell["qb"])[last]
+        if abs(split) < resolve * supply or (split > 0) != bool(cell["expect"]):
+            flipped += 1
+    return flipped
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("expectations")
+    parser.add_argument("--waves")
+    args = parser.parse_args(argv)
+    try:
+        waves = Waves.read(args.waves or os.path.join(run_folder(), "cells.txt"))
+        expectations = load_expectations(args.expectations)
+        cells = expectations.get("cells")
+        if not cells:
+            raise WaveError(f"{args.expectations} lists no cells")
+        flipped = flipped_cells(waves, cells)
+    except WaveError as error:
+        print(f"flips: {error}", file=sys.stderr)
+        return 2
+    print(f"checked_cells = {len(cells)}")
+    print(f"flipped_cells = {flipped}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

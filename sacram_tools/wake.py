@@ -1,0 +1,62 @@
+"""Wake-up time: pd falling to the first read word standing correct on q."""
+
+import argparse
+import os
+import sys
+
+from sacram_tools.readback import load_expectations, run_folder, supply_volts
+from sacram_tools.waves import Waves, WaveError
+
+
+def word_correct(waves, index, word, bits, vdd):
+    """Every q within 10% of its level for `word` at time point `index`."""
+    for bit in range(bits):
+        value = waves.vector(f"q{bit}")[index]
+        if (word >> bit) & 1:
+            if value < 0.9 * vdd:
+                return False
+        elif value > 0.1 * vdd:
+            return False
+    return True
+
+
+def wake_time(waves, word, bits, vdd):
+    falls = waves.crossings("pd", 0.5 * vdd, False)
+    if not falls:
+        raise WaveError("pd never falls")
+    release = falls[-1]
+    time = waves.time
+    first = next((i for i, t in enumerate(time) if t >= release), None)
+    if first is None or not word_correct(waves, first, word ^ ((1 << bits) - 1), bits, vdd):
+        raise WaveError("q does not hold the complement of the word when pd falls")
+    for index in range(first, len(time)):
+        if word_correct(waves, index, word, bits, vdd):
+            if not all(word_correct(waves, later, word, bits, vdd) for later in range(index, len(time))):
+                raise WaveError("q reaches the word and leaves it again")
+            return (time[index] - release) * 1e9
+    raise WaveError("q never shows the word after pd falls")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("expectations")
+    parser.add_argument("--waves")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else supply_volts()
+        waves = Waves.read(args.waves or os.path.join(run_folder(), "q.txt"))
+        expectations = load_expectations(args.expectations)
+        wake = expectations.get("wake")
+        if not isinstance(wake, dict) or "expect" not in wake:
+            raise WaveError(f"{args.expectations} has no wake word")
+        nanoseconds = wake_time(waves, wake["expect"], expectations["bits"], vdd)
+    except WaveError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        return 2
+    print(f"wake_ns = {nanoseconds:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

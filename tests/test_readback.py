@@ -1,0 +1,122 @@
+import json
+import os
+
+import pytest
+
+from sacram_tools import access, flips, readback, wake
+from sacram_tools.waves import Waves, WaveError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def expectations(reads):
+    return {"bits": 4, "reads": reads}
+
+
+def test_correct_reads_give_no_errors():
+    waves = Waves.read(case("q_two_reads.txt"))
+    errors, total = readback.count_errors(waves, readback.load_expectations(case("q_two_reads.json")), 1.0)
+    assert (errors, total) == (0, 8)
+
+
+def test_every_wrong_bit_counts():
+    waves = Waves.read(case("q_two_reads.txt"))
+    data = expectations([{"edge_ns": 40, "strobe_ns": 79, "expect": 0b0101},
+                         {"edge_ns": 80, "strobe_ns": 119, "expect": 0b0111}])
+    assert readback.count_errors(waves, data, 1.0) == (5, 8)
+
+
+def test_bit_order_matters():
+    waves = Waves.read(case("q_two_reads.txt"))
+    data = expectations([{"edge_ns": 40, "strobe_ns": 79, "expect": 0b0101}])
+    assert readback.count_errors(waves, data, 1.0)[0] == 4
+
+
+def test_read_never_simulated_counts_as_error():
+    waves = Waves.read(case("q_two_reads.txt"))
+    data = expectations([{"edge_ns": 400, "strobe_ns": 439, "expect": 0}])
+    assert readback.count_errors(waves, data, 1.0) == (4, 4)
+
+
+def test_level_between_rails_counts_as_error():
+    waves = Waves.read(case("q_two_reads.txt"))
+    data = expectations([{"edge_ns": 40, "strobe_ns": 46, "expect": 0b1010}])
+    assert readback.count_errors(waves, data, 1.0)[0] == 2
+
+
+def test_expectations_without_reads_fail(tmp_path):
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps({"bits": 4}))
+    with pytest.raises(WaveError):
+        readback.load_expectations(str(path))
+
+
+def test_main_fails_on_missing_waves(capsys):
+    code = readback.main([case("q_two_reads.json"), "--waves", case("nothing.txt"), "--vdd", "1.0"])
+    assert code != 0
+    assert "errors =" not in capsys.readouterr().out
+
+
+def test_access_is_the_slowest_changing_bit():
+    # second read: clock crosses 50% at 80.05 ns; q3 falls through 10% at 89.8 ns, q2 rises through 90% at 89.8 ns
+    waves = Waves.read(case("q_two_reads.txt"))
+    data = readback.load_expectations(case("q_two_reads.json"))
+    delays = access.access_times(waves, data, 1.0)
+    assert len(delays) == 4
+    assert max(delays) == pytest.approx(89.8 - 80.05, abs=1e-3)
+
+
+def test_access_uses_the_rising_clock_edge():
+    waves = Waves.read(case("q_two_reads.txt"))
+    assert access.clock_edge(waves, 80.0, 1.0) == pytest.approx(80.05e-9)
+
+
+def test_access_fails_when_a_bit_never_settles():
+    waves = Waves.read(case("q_two_reads.txt"))
+    data = expectations([{"edge_ns": 40, "strobe_ns": 79, "expect": 0b1010},
+                         {"edge_ns": 80, "strobe_ns": 85, "expect": 0b0101}])
+    with pytest.raises(WaveError):
+        access.access_times(waves, data, 1.0)
+
+
+def test_access_prints_nothing_when_a_bit_is_wrong(capsys):
+    code = access.main([case("q_two_reads.json"), "--waves", case("q_two_reads.txt"), "--vdd", "2.0"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert "access_ns" not in output
+
+
+def test_wake_time_from_pd_release(tmp_path):
+    table = tmp_path / "wake.txt"
+    table.write_text(
+        " time v(pd) v(q3) v(q2) v(q1) v(q0)\n"
+        " 0 1 1 0 0 1\n"
+        " 10e-9 1 1 0 0 1\n"
+        " 10.2e-9 0 1 0 0 1\n"
+        " 150e-9 0 1 0 0 1\n"
+        " 151e-9 0 0 1 1 0.5\n"
+        " 152e-9 0 0 1 1 0\n"
+        " 200e-9 0 0 1 1 0\n")
+    waves = Waves.read(str(table))
+    assert wake.wake_time(waves, 0b0110, 4, 1.0) == pytest.approx(152 - 10.1, abs=1e-6)
+
+
+def test_wake_fails_without_complement_before(tmp_path):
+    table = tmp_path / "wake.txt"
+    table.write_text(" time v(pd) v(q3) v(q2) v(q1) v(q0)\n 0 1 0 1 1 0\n 1e-8 0 0 1 1 0\n 2e-8 0 0 1 1 0\n")
+    with pytest.raises(WaveError):
+        wake.wake_time(Waves.read(str(table)), 0b0110, 4, 1.0)
+
+
+def test_flipped_cells_counts_wrong_and_undecided():
+    waves = Waves.read(case("cells_end.txt"))
+    cells = [{"q": "x.c0.q", "qb": "x.c0.qb", "expect": 1},
+             {"q": "x.c1.q", "qb": "x.c1.qb", "expect": 1},
+             {"q": "x.c2.q", "qb": "x.c2.qb", "expect": 1}]
+    assert flips.flipped_cells(waves, cells) == 2
+    cells[1]["expect"] = 0
+    assert flips.flipped_cells(waves, cells) == 1
