@@ -1,0 +1,118 @@
+sacram half-select droop, one row with its write path and drivers
+* Row 0 is written at column select 0. The twelve cells at columns 4b+1 .. 4b+3 are half-selected.
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+
+* ROW UNDER TEST, ALL CELLS HOLDING 1
+xcell_0 rwl0 wwl0 cws0 rbl0 rblb0 wbl0 wblb0 vdd 0 sacram_cell
+xcell_1 rwl0 wwl0 cws1 rbl1 rblb1 wbl1 wblb1 vdd 0 sacram_cell
+xcell_2 rwl0 wwl0 cws2 rbl2 rblb2 wbl2 wblb2 vdd 0 sacram_cell
+xcell_3 rwl0 wwl0 cws3 rbl3 rblb3 wbl3 wblb3 vdd 0 sacram_cell
+xcell_4 rwl0 wwl0 cws0 rbl4 rblb4 wbl4 wblb4 vdd 0 sacram_cell
+xcell_5 rwl0 wwl0 cws1 rbl5 rblb5 wbl5 wblb5 vdd 0 sacram_cell
+xcell_6 rwl0 wwl0 cws2 rbl6 rblb6 wbl6 wblb6 vdd 0 sacram_cell
+xcell_7 rwl0 wwl0 cws3 rbl7 rblb7 wbl7 wblb7 vdd 0 sacram_cell
+xcell_8 rwl0 wwl0 cws0 rbl8 rblb8 wbl8 wblb8 vdd 0 sacram_cell
+xcell_9 rwl0 wwl0 cws1 rbl9 rblb9 wbl9 wblb9 vdd 0 sacram_cell
+xcell_10 rwl0 wwl0 cws2 rbl10 rblb10 wbl10 wblb10 vdd 0 sacram_cell
+xcell_11 rwl0 wwl0 cws3 rbl11 rblb11 wbl11 wblb11 vdd 0 sacram_cell
+xcell_12 rwl0 wwl0 cws0 rbl12 rblb12 wbl12 wblb12 vdd 0 sacram_cell
+xcell_13 rwl0 wwl0 cws1 rbl13 rblb13 wbl13 wblb13 vdd 0 sacram_cell
+xcell_14 rwl0 wwl0 cws2 rbl14 rblb14 wbl14 wblb14 vdd 0 sacram_cell
+xcell_15 rwl0 wwl0 cws3 rbl15 rblb15 wbl15 wblb15 vdd 0 sacram_cell
+.ic v(xcell_0.q)={vdd} v(xcell_0.qb)=0 v(xcell_1.q)={vdd} v(xcell_1.qb)=0
+.ic v(xcell_2.q)={vdd} v(xcell_2.qb)=0 v(xcell_3.q)={vdd} v(xcell_3.qb)=0
+.ic v(xcell_4.q)={vdd} v(xcell_4.qb)=0 v(xcell_5.q)={vdd} v(xcell_5.qb)=0
+.ic v(xcell_6.q)={vdd} v(xcell_6.qb)=0 v(xcell_7.q)={vdd} v(xcell_7.qb)=0
+.ic v(xcell_8.q)={vdd} v(xcell_8.qb)=0 v(xcell_9.q)={vdd} v(xcell_9.qb)=0
+.ic v(xcell_10.q)={vdd} v(xcell_10.qb)=0 v(xcell_11.q)={vdd} v(xcell_11.qb)=0
+.ic v(xcell_12.q)={vdd} v(xcell_12.qb)=0 v(xcell_13.q)={vdd} v(xcell_13.qb)=0
+.ic v(xcell_14.q)={vdd} v(xcell_14.qb)=0 v(xcell_15.q)={vdd} v(xcell_15.qb)=0
+
+* COLUMN PRECHARGE
+xpre_0 pre_n wpre_n rbl0 rblb0 wbl0 wblb0 vdd 0 sacram_precharge
+xpre_1 pre_n wpre_n rbl1 rblb1 wbl1 wblb1 vdd 0 sacram_precharge
+xpre_2 pre_n wpre_n rbl2 rblb2 wbl2 wblb2 vdd 0 sacram_precharge
+xpre_3 pre_n wpre_n rbl3 rblb3 wbl3 wblb3 vdd 0 sacram_precharge
+xpre_4 pre_n wpre_n rbl4 rblb4 wbl4 wblb4 vdd 0 sacram_precharge
+xpre_5 pre_n wpre_n rbl5 rblb5 wbl5 wblb5 vdd 0 sacram_precharge
+xpre_6 pre_n wpre_n rbl6 rblb6 wbl6 wblb6 vdd 0 sacram_precharge
+xpre_7 pre_n wpre_n rbl7 rblb7 wbl7 wblb7 vdd 0 sacram_precharge
+xpre_8 pre_n wpre_n rbl8 rblb8 wbl8 wblb8 vdd 0 sacram_precharge
+xpre_9 pre_n wpre_n rbl9 rblb9 wbl9 wblb9 vdd 0 sacram_precharge
+xpre_10 pre_n wpre_n rbl10 rblb10 wbl10 wblb10 vdd 0 sacram_precharge
+xpre_11 pre_n wpre_n rbl11 rblb11 wbl11 wblb11 vdd 0 sacram_precharge
+xpre_12 pre_n wpre_n rbl12 rblb12 wbl12 wblb12 vdd 0 sacram_precharge
+xpre_13 pre_n wpre_n rbl13 rblb13 wbl13 wblb13 vdd 0 sacram_precharge
+xpre_14 pre_n wpre_n rbl14 rblb14 wbl14 wblb14 vdd 0 sacram_precharge
+xpre_15 pre_n wpre_n rbl15 rblb15 wbl15 wblb15 vdd 0 sacram_precharge
+
+* WRITE DRIVERS AND ROW DRIVER
+xwrite3 wdrv d3 cws3 cws2 cws1 cws0 wbl15 wbl14 wbl13 wbl12 wblb15 wblb14 wblb13 wblb12 vdd 0 sacram_write
+xwrite2 wdrv d2 cws3 cws2 cws1 cws0 wbl11 wbl10 wbl9 wbl8 wblb11 wblb10 wblb9 wblb8 vdd 0 sacram_write
+xwrite1 wdrv d1 cws3 cws2 cws1 cws0 wbl7 wbl6 wbl5 wbl4 wblb7 wblb6 wblb5 wblb4 vdd 0 sacram_write
+xwrite0 wdrv d0 cws3 cws2 cws1 cws0 wbl3 wbl2 wbl1 wbl0 wblb3 wblb2 wblb1 wblb0 vdd 0 sacram_write
+xrowdec 0 0 0 0 0 wren
++ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
++ wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
++ rrwl vdd 0 sacram_rowdec
+
+* REST OF THE ARRAY, BENCH STAND-IN
+* Fifteen more rows on each write bitline: their write-column drains and 60 um of wire.
+.param rest_ff=16
+cw_wbl0 wbl0 0 {rest_ff}f
+cw_wbl1 wbl1 0 {rest_ff}f
+cw_wbl2 wbl2 0 {rest_ff}f
+cw_wbl3 wbl3 0 {rest_ff}f
+cw_wbl4 wbl4 0 {rest_ff}f
+cw_wbl5 wbl5 0 {rest_ff}f
+cw_wbl6 wbl6 0 {rest_ff}f
+cw_wbl7 wbl7 0 {rest_ff}f
+cw_wbl8 wbl8 0 {rest_ff}f
+cw_wbl9 wbl9 0 {rest_ff}f
+cw_wbl10 wbl10 0 {rest_ff}f
+cw_wbl11 wbl11 0 {rest_ff}f
+cw_wbl12 wbl12 0 {rest_ff}f
+cw_wbl13 wbl13 0 {rest_ff}f
+cw_wbl14 wbl14 0 {rest_ff}f
+cw_wbl15 wbl15 0 {rest_ff}f
+cw_wwl0 wwl0 0 12f
+
+* CONTROL, AS THE WRITE PULSE ORDERS IT
+* History from 5 ns: every column select and the drivers pull all write bitlines low with the
+* wordline off, then the selects fall first, so every middle node is left at 0 V.
+* Word write from 30 ns: precharge off, select 0 and drivers on, wordline pulse, drivers off,
+* precharge on, select 0 off.
+vpre pre_n_source 0 0
+rpre pre_n_source pre_n 1k
+vwpre wpre_n_source 0 pwl(0 0 5n 0 5.15n {vdd} 16n {vdd} 16.15n 0 30n 0 30.15n {vdd} 39n {vdd} 39.15n 0)
+rwpre wpre_n_source wpre_n 1k
+vcws0 cws0_source 0 pwl(0 0 6n 0 6.15n {vdd} 13n {vdd} 13.15n 0 31n 0 31.15n {vdd} 41n {vdd} 41.15n 0)
+rcws0 cws0_source cws0 1k
+vcws1 cws1_source 0 pwl(0 0 6n 0 6.15n {vdd} 13n {vdd} 13.15n 0)
+rcws1 cws1_source cws1 1k
+vcws2 cws2_source 0 pwl(0 0 6n 0 6.15n {vdd} 13n {vdd} 13.15n 0)
+rcws2 cws2_source cws2 1k
+vcws3 cws3_source 0 pwl(0 0 6n 0 6.15n {vdd} 13n {vdd} 13.15n 0)
+rcws3 cws3_source cws3 1k
+vwdrv wdrv_source 0 pwl(0 0 6n 0 6.15n {vdd} 14n {vdd} 14.15n 0 31n 0 31.15n {vdd} 38n {vdd} 38.15n 0)
+rwdrv wdrv_source wdrv 1k
+vwren wren_source 0 pwl(0 0 31.5n 0 31.65n {vdd} 36.5n {vdd} 36.65n 0)
+rwren wren_source wren 1k
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+
+.save v(wwl0) v(xcell_0.q) v(xcell_1.q) v(xcell_2.q) v(xcell_3.q) v(xcell_5.q) v(xcell_6.q) v(xcell_7.q)
++ v(xcell_9.q) v(xcell_10.q) v(xcell_11.q) v(xcell_13.q) v(xcell_14.q) v(xcell_15.q)
+
+.control
+set num_threads=1
+tran 0.01n 50n 0 0.05n
+set wr_singlescale
+set wr_vecnames
+wrdata cells.txt v(wwl0) v(xcell_0.q) v(xcell_1.q) v(xcell_2.q) v(xcell_3.q) v(xcell_5.q) v(xcell_6.q) v(xcell_7.q) v(xcell_9.q) v(xcell_10.q) v(xcell_11.q) v(xcell_13.q) v(xcell_14.q) v(xcell_15.q)
+.endc
+.end
