@@ -8,10 +8,10 @@ from sacram_tools.readback import load_expectations, run_folder
 from sacram_tools.waves import Waves, WaveError
 
 
-def flipped_cells(waves, cells, resolve=0.2):
+def flipped_cells(waves, cells, resolve=0.2, supply_node="xdut.vdda"):
     """Cells whose q - qb at the last time point has the wrong sign, or is within `resolve` of the supply."""
     last = len(waves.time) - 1
-    supply = waves.vector("vdda")[last]
+    supply = waves.vector(supply_node)[last]
     if supply <= 0:
         raise WaveError("vdda is not up at the end of the run")
     flipped = 0

@@ -254,7 +254,7 @@ def retention():
             sequence.ic.append(f".ic v({path}.q)={{{value}*vret}} v({path}.qb)={{{1 - value}*vret}}")
             cells.append({"q": f"{path}.q", "qb": f"{path}.qb", "expect": value})
     sequence.extra["cells"] = cells
-    sequence.ic.append(".save v(vdda) " + " ".join(f"v({c['q']}) v({c['qb']})" for c in cells))
+    sequence.ic.append(".save v(xdut.vdda) " + " ".join(f"v({c['q']}) v({c['qb']})" for c in cells))
     return sequence
 
 

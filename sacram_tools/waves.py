@@ -24,7 +24,9 @@ class Waves:
         names = [name.lower() for name in lines[0]]
         if names[0] != "time" or len(names) < 2:
             raise WaveError(f"{path}: first line must name time and the vectors, got {lines[0][:3]}")
-        if len(set(names)) != len(names):
+        # 'wrdata all' repeats the time vector as a column of its own
+        keep = [i for i, name in enumerate(names) if i == 0 or name != "time"]
+        if len(set(names[i] for i in keep)) != len(keep):
             raise WaveError(f"{path}: a vector is named twice")
         columns = [[] for _ in names]
         for number, fields in enumerate(lines[1:], start=2):
@@ -38,6 +40,8 @@ class Waves:
                 raise WaveError(f"{path}:{number}: not a number")
             for column, value in zip(columns, values):
                 column.append(value)
+        names = [names[i] for i in keep]
+        columns = [columns[i] for i in keep]
         if len(columns[0]) < 2:
             raise WaveError(f"{path}: fewer than two time points")
         if any(b <= a for a, b in zip(columns[0], columns[0][1:])):

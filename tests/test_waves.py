@@ -46,3 +46,18 @@ def test_missing_vector_fails():
     waves = Waves.read(case("q_two_reads.txt"))
     with pytest.raises(WaveError):
         waves.vector("q7")
+
+
+def test_repeated_time_column_is_dropped(tmp_path):
+    path = tmp_path / "all.txt"
+    path.write_text(" time b time c\n 0 1 0 2\n 1e-9 3 1e-9 4\n")
+    waves = Waves.read(str(path))
+    assert waves.names == ["time", "b", "c"]
+    assert waves.vector("c") == [2.0, 4.0]
+
+
+def test_other_repeated_names_fail(tmp_path):
+    path = tmp_path / "twice.txt"
+    path.write_text(" time b b\n 0 1 2\n 1e-9 3 4\n")
+    with pytest.raises(WaveError):
+        Waves.read(str(path))
