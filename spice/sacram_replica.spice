@@ -1,0 +1,54 @@
+.subckt sacram_replica rrwl pre_n sae_rep vdd vss
+
+* PRECHARGE
+xpre rbl_rep pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as a column's precharge
+xequ rbl_rep vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, drain load of the equalizer
+
+* DISCHARGE STACKS
+* Six stacks trip the inverter when a 16-cell column has split by 140 mV (fs_hot)
+* to 300 mV (sf_cold) at 1.0 V. Three stacks tripped at 370 to 510 mV, because the
+* replica swing to the trip point is several times the wanted split.
+xacc0 rbl_rep rrwl rep0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ cell read access
+xdrv0 rep0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, always on
+xacc1 rbl_rep rrwl rep1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ cell read access
+xdrv1 rep1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, always on
+xacc2 rbl_rep rrwl rep2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ cell read access
+xdrv2 rep2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, always on
+xacc3 rbl_rep rrwl rep3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ cell read access
+xdrv3 rep3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, always on
+xacc4 rbl_rep rrwl rep4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ cell read access
+xdrv4 rep4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, always on
+xacc5 rbl_rep rrwl rep5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ cell read access
+xdrv5 rep5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, always on
+
+* IDLE ROWS
+xload6 rbl_rep vss rep6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff6 rep6 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+xload7 rbl_rep vss rep7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff7 rep7 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+xload8 rbl_rep vss rep8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff8 rep8 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+xload9 rbl_rep vss rep9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff9 rep9 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+xload10 rbl_rep vss rep10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff10 rep10 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+xload11 rbl_rep vss rep11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff11 rep11 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+xload12 rbl_rep vss rep12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff12 rep12 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+xload13 rbl_rep vss rep13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff13 rep13 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+xload14 rbl_rep vss rep14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff14 rep14 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+xload15 rbl_rep vss rep15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
+xoff15 rep15 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
+
+* WIRE AND SENSE LOAD
+cwire rbl_rep vss 9.6f $ 64 um of bitline at 0.15 fF/um
+xsense_load vdd rbl_rep vdd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sense input gate, drains precharged
+
+* TRIP INVERTER
+xinv_p sae_rep rbl_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up: trips early in the fall
+xinv_n sae_rep rbl_rep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down holds sae_rep low at precharge
+
+.ends
