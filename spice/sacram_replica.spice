@@ -5,8 +5,8 @@ xpre rbl_rep pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0
 xequ rbl_rep vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, drain load of the equalizer
 
 * DISCHARGE STACKS
-* Six stacks trip the inverter when a 16-cell column has split by 140 mV (fs_hot)
-* to 300 mV (sf_cold) at 1.0 V. Three stacks tripped at 370 to 510 mV, because the
+* Six stacks trip the inverter when a 16-cell column has split by 133 mV (fs_hot)
+* to 281 mV (sf_cold) at 1.0 V. Three stacks tripped at 370 to 510 mV, because the
 * replica swing to the trip point is several times the wanted split.
 xacc0 rbl_rep rrwl rep0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ cell read access
 xdrv0 rep0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, always on
@@ -45,7 +45,7 @@ xoff15 rep15 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218
 
 * WIRE AND SENSE LOAD
 cwire rbl_rep vss 9.6f $ 64 um of bitline at 0.15 fF/um
-xsense_load vdd rbl_rep vdd vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sense input gate, drains precharged
+xsense_load vdd rbl_rep vdd vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sense input gate, drains precharged
 
 * TRIP INVERTER
 xinv_p sae_rep rbl_rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up: trips early in the fall

@@ -2,15 +2,15 @@
 
 * TAIL AND INPUT PAIR
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: full drive with sae at 1.0 V
-xin_p dp rbl tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um2 each for offset sigma under 10 mV
-xin_n dn rblb tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 um2 each for offset sigma under 10 mV
+xin_p dp rbl tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 um2 each: offset sigma
+xin_n dn rblb tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 um2 each: offset sigma
 
 * CROSS-COUPLED LATCH
 * outn falls when rbl is the higher
-xlat_nn outn outp dp vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long: headroom at sf_cold, offset
-xlat_np outp outn dn vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long: headroom at sf_cold, offset
-xlat_pn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: Vtn + Vtp of standard devices near 1.0 V
-xlat_pp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: Vtn + Vtp of standard devices near 1.0 V
+xlat_nn outn outp dp vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: headroom at sf_cold; 1 um2 for offset
+xlat_np outp outn dn vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: headroom at sf_cold; 1 um2 for offset
+xlat_pn outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: Vtn + Vtp of standard devices near 1.0 V; 1 um2 for offset
+xlat_pp outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: Vtn + Vtp of standard devices near 1.0 V; 1 um2 for offset
 
 * PRECHARGE WHILE SAE IS LOW
 xpre_outn outn sae vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ reset within the precharge phase
@@ -18,20 +18,26 @@ xpre_outp outp sae vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=
 xpre_dp dp sae vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the last decision from dp
 xpre_dn dn sae vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the last decision from dn
 
-* SR LATCH
-* sa = nand(outn, sab), sab = nand(outp, sa); both inputs high holds
-xsa_p1 sa outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output mux
-xsa_p2 sa sab vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output mux
-xsa_n1 sa outn sa_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ stack of two, twice the width
-xsa_n2 sa_mid sab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26 $ stack of two, twice the width
-xsab_p1 sab outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal node, minimum
-xsab_p2 sab sa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal node, minimum
-xsab_n1 sab outp sab_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ internal node, minimum
-xsab_n2 sab_mid sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ internal node, minimum
+* OUTPUT BUFFERS
+* outn and outp each drive one equal inverter, so the latch state never loads them unevenly.
+xbuf_pn set outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal on both sides
+xbuf_nn set outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal on both sides
+xbuf_pp reset outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal on both sides
+xbuf_np reset outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal on both sides
+xinv_pn set_n set vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow pull-up at sf_cold, so twice the nfet
+xinv_nn set_n set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xinv_pp reset_n reset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow pull-up at sf_cold, so twice the nfet
+xinv_np reset_n reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* DUMMY LOAD ON OUTP
-* Balances the NAND input on outn so that the latch sees equal loads.
-xdum_p dum_out outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evens the gate load of xsa_p1
-xdum_n dum_out outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ evens the gate load of xsa_n1
+* SR LATCH
+* sa = nand(set_n, sab), sab = nand(reset_n, sa); both inputs high holds
+xsa_p1 sa set_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output mux
+xsa_p2 sa sab vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output mux
+xsa_n1 sa set_n sa_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ stack of two, twice the width
+xsa_n2 sa_mid sab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26 $ stack of two, twice the width
+xsab_p1 sab reset_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal node, minimum
+xsab_p2 sab sa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal node, minimum
+xsab_n1 sab reset_n sab_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ internal node, minimum
+xsab_n2 sab_mid sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ internal node, minimum
 
 .ends

@@ -1,0 +1,18 @@
+# Design failures
+
+## pfet_01v8_lvt below 0.35 um
+
+The first precharge, sense amplifier and replica netlists used pfet_01v8_lvt at 0.15 um, and ngspice stopped with "could not find a valid modelname". The kit bins this device from 0.35 um. Every pfet_01v8_lvt is now 0.35 um or longer.
+
+## Replica tripped late with three stacks
+
+With three always-on stacks the replica inverter rose when a 16-cell column had already split by 370 mV (tt) to 510 mV (sf_cold) at 1.0 V. The replica swing to the trip point is several times the wanted split, and the load of the idle rows and of the inverter slows it further. Six stacks and a 4 um pull-up in the inverter bring the split at the trip to 133 to 281 mV over the five corners. The spread comes from the inverter's trip point, which follows the NMOS to PMOS skew.
+
+## Systematic sense offset
+
+The first sense amplifier showed -7.6 mV of offset at tt with no mismatch, and a sigma of 16.5 mV over 5 seeds. The systematic part came from the SR latch, whose NAND inputs load outn and outp differently depending on the stored state. Each output now drives one equal inverter ahead of the latch, and the nominal offset is 0.02 mV at tt, -3.1 mV at sf_cold (1.0 V) and -0.4 mV at fs_hot. The random part came mostly from the latch devices (1.0/0.3 nfet_01v8_lvt, 1.0/0.35 pfet_01v8_lvt). The input pair was doubled to 3.0/0.5 and the latch devices were made 2.0/0.5, which gave a sigma of 10.6 mV over 5 seeds at tt. That is still above the 10 mV stretch row, and 5 seeds are too few to tell.
+
+## Plan figures that the models do not confirm
+
+- Retention: two stacked minimum-length nfet_01v8_lvt leak tens of picoamperes at ff_hot and 0.7 V, not about 4 nA, so the write-device length is not set by retention.
+- Hold SNM: the inverter trip point at sf_cold and 0.7 V is 168 mV with the chosen sizes and 290 mV with minimum devices, not near 0.1 V.
