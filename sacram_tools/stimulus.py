@@ -236,7 +236,7 @@ def wakeup():
 def cell_path(row, column):
     """Hierarchical name of a cell in a deck whose macro instance is xdut."""
     if row < 4 and column < 2:
-        return f"xdut.xcore.xtile.xcell_{row}_{column}"
+        return f"xdut.xcore.xtile.xcell_r{row}c{column}"
     return f"xdut.xcore.xcell_{row}_{column}"
 
 
