@@ -1,0 +1,138 @@
+"""Write a Yosys JSON netlist of kit standard cells as a SPICE subcircuit."""
+
+import argparse
+import json
+import re
+import sys
+
+POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_subckt_pins(path):
+    """Return {cell: [pins]} from the .subckt lines of a SPICE library."""
+    pins = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt":
+                pins[words[1]] = words[2:]
+    if not pins:
+        raise NetlistError(f"no .subckt found in {path}")
+    return pins
+
+
+def port_net_names(ports):
+    """Name each port bit, buses as name1 name0 with no brackets."""
+    names = {}
+    order = []
+    for name, port in ports.items():
+        bits = port["bits"]
+        for index in reversed(range(len(bits))):
+            net = name if len(bits) == 1 else f"{name}{index}"
+            bit = bits[index]
+            if isinstance(bit, str):
+                raise NetlistError(f"port {net} is tied to the constant {bit}")
+            if bit in names:
+                raise NetlistError(f"ports {names[bit]} and {net} share one net")
+            names[bit] = net
+            order.append(net)
+    return names, order
+
+
+def to_spice(netlist, library_pins, top=None):
+    modules = netlist.get("modules")
+    if not modules:
+        raise NetlistError("the JSON holds no module")
+    if top is None:
+        if len(modules) != 1:
+            raise NetlistError("several modules: name the top one")
+        top = next(iter(modules))
+    module = modules[top]
+
+    names, order = port_net_names(module["ports"])
+    inputs = {bit for port in module["ports"].values() if port["direction"] == "input"
+              for bit in port["bits"]}
+
+    # INTERNAL NET NAMES
+    for name, net in sorted(module.get("netnames", {}).items(), key=lambda item: item[1].get("hide_name", 0)):
+        for index, bit in enumerate(net["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                clean = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+                suffix = f"_{index}" if len(net["bits"]) > 1 else ""
+                names[bit] = f"n{bit}" if net.get("hide_name") else f"{clean}{suffix}"
+    used = set()
+    for bit, net in list(names.items()):
+        if net.lower() in used and bit not in inputs:
+            raise NetlistError(f"net name {net} is used twice")
+        used.add(net.lower())
+
+    # CELLS
+    lines = []
+    driven = set(inputs)
+    loads = []
+    for count, (name, cell) in enumerate(sorted(module["cells"].items()), start=1):
+        kind = cell["type"]
+        if kind not in library_pins:
+            raise NetlistError(f"cell {name} of type {kind} has no SPICE model")
+        connections = cell["connections"]
+        directions = cell.get("port_directions", {})
+        nodes = []
+        for pin in library_pins[kind]:
+            if pin in POWER_PINS:
+                nodes.append(POWER_PINS[pin])
+                continue
+            bits = connections.get(pin)
+            if bits is None or len(bits) != 1:
+                raise NetlistError(f"cell {name} ({kind}) pin {pin} is not connected")
+            bit = bits[0]
+            if isinstance(bit, str):
+                raise NetlistError(f"cell {name} ({kind}) pin {pin} is tied to the constant {bit}")
+            nodes.append(names.setdefault(bit, f"n{bit}"))
+            if directions.get(pin) == "output":
+                driven.add(bit)
+            else:
+                loads.append((name, pin, bit))
+        extra = set(connections) - set(library_pins[kind])
+        if extra:
+            raise NetlistError(f"cell {name} ({kind}) has pins {sorted(extra)} that the SPICE model lacks")
+        lines.append(f"x{count} {' '.join(nodes)} {kind}")
+
+    # CHECK DRIVERS
+    for name, pin, bit in loads:
+        if bit not in driven:
+            raise NetlistError(f"cell {name} pin {pin} has no driver")
+    for name, port in module["ports"].items():
+        if port["direction"] == "output":
+            for bit in port["bits"]:
+                if bit not in driven:
+                    raise NetlistError(f"output {name} has no driver")
+
+    header = f".subckt {top} {' '.join(order)} vdd vss"
+    return "\n".join([header] + lines + [".ends", ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("json_netlist")
+    parser.add_argument("spice_library")
+    parser.add_argument("output")
+    parser.add_argument("--top")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.json_netlist) as handle:
+            netlist = json.load(handle)
+        text = to_spice(netlist, read_subckt_pins(args.spice_library), args.top)
+    except (NetlistError, OSError, ValueError, KeyError) as error:
+        print(f"netlist_spice: {error}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
