@@ -1,0 +1,25 @@
+export DESIGN_NAME     = sacram_seq
+export DESIGN_NICKNAME = sacram_seq
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(SACRAM_ROOT)/rtl/sacram_seq.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(SACRAM_ROOT)/flow/seq/constraint.sdc
+export SACRAM_SDC         = $(SACRAM_ROOT)/flow/seq/constraint.sdc
+
+# CORNERS
+HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v28.lib
+export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+export DIE_AREA      = 0 0 60 60
+export CORE_AREA     = 7.36 8.16 52.44 51.68
+export PLACE_DENSITY = 0.5
+
+# TIMING REPAIR
+export HOLD_SLACK_MARGIN      = 0.2
+export SETUP_SLACK_MARGIN     = 0.2
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(SACRAM_ROOT)/flow/seq/post_cts.tcl
