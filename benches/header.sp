@@ -42,6 +42,12 @@ let idd = -i(vvdd)
 meas tran iret_avg avg iret from=1700n to=2190n
 meas tran idd_avg avg idd from=1700n to=2190n
 
+* ENTRY CHARGE
+* Charge that vret sinks on entry, less what the leak stand-in draws meanwhile.
+let isink = i(vvret)
+meas tran q_sink integ isink from=199n to=1700n
+let vret_entry_pc = (q_sink + iret_avg * 1501n) * 1e12
+
 * OVERLAP
 * Shoot-through is the current that passes both switches at once, from vdd through vdda into
 * vret: the smaller switch current while vdda is above vret. The device currents carry no
@@ -63,5 +69,6 @@ echo "vret_retention_ua = $&vret_retention_ua"
 echo "vdd_retention_ua = $&vdd_retention_ua"
 echo "overlap_entry_ua = $&overlap_entry_ua"
 echo "overlap_wake_ua = $&overlap_wake_ua"
+echo "vret_entry_pc = $&vret_entry_pc"
 .endc
 .end
