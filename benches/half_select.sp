@@ -60,23 +60,23 @@ xrowdec 0 0 0 0 0 wren
 
 * REST OF THE ARRAY, BENCH STAND-IN
 * Fifteen more rows on each write bitline: their write-column drains and 60 um of wire.
-.param rest_ff=16
-cw_wbl0 wbl0 0 {rest_ff}f
-cw_wbl1 wbl1 0 {rest_ff}f
-cw_wbl2 wbl2 0 {rest_ff}f
-cw_wbl3 wbl3 0 {rest_ff}f
-cw_wbl4 wbl4 0 {rest_ff}f
-cw_wbl5 wbl5 0 {rest_ff}f
-cw_wbl6 wbl6 0 {rest_ff}f
-cw_wbl7 wbl7 0 {rest_ff}f
-cw_wbl8 wbl8 0 {rest_ff}f
-cw_wbl9 wbl9 0 {rest_ff}f
-cw_wbl10 wbl10 0 {rest_ff}f
-cw_wbl11 wbl11 0 {rest_ff}f
-cw_wbl12 wbl12 0 {rest_ff}f
-cw_wbl13 wbl13 0 {rest_ff}f
-cw_wbl14 wbl14 0 {rest_ff}f
-cw_wbl15 wbl15 0 {rest_ff}f
+.param rest_load=16f
+cw_wbl0 wbl0 0 {rest_load}
+cw_wbl1 wbl1 0 {rest_load}
+cw_wbl2 wbl2 0 {rest_load}
+cw_wbl3 wbl3 0 {rest_load}
+cw_wbl4 wbl4 0 {rest_load}
+cw_wbl5 wbl5 0 {rest_load}
+cw_wbl6 wbl6 0 {rest_load}
+cw_wbl7 wbl7 0 {rest_load}
+cw_wbl8 wbl8 0 {rest_load}
+cw_wbl9 wbl9 0 {rest_load}
+cw_wbl10 wbl10 0 {rest_load}
+cw_wbl11 wbl11 0 {rest_load}
+cw_wbl12 wbl12 0 {rest_load}
+cw_wbl13 wbl13 0 {rest_load}
+cw_wbl14 wbl14 0 {rest_load}
+cw_wbl15 wbl15 0 {rest_load}
 cw_wwl0 wwl0 0 12f
 
 * CONTROL, AS THE WRITE PULSE ORDERS IT
@@ -105,14 +105,14 @@ vd1 d1 0 0
 vd2 d2 0 0
 vd3 d3 0 0
 
-.save v(wwl0) v(xcell_0.q) v(xcell_1.q) v(xcell_2.q) v(xcell_3.q) v(xcell_5.q) v(xcell_6.q) v(xcell_7.q)
-+ v(xcell_9.q) v(xcell_10.q) v(xcell_11.q) v(xcell_13.q) v(xcell_14.q) v(xcell_15.q)
+.save v(wwl0) v(xcell_0.q) v(xcell_1.q) v(xcell_2.q) v(xcell_3.q) v(xcell_4.q) v(xcell_5.q) v(xcell_6.q) v(xcell_7.q)
++ v(xcell_8.q) v(xcell_9.q) v(xcell_10.q) v(xcell_11.q) v(xcell_12.q) v(xcell_13.q) v(xcell_14.q) v(xcell_15.q)
 
 .control
 set num_threads=1
 tran 0.01n 50n 0 0.05n
 set wr_singlescale
 set wr_vecnames
-wrdata cells.txt v(wwl0) v(xcell_0.q) v(xcell_1.q) v(xcell_2.q) v(xcell_3.q) v(xcell_5.q) v(xcell_6.q) v(xcell_7.q) v(xcell_9.q) v(xcell_10.q) v(xcell_11.q) v(xcell_13.q) v(xcell_14.q) v(xcell_15.q)
+wrdata cells.txt v(wwl0) v(xcell_0.q) v(xcell_1.q) v(xcell_2.q) v(xcell_3.q) v(xcell_4.q) v(xcell_5.q) v(xcell_6.q) v(xcell_7.q) v(xcell_8.q) v(xcell_9.q) v(xcell_10.q) v(xcell_11.q) v(xcell_12.q) v(xcell_13.q) v(xcell_14.q) v(xcell_15.q)
 .endc
 .end
