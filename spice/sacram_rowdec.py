@@ -14,6 +14,8 @@ def diffusion(width, contacted):
 
 
 def device(name, drain, gate, source, kind, width, reason, drain_contacted=True, source_contacted=True):
+    if kind not in ("n", "p"):
+        raise ValueError(f"device {name}: kind must be n or p, not {kind!r}")
     model, body, length = (NFET, "vss", 0.15) if kind == "n" else (PFET, "vdd", 0.35)
     ad, pd = diffusion(width, drain_contacted)
     as_, ps = diffusion(width, source_contacted)

@@ -1,0 +1,25 @@
+# Periphery
+
+The periphery is three hand-sized blocks on `vdd`: the control (`sacram_ctrl`), the row decoder (`sacram_rowdec`) and one write driver per bit (`sacram_write`). Every gate is nfet_01v8 with pfet_01v8_lvt pull-ups. The pfet_01v8_lvt has a minimum length of 0.35 um and gives about a quarter of the nfet's current at 1.0 V sf_cold (22 against 92 uA/um), so pull-ups on timed paths are three to four times the width of the pull-downs. The row decoder's 16 identical rows are typed out by `spice/sacram_rowdec.py`, which is committed beside its output. The control and the write driver are written by hand.
+
+## Read
+
+The edge loads the read flip-flop with `!cen & wen & ready`, decoded ahead of the edge. Its output turns the read precharge off, and `rden` rises only once `pre_n` itself is high. The row decoder raises `rwl` of the addressed row and `rrwl`, through a driver that is a copy of a row's with its select input tied high. When the replica raises `sae_rep`, an SR latch opens the sense window. The window clears the read flip-flop, which drops `rden`, raises `sae` of the registered column, and opens the four `q` latches, which see `sa[4b+s]` through a NAND-NAND mux. A delay line of three long-channel inverters closes the window, and `pre_n` returns low after that. The replica then precharges and `sae_rep` falls. No step waits for the clock's low phase.
+
+## Write
+
+The write flip-flop takes `!cen & !wen & ready`. It turns the write precharge off and raises `cws` of the registered column at once. `wren` and `wdrv` wait for `wpre_n` to be high. A line of seven long-channel inverters (L = 0.9 um) times the pulse. Its last tap clears the flip-flop, which drops `wren` and `wdrv`. The second tap holds `wpre_n` high a little longer, and the fourth holds `cws` until the write bitlines have been precharged. The driver has no pull-up of its own, so a released driver leaves the bitlines to the precharge.
+
+## Precharge enable
+
+While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no access starts. Address and data registers load on every edge. An ignored cycle changes `ra`, `wd` and the column select but never opens a wordline or the `q` latches, so `q` holds.
+
+## Testbench results
+
+`benches/periph.sp` runs the control, the decoder and four write drivers with estimated loads. It feeds the inputs through 1 kOhm with 150 ps edges at 25 MHz and loads each `q` with 20 fF and one gate. A precharged node that `rrwl` discharges stands in for the replica. The sequence is an ignored read with `ready` low, a read of row 0 column 0, a write of 1010 to row 5 column 2, a read of row 9 column 1, and an ignored read and write with `ready` low. `ctrl_errors` counts the failed checks out of `ctrl_checks`. These cover wordlines, selects, `sae`, write bitlines, `q` values and the order of the read and write edges. A write pulse under 3 ns is counted as an error.
+
+| Corner | vdd (V) | clk to rwl (ns) | clk to rden end (ns) | sae to q (ns) | clk to q (ns) | write pulse (ns) | cws after wwl (ns) | errors |
+|---|---|---|---|---|---|---|---|---|
+RESULTS
+
+The `sae` to `q` figure covers the window latch, the mux and the `q` latch and driver only, because the testbench drives `sa` from sources. Clock to `q` includes the stand-in replica, which takes about 3.5 ns from `rrwl` to `sae_rep` at 1.0 V sf_cold. It is not the macro's access time.
