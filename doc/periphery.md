@@ -20,6 +20,12 @@ While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no ac
 
 | Corner | vdd (V) | clk to rwl (ns) | clk to rden end (ns) | sae to q (ns) | clk to q (ns) | write pulse (ns) | cws after wwl (ns) | errors |
 |---|---|---|---|---|---|---|---|---|
-RESULTS
+| tt | 1.0 | 3.26 | 6.97 | 0.31 | 7.10 | 6.61 | 4.34 | 0 of 316 |
+| sf_cold | 1.0 | 3.25 | 6.83 | 0.40 | 7.10 | 9.00 | 5.62 | 0 of 316 |
+| fs_hot | 1.0 | 3.92 | 8.06 | 0.34 | 8.06 | 6.58 | 4.45 | 0 of 316 |
+| ss_cold | 1.0 | 4.35 | 9.40 | 0.41 | 9.70 | 9.50 | 5.96 | 0 of 316 |
+| ff_hot | 1.2 | 1.74 | 3.68 | 0.19 | 3.69 | 3.68 | 2.41 | 0 of 316 |
 
 The `sae` to `q` figure covers the window latch, the mux and the `q` latch and driver only, because the testbench drives `sa` from sources. Clock to `q` includes the stand-in replica, which takes about 3.5 ns from `rrwl` to `sae_rep` at 1.0 V sf_cold. It is not the macro's access time.
+
+These are schematic runs at the nominal seed. No mismatch samples and no extracted netlists have been run.
