@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any block was designed. Each finding below is a failing case that the
+reviewers worked through by hand, with the fix that went into the design and the run that now covers it.
+A second reading of the plan later added the address-aliasing case (A1). Where our own simulations
+contradicted a premise of a finding, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - fatal
+     - Kit standard cells on the clock-to-``q`` path. At the slowest Liberty point (1.28 V) the clock
+       buffer and register alone take 3.2 ns against a 2.0 ns budget, and the output stage 7.8 ns
+       against 2.5 ns, so at 1.0 V the access exceeds 20 ns.
+     - Every gate from ``clk`` to ``q`` in ``sacram_ctrl``, ``sacram_rowdec`` and the sense amplifier
+       is hand-written with nfet_01v8 (or nfet_01v8_lvt) and pfet_01v8_lvt, sized at 1.0 V sf_cold.
+       No kit cell is on the access path.
+     - ``access_time`` at every corner; the periphery bench (``periph``) prints the stage delays at
+       1.0 V for sf_cold, fs_hot, ss_cold and tt.
+   * - L1
+     - fatal
+     - At 1.0 V sf_cold the kit cells' pfet_01v8_hvt pull-ups and a plain pfet_01v8 sit at threshold,
+       and a latch of standard devices needs Vtn + abs(Vtp) of about 1.6 V.
+     - As B1. The sense amplifier's latch uses nfet_01v8_lvt and pfet_01v8_lvt. The sequencer stays on
+       kit cells, off the access path.
+     - ``access_time``, ``wakeup_time``; the ``seq_spice`` bench runs the synthesized sequencer at
+       1.0 V at every corner.
+   * - L2
+     - serious
+     - Hold SNM at 0.7 V, sf_cold: with equal devices the inverter trip point was expected near 0.1 V,
+       giving an SNM near 90 mV and a mean minus 4 sigma near 40 mV.
+     - Pull-up much stronger than pull-down (pfet 1.5/0.5, nfet 0.42/2.0) and the cell's n-well on
+       ``vdda``. The trip-point run (``trip`` at sf_cold) gave 168 mV, and even a minimum-size pair trips
+       at 290 mV, so the premise of a 0.1 V trip point was not confirmed by the models.
+     - ``hold_snm`` mean and sigma rows at five corners, the goal ``hold_snm_4sigma_mv``; the ``trip``
+       bench.
+   * - L3
+     - serious
+     - Retention at ff_hot: minimum-length lvt write stacks were expected to leak about 4 nA each, and a
+       write bitline floating between cells at 1 and at 0 keeps one stack a cell conducting, 0.8 to
+       1.3 uA for the array.
+     - The write-stack line was kept in the retention budget. A single 0.42/0.15 nfet_01v8_lvt leaks
+       24 pA at ff_hot with 0.7 V across it, so the leakage premise was not confirmed and the write
+       devices stay at minimum length, which also keeps the middle node small for half-select.
+     - ``retention_current`` and ``retention_data`` at ff_hot.
+   * - B2
+     - serious
+     - CI time: a self-timed cycle needs hundreds of time points, so a whole-macro pattern could take
+       35 to 90 minutes against the 30 minutes allowed to a run.
+     - The whole-macro runs were timed and their ``minutes`` set from the measurements in the README.
+       The decks use ``.option klu bypass=1`` and save only the nodes they measure.
+     - The cost table in the README.
+   * - B3
+     - serious
+     - The half-select row had 200 samples and no corners, so it would have been seeded at the typical
+       corner only, while the droop is worst elsewhere.
+     - The locked row lists all five corners.
+     - ``half_select_droop``, 200 seeds at each corner.
+   * - O1
+     - serious
+     - A model of the access time without the element that times ``sae`` (a gate chain of 3.5 ns against
+       a 0.45 ns bitline term) was about 25% off, and its comparison could not fail.
+     - ``sae`` is timed by a replica bitline with six always-on read stacks, which tracks the cell's read
+       current and bitline load. The model is not built yet and stands on the pending list.
+     - ``model_access`` (pending).
+   * - L4
+     - minor
+     - In this kit sf is fast NMOS with slow PMOS, and fs the reverse, so the plan's worst corners were
+       swapped and the half-select worst case ran at no corner.
+     - sf_cold is 1.2 V, 0 C and fs_hot is 1.0 V, 70 C in the locked corners.
+     - The five locked corners.
+   * - O2
+     - minor
+     - A checkerboard across the cells makes every word 0000 or 1111, so a swapped ``q`` lane or column
+       select passes the pattern.
+     - The access bench writes 0101, 1010, 0011 and 1100 into words 0, 4, 8 and 12, reads them in an
+       order in which every ``q`` rises and falls, and prints ``access_ns`` only when every bit reads as
+       written.
+     - ``access_time``.
+   * - A1
+     - serious
+     - The pattern and access benches pass when an address bit is ignored: with ``a4`` on both inputs of
+       the ``a[5:4]`` predecoder, aliased rows have the same checkerboard parity, so the macro could
+       hold 32 words and pass every row. Ignoring ``a1`` in the column select passes in the same way.
+     - A whole-macro run at the typical corner writes all 64 words with data whose parity bit changes
+       with every one-bit address change (and whose other bits cover all 16 values), then reads all 64
+       back.
+     - The project row ``address_tt`` (bench ``address``).

@@ -40,3 +40,7 @@ At L = 0.8 um the write pulse at ff_hot (1.2 V) was 3.05 ns, just above the 3 ns
 ## Clock to rwl over budget at ss_cold
 
 At ss_cold clock to `rwl` was 5.4 ns against 5.0 ns for the clock, register and decoder lines of the budget. The read flip-flop's stacked output pull-up (reset NOR) took 0.73 ns and `pre_n` rose slowly into 120 fF. The stacked pull-up was widened to 4 um with a stronger master and slave pass gate, and the `pre_n` driver to 12 um. Clock to `rwl` is now 4.35 ns at ss_cold and 3.25 ns at 1.0 V sf_cold.
+
+## q one read late in the whole macro
+
+The first checkerboard run at tt read 264 of 288 bits wrong, and every read returned what the same column had read the time before. The sense window was three long-channel inverters long, about 2.0 ns at tt, while `sae` rose 1.0 ns after the window opened and the sense amplifier's SR latch moved `sa` another 1.0 ns later. The `q` latches closed 9 ps before `sa` moved, so they kept the previous value. The periphery bench had missed it because its `sa` came from sources. The window delay line now has seven stages (3.5 ns at tt), which leaves 0.8 ns between the `q` latch taking the new value and the window closing.
