@@ -80,25 +80,25 @@ cw_wbl15 wbl15 0 {rest_load}
 cw_wwl0 wwl0 0 12f
 
 * CONTROL, AS THE WRITE PULSE ORDERS IT
-* History from 5 ns: every column select and the drivers pull all write bitlines low with the
+* History from 1 ns: every column select and the drivers pull all write bitlines low with the
 * wordline off, then the selects fall first, so every middle node is left at 0 V.
-* Word write from 30 ns: precharge off, select 0 and drivers on, wordline pulse, drivers off,
+* Word write from 10 ns: precharge off, select 0 and drivers on, wordline pulse, drivers off,
 * precharge on, select 0 off.
 vpre pre_n_source 0 0
 rpre pre_n_source pre_n 1k
-vwpre wpre_n_source 0 pwl(0 0 5n 0 5.15n {vdd} 16n {vdd} 16.15n 0 30n 0 30.15n {vdd} 39n {vdd} 39.15n 0)
+vwpre wpre_n_source 0 pwl(0 0 1n 0 1.15n {vdd} 6n {vdd} 6.15n 0 10n 0 10.15n {vdd} 17n {vdd} 17.15n 0)
 rwpre wpre_n_source wpre_n 1k
-vcws0 cws0_source 0 pwl(0 0 6n 0 6.15n {vdd} 13n {vdd} 13.15n 0 31n 0 31.15n {vdd} 41n {vdd} 41.15n 0)
+vcws0 cws0_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0 10.5n 0 10.65n {vdd} 19n {vdd} 19.15n 0)
 rcws0 cws0_source cws0 1k
-vcws1 cws1_source 0 pwl(0 0 6n 0 6.15n {vdd} 13n {vdd} 13.15n 0)
+vcws1 cws1_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0)
 rcws1 cws1_source cws1 1k
-vcws2 cws2_source 0 pwl(0 0 6n 0 6.15n {vdd} 13n {vdd} 13.15n 0)
+vcws2 cws2_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0)
 rcws2 cws2_source cws2 1k
-vcws3 cws3_source 0 pwl(0 0 6n 0 6.15n {vdd} 13n {vdd} 13.15n 0)
+vcws3 cws3_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0)
 rcws3 cws3_source cws3 1k
-vwdrv wdrv_source 0 pwl(0 0 6n 0 6.15n {vdd} 14n {vdd} 14.15n 0 31n 0 31.15n {vdd} 38n {vdd} 38.15n 0)
+vwdrv wdrv_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 5n {vdd} 5.15n 0 10.5n 0 10.65n {vdd} 16n {vdd} 16.15n 0)
 rwdrv wdrv_source wdrv 1k
-vwren wren_source 0 pwl(0 0 31.5n 0 31.65n {vdd} 36.5n {vdd} 36.65n 0)
+vwren wren_source 0 pwl(0 0 11n 0 11.15n {vdd} 15.5n {vdd} 15.65n 0)
 rwren wren_source wren 1k
 vd0 d0 0 0
 vd1 d1 0 0
@@ -110,7 +110,7 @@ vd3 d3 0 0
 
 .control
 set num_threads=1
-tran 0.01n 50n 0 0.05n
+tran 0.02n 24n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata cells.txt v(wwl0) v(xcell_0.q) v(xcell_1.q) v(xcell_2.q) v(xcell_3.q) v(xcell_4.q) v(xcell_5.q) v(xcell_6.q) v(xcell_7.q) v(xcell_8.q) v(xcell_9.q) v(xcell_10.q) v(xcell_11.q) v(xcell_12.q) v(xcell_13.q) v(xcell_14.q) v(xcell_15.q)
