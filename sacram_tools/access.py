@@ -1,11 +1,9 @@
 """Read access time: clock at 50% to the last q within 10% of its final level."""
 
-import argparse
-import os
 import sys
 
-from sacram_tools.readback import count_errors, load_expectations, run_folder, supply_volts
-from sacram_tools.waves import Waves, WaveError
+from sacram_tools.readback import bench_parser, count_errors, load_run
+from sacram_tools.waves import WaveError
 
 
 def clock_edge(waves, edge_ns, vdd):
@@ -44,15 +42,9 @@ def access_times(waves, expectations, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("expectations")
-    parser.add_argument("--waves")
-    parser.add_argument("--vdd", type=float)
-    args = parser.parse_args(argv)
+    args = bench_parser(__doc__).parse_args(argv)
     try:
-        vdd = args.vdd if args.vdd is not None else supply_volts()
-        waves = Waves.read(args.waves or os.path.join(run_folder(), "q.txt"))
-        expectations = load_expectations(args.expectations)
+        vdd, waves, expectations = load_run(args)
         errors, total = count_errors(waves, expectations, vdd)
         print(f"read_errors = {errors}")
         if errors:

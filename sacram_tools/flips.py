@@ -1,11 +1,9 @@
 """Counts array cells whose stored value differs from what was written."""
 
-import argparse
-import os
 import sys
 
-from sacram_tools.readback import load_expectations, run_folder
-from sacram_tools.waves import Waves, WaveError
+from sacram_tools.readback import bench_parser, load_run
+from sacram_tools.waves import WaveError
 
 
 def flipped_cells(waves, cells, resolve=0.2, supply_node="xdut.vdda"):
@@ -23,13 +21,9 @@ def flipped_cells(waves, cells, resolve=0.2, supply_node="xdut.vdda"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("expectations")
-    parser.add_argument("--waves")
-    args = parser.parse_args(argv)
+    args = bench_parser(__doc__).parse_args(argv)
     try:
-        waves = Waves.read(args.waves or os.path.join(run_folder(), "cells.txt"))
-        expectations = load_expectations(args.expectations)
+        _, waves, expectations = load_run(args, table="cells.txt")
         cells = expectations.get("cells")
         if not cells:
             raise WaveError(f"{args.expectations} lists no cells")

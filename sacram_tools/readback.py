@@ -56,17 +56,28 @@ def run_folder():
     return folder
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def bench_parser(description):
+    """Arguments shared by the post scripts: expectations, an optional table and supply."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("expectations")
-    parser.add_argument("--waves", help="wrdata table of q (default: q.txt in the run folder)")
-    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--waves", help="wrdata table (default: the bench's table in the run folder)")
+    parser.add_argument("--vdd", type=float, help="supply (default: SIGNOFF_VDD)")
+    return parser
+
+
+def load_run(args, table="q.txt"):
+    """Supply, waveform table and expectations of one run."""
+    vdd = args.vdd if args.vdd is not None else supply_volts()
+    waves = Waves.read(args.waves or os.path.join(run_folder(), table))
+    return vdd, waves, load_expectations(args.expectations)
+
+
+def main(argv=None):
+    parser = bench_parser(__doc__)
     parser.add_argument("--figure", default="errors")
     args = parser.parse_args(argv)
     try:
-        vdd = args.vdd if args.vdd is not None else supply_volts()
-        waves = Waves.read(args.waves or os.path.join(run_folder(), "q.txt"))
-        expectations = load_expectations(args.expectations)
+        vdd, waves, expectations = load_run(args)
         errors, total = count_errors(waves, expectations, vdd)
     except WaveError as error:
         print(f"readback: {error}", file=sys.stderr)

@@ -1,11 +1,9 @@
 """Wake-up time: pd falling to the first read word standing correct on q."""
 
-import argparse
-import os
 import sys
 
-from sacram_tools.readback import load_expectations, run_folder, supply_volts
-from sacram_tools.waves import Waves, WaveError
+from sacram_tools.readback import bench_parser, load_run
+from sacram_tools.waves import WaveError
 
 
 def word_correct(waves, index, word, bits, vdd):
@@ -38,15 +36,9 @@ def wake_time(waves, word, bits, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("expectations")
-    parser.add_argument("--waves")
-    parser.add_argument("--vdd", type=float)
-    args = parser.parse_args(argv)
+    args = bench_parser(__doc__).parse_args(argv)
     try:
-        vdd = args.vdd if args.vdd is not None else supply_volts()
-        waves = Waves.read(args.waves or os.path.join(run_folder(), "q.txt"))
-        expectations = load_expectations(args.expectations)
+        vdd, waves, expectations = load_run(args)
         wake = expectations.get("wake")
         if not isinstance(wake, dict) or "expect" not in wake:
             raise WaveError(f"{args.expectations} has no wake word")

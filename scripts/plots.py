@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves from the run folders that signoff leaves under build/signoff."""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from sacram_tools.waves import Waves  # noqa: E402
+
+
+def access_plot(table, output, window_ns):
+    waves = Waves.read(table)
+    start, stop = window_ns
+    time = [t * 1e9 for t in waves.time]
+    keep = [i for i, t in enumerate(time) if start <= t <= stop]
+    figure, axes = plt.subplots(5, 1, sharex=True, figsize=(6.4, 4.8))
+    for axis, name in zip(axes, ["clk", "q3", "q2", "q1", "q0"]):
+        values = waves.vector(name)
+        axis.plot([time[i] for i in keep], [values[i] for i in keep], linewidth=1)
+        axis.set_ylabel(name, rotation=0, labelpad=14)
+        axis.set_yticks([])
+    axes[-1].set_xlabel("time (ns)")
+    figure.suptitle("Reads of words 0, 4, 8, 12 and 0")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def butterfly_plot(table, output):
+    rows = []
+    with open(table) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields:
+                rows.append([float(field) for field in fields])
+    # wrdata pairs: (sweep, q) (sweep, qb) of the first sweep, then of the second
+    figure, axis = plt.subplots(figsize=(4.0, 4.0))
+    axis.plot([r[1] for r in rows], [r[3] for r in rows], label="qb against forced q")
+    axis.plot([r[5] for r in rows], [r[7] for r in rows], label="q against forced qb")
+    axis.set_xlabel("q (V)")
+    axis.set_ylabel("qb (V)")
+    axis.set_aspect("equal")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--access", help="q.txt of an access run")
+    parser.add_argument("--butterfly", help="butterfly.txt of a hold SNM run")
+    parser.add_argument("--folder", default="doc/plots")
+    args = parser.parse_args()
+    os.makedirs(args.folder, exist_ok=True)
+    if args.access:
+        access_plot(args.access, os.path.join(args.folder, "access.png"), (670.0, 880.0))
+    if args.butterfly:
+        butterfly_plot(args.butterfly, os.path.join(args.folder, "butterfly.png"))
+
+
+if __name__ == "__main__":
+    main()
