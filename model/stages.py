@@ -41,13 +41,18 @@ def wordline(bench):
         clock = clock_edge(waves, READ_EDGE_NS, bench.vdd) * 1e9
     except WaveError as error:
         raise RunError(str(error)) from error
-    rrwl = first_crossing(waves, "rrwl", half, True, clock, clock + 15.0)
     rwl = first_crossing(waves, "rwl0", half, True, clock, clock + 15.0)
+    rrwl = first_crossing(waves, "rrwl", half, True, clock, clock + 15.0)
+    # The replica current is taken with rrwl at vdd, so its discharge is timed from rrwl at 90%.
+    rrwl_on = first_crossing(waves, "rrwl", 0.9 * bench.vdd, True, rrwl, rrwl + 5.0)
     sae_rep = first_crossing(waves, "sae_rep", half, True, rrwl, rrwl + 15.0)
+    sae_low = first_crossing(waves, "sae_rep", 0.1 * bench.vdd, True, rrwl, sae_rep)
+    sae_high = first_crossing(waves, "sae_rep", 0.9 * bench.vdd, True, sae_rep, sae_rep + 5.0)
     return {
-        "wordline_ns": rrwl - clock,
+        "wordline_ns": rrwl_on - clock,
         "rwl_ns": rwl - clock,
-        "replica_check_ns": sae_rep - rrwl,
+        "replica_check_ns": sae_rep - rrwl_on,
+        "sae_rise_ns": sae_high - sae_low,
     }
 
 
@@ -92,17 +97,19 @@ def cell_current(bench):
 
 # STAGE 3: SAE_REP TO Q
 
-def sae_pwl(start_ns):
+def sae_pwl(start_ns, rise_ns):
+    """sae_rep pulses whose 50% point comes start_ns after each edge, with the replica's own slope."""
+    ramp = rise_ns / 0.8
     points = ["0 0"]
     for edge in SENSE_EDGES_NS:
-        rise = edge + start_ns
+        rise = edge + start_ns - ramp / 2
         fall = rise + SAE_WIDTH_NS
-        points.append(f"{rise:.4f}n 0 {rise + 0.15:.4f}n {{vdd}} {fall:.4f}n {{vdd}} {fall + 0.15:.4f}n 0")
+        points.append(f"{rise:.4f}n 0 {rise + ramp:.4f}n {{vdd}} {fall:.4f}n {{vdd}} {fall + 0.15:.4f}n 0")
     return " ".join(points)
 
 
-def sense(bench, sae_delay_ns, split_v):
-    values = {"SPLIT": f"{split_v:.5f}", "SAE_PWL": sae_pwl(sae_delay_ns)}
+def sense(bench, sae_delay_ns, split_v, sae_rise_ns):
+    values = {"SPLIT": f"{split_v:.5f}", "SAE_PWL": sae_pwl(sae_delay_ns, sae_rise_ns)}
     bench.run_file("sense", values, outputs=["sense.txt"])
     waves = read_waves(bench, "sense.txt")
     half = 0.5 * bench.vdd
@@ -166,5 +173,6 @@ def model_stages(bench):
     figures.update(replica(bench))
     figures.update(cell_current(bench))
     split = bitline_split_v(figures["replica_swing_v"], figures["cell_ua"], figures["replica_ua"])
-    figures.update(sense(bench, figures["wordline_ns"] + figures["replica_ns"], split))
+    figures.update(sense(bench, figures["wordline_ns"] + figures["replica_ns"], split,
+                         figures["sae_rise_ns"]))
     return figures

@@ -79,9 +79,11 @@ def test_figures_are_read_from_name_number_lines():
 def test_wordline_stage_from_known_edges(tmp_path):
     bench = FakeBench(tmp_path, {"wordline.txt": "model_wordline.txt"})
     figures = stages.wordline(bench)
-    assert figures["wordline_ns"] == pytest.approx(3.0, abs=1e-3)
+    # clk at 50% at 40.075 ns, rrwl at 90% at 43.135 ns, rwl0 at 50% at 43.2 ns, sae_rep at 50% at 43.575 ns
+    assert figures["wordline_ns"] == pytest.approx(3.06, abs=1e-3)
     assert figures["rwl_ns"] == pytest.approx(3.125, abs=1e-3)
-    assert figures["replica_check_ns"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["replica_check_ns"] == pytest.approx(0.44, abs=1e-3)
+    assert figures["sae_rise_ns"] == pytest.approx(0.12, abs=1e-3)
 
 
 def test_garbled_wordline_output_fails(tmp_path):

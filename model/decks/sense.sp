@@ -32,9 +32,9 @@ rd1 low d1 1k
 rd0 low d0 1k
 
 * REPLICA STAND-IN
-* sae_rep rises when the model's wordline and replica stages say it would.
+* sae_rep rises when the model's wordline and replica stages say it would, as fast as the replica drives it.
 vsae_rep sae_rep_s 0 pwl(@SAE_PWL@)
-rsae_rep sae_rep_s sae_rep 1k
+rsae_rep sae_rep_s sae_rep 100
 
 * BITLINES OF COLUMNS 0, 4, 8 AND 12, SPLIT AS THE REPLICA LEAVES THEM
 vhigh_a high_a 0 pwl(0 {vdd} 55n {vdd} 55.15n {vdd - split} 85n {vdd - split} 85.15n {vdd})
