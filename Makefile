@@ -7,7 +7,7 @@ JOBS ?= 6
 
 GENERATED = build/sacram_seq.spice spice/sacram_core.spice
 
-.PHONY: all sim test check stimulus clean
+.PHONY: all sim test check stimulus failure clean
 
 all: $(GENERATED)
 
@@ -25,6 +25,10 @@ sim: all
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Bit-failure probability against supply, from the margins in model/margins.csv
+failure:
+	$(PYTHON) -m model.failure model/margins.csv
 
 # Every configuration, then what is still open
 check: all test

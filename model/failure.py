@@ -73,7 +73,7 @@ def sweep(table, supplies):
     rows = []
     for supply in supplies:
         row = {"supply_v": supply}
-        survive = 1.0
+        survive_log = 0.0
         for margin, points in table.items():
             mean = interpolate([(s, m) for s, m, _ in points], supply)
             sigma = max(interpolate([(s, g) for s, _, g in points], supply), 1e-3)
@@ -81,8 +81,8 @@ def sweep(table, supplies):
             row[f"{margin}_mv"] = mean
             row[f"{margin}_sigma_mv"] = sigma
             row[f"{margin}_p"] = probability
-            survive *= 1.0 - probability
-        row["cell_p"] = 1.0 - survive
+            survive_log += math.log1p(-probability) if probability < 1 else -math.inf
+        row["cell_p"] = -math.expm1(survive_log)
         row["array_p"] = array_probability(row["cell_p"])
         rows.append(row)
     return rows

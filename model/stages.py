@@ -31,7 +31,7 @@ def read_waves(bench, name):
         raise RunError(str(error)) from error
 
 
-# STAGE 1: CLOCK TO RRWL
+# CLOCK TO RRWL
 
 def wordline(bench):
     bench.run_file("wordline", outputs=["wordline.txt"])
@@ -56,7 +56,7 @@ def wordline(bench):
     }
 
 
-# STAGE 2: REPLICA DISCHARGE
+# REPLICA DISCHARGE
 
 def replica(bench):
     figures = bench.run_file("replica_dc")
@@ -95,7 +95,7 @@ def cell_current(bench):
     return {"cell_ua": figures["cell_ua"]}
 
 
-# STAGE 3: SAE_REP TO Q
+# SAE_REP TO Q
 
 def sae_pwl(start_ns, rise_ns):
     """sae_rep pulses whose 50% point comes start_ns after each edge, with the replica's own slope."""

@@ -1,0 +1,80 @@
+# Access-time and bit-failure model
+
+The model predicts the read access time at 1.0 V as the sum of three stages, each taken from its own short ngspice run of our blocks at the corner. It then runs the access testbench's deck for the transistor figure and prints the difference. The bench is `model` in signoff/sacram.toml (`python3 -m model`), a command bench that lists every leaf block and the kit cells of the sequencer and output loads in its `cell` key. Every deck it runs includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the stages and the access deck see the same models, corner, temperature and netlists.
+
+## Access time
+
+```
+t_model   = t_wordline + t_replica + t_sense
+t_replica = C_rep * (vdd - V_trip) / I_rep
+error     = |t_model - t_transistor| / t_transistor * 100
+```
+
+| Term | Run (model/decks) | What it measures |
+|---|---|---|
+| `t_wordline` | wordline.sp | `clk` at 50% to `rrwl` at 90%, in the control, the row decoder, the replica on `rrwl` and `pre_n`, the 16 precharges on `pre_n`, and estimated wordline and column loads (36 fF a wordline, 147 fF on `cws`, 12.75 fF of wire on `pre_n`) |
+| `V_trip` | replica_dc.sp | replica bitline level at which `sae_rep` crosses half supply, by a DC sweep of the bitline forced through its hierarchical name |
+| `I_rep` | replica_dc.sp | current of the six always-on stacks with `rrwl` high and the bitline at `vdd`, its precharge level |
+| `C_rep` | replica_cap.sp | replica bitline with the stacks off, discharged by a 10 uA sink: C = 10 uA * dt / dV between `vdd` - 20 mV and `V_trip` |
+| `I_cell` | cell_current.sp | read current of one cell holding 0, with `rwl` high and `rbl` held at `vdd` |
+| `t_sense` | sense.sp | `sae_rep` at 50% to the last `q` within 10% of its final level, in the control and the four sense amplifiers of word 0, reading 0101, 1010 and 0101; the last two reads are timed |
+
+The replica carries the load of a real bitline, so a read bitline has split by `(vdd - V_trip) * I_cell / I_rep` when the replica trips. The sense run applies this split to its bitlines through 1 kOhm and 25 fF. It raises `sae_rep` at `t_wordline + t_replica` after each edge with the 10 to 90% rise time that the wordline run measured on the real replica. Its `q` outputs carry 20 fF and one sky130_fd_sc_hd__inv_1, as in the access deck.
+
+The discharge is timed from `rrwl` at 90% because `I_rep` is taken with `rrwl` at `vdd`. The transistor figure is the access deck (benches/access.sp with the stimulus of benches/stim/access.json), read by `sacram_tools.access`. It fails if any bit reads wrong. The bench exits non-zero when a deck fails, an output is missing or garbled, or a crossing is absent.
+
+The bench prints every term as `name = number`. `replica_check_ns` is the replica's own delay from `rrwl` at 90% to `sae_rep` at 50% in the wordline run, printed beside `replica_ns` to show what the equation leaves out.
+
+## Results
+
+Each row is one run of `signoff sim signoff/sacram.toml model --corner CORNER`, on the schematics, nominal seed, vdd = 1.0 V as the row sets it.
+
+| Corner | t_wordline (ns) | V_trip (V) | I_rep (uA) | C_rep (fF) | t_replica (ns) | replica check (ns) | I_cell (uA) | split (mV) | t_sense (ns) | model (ns) | transistors (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.031 | 0.717 | 62.6 | 23.0 | 0.104 | 0.299 | 10.43 | 47.1 | 5.097 | 8.233 | 8.962 | 8.14 |
+| ss_cold | 3.962 | 0.691 | 44.4 | 23.4 | 0.163 | 0.485 | 7.39 | 51.4 | 6.859 | 10.983 | 12.287 | 10.61 |
+
+A run takes 3 to 4 minutes, nearly all of it in the access deck, which peaks at 3.2 GB. The stage decks take about 40 s together.
+
+## Known misses
+
+The model reads low at every corner run so far, by 0.7 ns at tt and 1.3 ns at ss_cold. Three parts were found by comparing a run of the access deck at tt that saved the inner nodes:
+
+- The equation gives 0.10 ns at tt where the replica itself takes 0.30 ns from `rrwl` at 90%. It leaves out the trip inverter's own delay to `sae_rep` at 50% (about 0.17 ns) and the charge that `rrwl` couples into the replica bitline as it rises.
+- `sa` to `q` took 1.6 to 1.7 ns in the macro and 1.45 to 1.5 ns in the sense run.
+- The access deck steps about 300 ps at a time through the replica discharge (maximum step 2 ns, `bypass=1`), so its own crossings are interpolated over that step.
+
+The wordline stage agrees with the macro to within 0.1 ns at tt (clock to `rrwl` at 50% was 3.02 ns in the macro, 2.93 ns in the wordline run).
+
+## Bit-failure probability against supply
+
+`python3 -m model.failure model/margins.csv` (`make failure`) prints, for supplies from 0.6 to 1.2 V in 50 mV steps, the probability that a cell fails hold or write and that at least one of the 256 bits fails. A margin fails when it falls below zero, and each margin is taken as normal:
+
+```
+p_margin = Q(mean / sigma)
+p_cell   = 1 - (1 - p_hold) * (1 - p_write)
+p_array  = 1 - (1 - p_cell)^256
+```
+
+The mean and sigma of each margin are interpolated linearly in supply between the points of the table and extended from its end segments. The points come from sample runs at each margin's worst corner:
+
+| Margin | Command | Supply (V) | Mean (mV) | Sigma (mV) | Samples |
+|---|---|---|---|---|---|
+| hold SNM | `signoff sim signoff/sacram.toml hold_snm --corner sf_cold --at vret=0.5 --samples 20` | 0.5 | 30.6 | 3.99 | 20 |
+| hold SNM | same, `--at vret=0.6` | 0.6 | 92.9 | 3.46 | 20 |
+| hold SNM | same, without `--at` | 0.7 | 153.6 | 3.37 | 20 |
+| write margin | `signoff sim signoff/sacram.toml write_margin --corner fs_hot --at vdd=0.8` | 0.8 | 81.8 | 12.96 | 200 |
+| write margin | same, `--at vdd=1.0 --samples 20` | 1.0 | 207.2 | 12.78 | 20 |
+| write margin | same, `--at vdd=1.2 --samples 20` | 1.2 | 340.2 | 13.50 | 20 |
+
+The hold bench sweeps its forcing sources to 0.7 V only, so hold SNM above 0.7 V is extended from the 0.6 to 0.7 V segment. Write margin below 0.8 V is extended from the 0.8 to 1.0 V segment. Both margins are treated as independent.
+
+| vdd (V) | hold SNM (mV) | write margin (mV) | p_cell | p_array |
+|---|---|---|---|---|
+| 0.70 | 153.6 | 19.0 | 7.2e-2 | 1.0 |
+| 0.75 | 184.0 | 50.4 | 5.3e-5 | 1.4e-2 |
+| 0.80 | 214.4 | 81.8 | 1.4e-10 | 3.6e-8 |
+| 0.85 | 244.8 | 113.1 | 9.9e-19 | 2.5e-16 |
+| 0.90 | 275.2 | 144.5 | 1.5e-29 | 3.9e-27 |
+
+Write margin sets the floor. Hold SNM stays above 27 sigma from 0.6 V up, since these supplies apply to the array while it is active. Twenty samples give sigma to within about 16% (one standard error), and the tails beyond about 6 sigma rest on the normal assumption alone.
