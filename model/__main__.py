@@ -5,7 +5,7 @@ from model.equations import access_ns, error_pct
 from model.runner import Bench, RunError
 from model.stages import model_stages, transistor_access
 
-STAGES = ("wordline_ns", "replica_ns", "sense_ns")
+STAGES = ("wordline_ns", "replica_ns", "inverter_ns", "sense_ns")
 
 
 def main(argv=None):

@@ -12,6 +12,7 @@ READ_EDGE_NS = 40.0
 SENSE_EDGES_NS = (30.0, 60.0, 90.0)
 SENSE_WORDS = (0b0101, 0b1010, 0b0101)
 SAE_WIDTH_NS = 3.0
+BITLINE_BACK_NS = 20.0
 TEST_SINK_UA = 10.0   # replica_cap.sp
 TOP_MARGIN_V = 0.02
 
@@ -69,12 +70,15 @@ def replica(bench):
     if current <= 0:
         raise RunError(f"replica current {current} uA is not positive")
 
-    bench.run_file("replica_cap", outputs=["replica_cap.txt"])
+    bench.run_file("replica_cap", {"SINK_UA": f"{current:.4f}"}, outputs=["replica_cap.txt"])
     waves = read_waves(bench, "replica_cap.txt")
     top = bench.vdd - TOP_MARGIN_V
-    start = first_crossing(waves, "xrep.rbl_rep", top, False, 2.2, 8.0)
-    stop = first_crossing(waves, "xrep.rbl_rep", trip, False, start, 8.0)
+    start = first_crossing(waves, "xcap.rbl_rep", top, False, 2.2, 8.0)
+    stop = first_crossing(waves, "xcap.rbl_rep", trip, False, start, 8.0)
     capacitance = TEST_SINK_UA * (stop - start) / (top - trip)  # uA * ns / V = fF
+
+    tripped = first_crossing(waves, "xtrip.rbl_rep", trip, False, 2.2, 8.0)
+    raised = first_crossing(waves, "sae_rep", 0.5 * bench.vdd, True, 2.2, 8.0)
 
     swing = bench.vdd - trip
     return {
@@ -83,6 +87,7 @@ def replica(bench):
         "replica_ua": current,
         "replica_ff": capacitance,
         "replica_ns": replica_delay_ns(capacitance, swing, current),
+        "inverter_ns": raised - tripped,
     }
 
 
@@ -108,8 +113,28 @@ def sae_pwl(start_ns, rise_ns):
     return " ".join(points)
 
 
-def sense(bench, sae_delay_ns, split_v, sae_rise_ns):
-    values = {"SPLIT": f"{split_v:.5f}", "SAE_PWL": sae_pwl(sae_delay_ns, sae_rise_ns)}
+def bitline_pwl(falls, start_ns, slope_v_ns, vdd):
+    """Bitline that falls at the cell's rate in the reads marked True and is back at vdd by the next."""
+    points = [f"0 {vdd:g}"]
+    for edge, falling in zip(SENSE_EDGES_NS, falls):
+        if not falling:
+            continue
+        begin = edge + start_ns
+        bottom = begin + vdd / slope_v_ns
+        back = edge + BITLINE_BACK_NS
+        if bottom >= back:
+            raise RunError(f"bitline takes {bottom - begin:.2f} ns to fall, longer than the read")
+        points.append(f"{begin:.4f}n {vdd:g} {bottom:.4f}n 0 {back:.4f}n 0 {back + 0.15:.4f}n {vdd:g}")
+    return " ".join(points)
+
+
+def sense(bench, start_ns, sae_delay_ns, slope_v_ns, sae_rise_ns):
+    falls_a = [bool(word & 1) for word in SENSE_WORDS]
+    values = {
+        "FALL_A": bitline_pwl(falls_a, start_ns, slope_v_ns, bench.vdd),
+        "FALL_B": bitline_pwl([not fall for fall in falls_a], start_ns, slope_v_ns, bench.vdd),
+        "SAE_PWL": sae_pwl(sae_delay_ns, sae_rise_ns),
+    }
     bench.run_file("sense", values, outputs=["sense.txt"])
     waves = read_waves(bench, "sense.txt")
     half = 0.5 * bench.vdd
@@ -129,7 +154,7 @@ def sense(bench, sae_delay_ns, split_v, sae_rise_ns):
             except WaveError as error:
                 raise RunError(str(error)) from error
             delays.append((settled - start) * 1e9)
-    return {"split_mv": split_v * 1e3, "sense_ns": max(delays)}
+    return {"sense_ns": max(delays)}
 
 
 # TRANSISTOR FIGURE
@@ -172,7 +197,9 @@ def model_stages(bench):
     figures.update(wordline(bench))
     figures.update(replica(bench))
     figures.update(cell_current(bench))
-    split = bitline_split_v(figures["replica_swing_v"], figures["cell_ua"], figures["replica_ua"])
-    figures.update(sense(bench, figures["wordline_ns"] + figures["replica_ns"], split,
-                         figures["sae_rise_ns"]))
+    figures["split_mv"] = 1e3 * bitline_split_v(figures["replica_swing_v"], figures["cell_ua"],
+                                                figures["replica_ua"])
+    sae_delay = figures["wordline_ns"] + figures["replica_ns"] + figures["inverter_ns"]
+    slope = figures["cell_ua"] / figures["replica_ff"]  # uA / fF = V/ns
+    figures.update(sense(bench, figures["wordline_ns"], sae_delay, slope, figures["sae_rise_ns"]))
     return figures

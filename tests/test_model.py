@@ -49,7 +49,8 @@ def test_bitline_split_scales_with_current_ratio():
 
 
 def test_access_is_the_sum_of_stages():
-    assert equations.access_ns({"wordline_ns": 3.0, "replica_ns": 0.5, "sense_ns": 5.0}) == pytest.approx(8.5)
+    stages = {"wordline_ns": 3.0, "replica_ns": 0.5, "inverter_ns": 0.25, "sense_ns": 5.0}
+    assert equations.access_ns(stages) == pytest.approx(8.75)
 
 
 def test_access_refuses_missing_or_negative_stage():
@@ -98,13 +99,15 @@ def test_missing_wordline_output_fails(tmp_path):
 
 
 def test_replica_stage_from_known_slope(tmp_path):
-    # 10 uA moves the bitline at 0.4 V/ns, so it carries 25 fF; 0.3 V at 60 uA is then 0.125 ns
+    # 10 uA moves the bitline at 0.4 V/ns, so it carries 25 fF; 0.3 V at 60 uA is then 0.125 ns.
+    # The real-slope bitline reaches 0.7 V at 2.375 ns and sae_rep crosses 0.5 V at 2.45 ns.
     bench = FakeBench(tmp_path, {"replica_cap.txt": "model_replica_cap.txt"},
                       {"replica_dc": {"replica_trip_v": 0.7, "replica_ua": 60.0}})
     figures = stages.replica(bench)
     assert figures["replica_ff"] == pytest.approx(25.0, rel=1e-3)
     assert figures["replica_swing_v"] == pytest.approx(0.3)
     assert figures["replica_ns"] == pytest.approx(0.125, rel=1e-3)
+    assert figures["inverter_ns"] == pytest.approx(0.075, abs=2e-3)
 
 
 def test_replica_without_printed_figures_fails(tmp_path):

@@ -1,7 +1,5 @@
 model stage 3: sense enable to q
 
-.param split = @SPLIT@
-
 * SUPPLIES
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -36,17 +34,19 @@ rd0 low d0 1k
 vsae_rep sae_rep_s 0 pwl(@SAE_PWL@)
 rsae_rep sae_rep_s sae_rep 100
 
-* BITLINES OF COLUMNS 0, 4, 8 AND 12, SPLIT AS THE REPLICA LEAVES THEM
-vhigh_a high_a 0 pwl(0 {vdd} 55n {vdd} 55.15n {vdd - split} 85n {vdd - split} 85.15n {vdd})
-vlow_a low_a 0 pwl(0 {vdd - split} 55n {vdd - split} 55.15n {vdd} 85n {vdd} 85.15n {vdd - split})
-rrbl0 high_a rbl0 1k
-rrblb0 low_a rblb0 1k
-rrbl4 low_a rbl4 1k
-rrblb4 high_a rblb4 1k
-rrbl8 high_a rbl8 1k
-rrblb8 low_a rblb8 1k
-rrbl12 low_a rbl12 1k
-rrblb12 high_a rblb12 1k
+* BITLINES OF COLUMNS 0, 4, 8 AND 12
+* One side of each column falls at the cell's rate from the time rrwl is up, and both return to
+* vdd before the next edge. fall_a falls in the reads of 0101, fall_b in the read of 1010.
+vfall_a fall_a 0 pwl(@FALL_A@)
+vfall_b fall_b 0 pwl(@FALL_B@)
+rrbl0 fall_b rbl0 1k
+rrblb0 fall_a rblb0 1k
+rrbl4 fall_a rbl4 1k
+rrblb4 fall_b rblb4 1k
+rrbl8 fall_b rbl8 1k
+rrblb8 fall_a rblb8 1k
+rrbl12 fall_a rbl12 1k
+rrblb12 fall_b rblb12 1k
 crbl0 rbl0 0 25f
 crblb0 rblb0 0 25f
 crbl4 rbl4 0 25f
