@@ -1,12 +1,13 @@
 # Access-time and bit-failure model
 
-The model predicts the read access time at 1.0 V as the sum of three stages, each taken from its own short ngspice run of our blocks at the corner. It then runs the access testbench's deck for the transistor figure and prints the difference. The bench is `model` in signoff/sacram.toml (`python3 -m model`), a command bench that lists every leaf block and the kit cells of the sequencer and output loads in its `cell` key. Every deck it runs includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the stages and the access deck see the same models, corner, temperature and netlists.
+The model predicts the read access time at 1.0 V as the sum of four stage delays, each taken from a short ngspice run of our blocks at the corner. It then runs the access testbench's deck for the transistor figure and prints the difference. The bench is `model` in signoff/sacram.toml (`python3 -m model`), a command bench that lists every leaf block and the kit cells of the sequencer and output loads in its `cell` key. Every deck it runs includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the stages and the access deck see the same models, corner, temperature and netlists.
 
 ## Access time
 
 ```
-t_model   = t_wordline + t_replica + t_sense
+t_model   = t_wordline + t_replica + t_inverter + t_sense
 t_replica = C_rep * (vdd - V_trip) / I_rep
+split     = (vdd - V_trip) * I_cell / I_rep
 error     = |t_model - t_transistor| / t_transistor * 100
 ```
 
@@ -16,35 +17,37 @@ error     = |t_model - t_transistor| / t_transistor * 100
 | `V_trip` | replica_dc.sp | replica bitline level at which `sae_rep` crosses half supply, by a DC sweep of the bitline forced through its hierarchical name |
 | `I_rep` | replica_dc.sp | current of the six always-on stacks with `rrwl` high and the bitline at `vdd`, its precharge level |
 | `C_rep` | replica_cap.sp | replica bitline with the stacks off, discharged by a 10 uA sink: C = 10 uA * dt / dV between `vdd` - 20 mV and `V_trip` |
+| `t_inverter` | replica_cap.sp | a second replica discharged by a sink equal to `I_rep`, from its bitline crossing `V_trip` to `sae_rep` at 50%, with the control's sense window gates as load |
 | `I_cell` | cell_current.sp | read current of one cell holding 0, with `rwl` high and `rbl` held at `vdd` |
 | `t_sense` | sense.sp | `sae_rep` at 50% to the last `q` within 10% of its final level, in the control and the four sense amplifiers of word 0, reading 0101, 1010 and 0101; the last two reads are timed |
 
-The replica carries the load of a real bitline, so a read bitline has split by `(vdd - V_trip) * I_cell / I_rep` when the replica trips. The sense run applies this split to its bitlines through 1 kOhm and 25 fF. It raises `sae_rep` at `t_wordline + t_replica` after each edge with the 10 to 90% rise time that the wordline run measured on the real replica. Its `q` outputs carry 20 fF and one sky130_fd_sc_hd__inv_1, as in the access deck.
+The discharge is timed from `rrwl` at 90% because `I_rep` is taken with `rrwl` at `vdd`. The replica carries the load of a real bitline, so a read bitline falls at `I_cell / C_rep` and has split by `split` when the replica trips. In the sense run one bitline of each column falls at that rate from `t_wordline` after the edge, through 1 kOhm into 25 fF. `sae_rep` rises at `t_wordline + t_replica + t_inverter` after the edge, with the 10 to 90% rise time that the wordline run measured on the real replica. The `q` outputs carry 20 fF and one sky130_fd_sc_hd__inv_1, as in the access deck.
 
-The discharge is timed from `rrwl` at 90% because `I_rep` is taken with `rrwl` at `vdd`. The transistor figure is the access deck (benches/access.sp with the stimulus of benches/stim/access.json), read by `sacram_tools.access`. It fails if any bit reads wrong. The bench exits non-zero when a deck fails, an output is missing or garbled, or a crossing is absent.
+The transistor figure is the access deck (benches/access.sp with the stimulus of benches/stim/access.json), read by `sacram_tools.access`. It fails if any bit reads wrong. The bench exits non-zero when a deck fails, an output is missing or garbled, or a crossing is absent.
 
-The bench prints every term as `name = number`. `replica_check_ns` is the replica's own delay from `rrwl` at 90% to `sae_rep` at 50% in the wordline run, printed beside `replica_ns` to show what the equation leaves out.
+The bench prints every term as `name = number`. `replica_check_ns` is the real replica's delay from `rrwl` at 90% to `sae_rep` at 50% in the wordline run, printed beside `replica_ns` and `inverter_ns`. `rwl_ns` is `clk` to `rwl0` at 50%.
 
 ## Results
 
 Each row is one run of `signoff sim signoff/sacram.toml model --corner CORNER`, on the schematics, nominal seed, vdd = 1.0 V as the row sets it.
 
-| Corner | t_wordline (ns) | V_trip (V) | I_rep (uA) | C_rep (fF) | t_replica (ns) | replica check (ns) | I_cell (uA) | split (mV) | t_sense (ns) | model (ns) | transistors (ns) | error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.031 | 0.717 | 62.6 | 23.0 | 0.104 | 0.299 | 10.43 | 47.1 | 5.097 | 8.233 | 8.962 | 8.14 |
-| ss_cold | 3.962 | 0.691 | 44.4 | 23.4 | 0.163 | 0.485 | 7.39 | 51.4 | 6.859 | 10.983 | 12.287 | 10.61 |
+| Corner | t_wordline (ns) | V_trip (V) | I_rep (uA) | C_rep (fF) | t_replica (ns) | t_inverter (ns) | replica check (ns) | I_cell (uA) | split (mV) | t_sense (ns) | model (ns) | transistors (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.031 | 0.717 | 62.6 | 23.0 | 0.104 | 0.176 | 0.299 | 10.43 | 47.1 | 4.986 | 8.298 | 8.962 | 7.41 |
+| ss_cold | 3.962 | 0.691 | 44.4 | 23.4 | 0.163 | 0.274 | 0.485 | 7.39 | 51.4 | 6.723 | 11.121 | 12.287 | 9.49 |
+| ff_hot | 2.546 | 0.753 | 82.9 | 24.0 | 0.071 | 0.117 | 0.186 | 13.82 | 41.2 | 4.047 | 6.782 | 7.333 | 7.52 |
+| sf_cold | 2.806 | 0.570 | 89.1 | 22.3 | 0.108 | 0.141 | 0.265 | 14.85 | 71.7 | 4.641 | 7.695 | 8.454 | 8.97 |
+| fs_hot | 3.691 | 0.874 | 42.7 | 25.4 | 0.075 | 0.205 | 0.310 | 7.12 | 21.0 | 6.322 | 10.293 | 11.049 | 6.84 |
 
-A run takes 3 to 4 minutes, nearly all of it in the access deck, which peaks at 3.2 GB. The stage decks take about 40 s together.
+A run took 190 to 224 s on a loaded machine, nearly all of it in the access deck, which peaked at 3.2 GB. The stage decks take about 40 s together. The bench's `minutes = 8` allows about twice that.
 
 ## Known misses
 
-The model reads low at every corner run so far, by 0.7 ns at tt and 1.3 ns at ss_cold. Three parts were found by comparing a run of the access deck at tt that saved the inner nodes:
+The model reads low at every corner. A run of the access deck at tt that saved the inner nodes showed where the rest lies:
 
-- The equation gives 0.10 ns at tt where the replica itself takes 0.30 ns from `rrwl` at 90%. It leaves out the trip inverter's own delay to `sae_rep` at 50% (about 0.17 ns) and the charge that `rrwl` couples into the replica bitline as it rises.
-- `sa` to `q` took 1.6 to 1.7 ns in the macro and 1.45 to 1.5 ns in the sense run.
-- The access deck steps about 300 ps at a time through the replica discharge (maximum step 2 ns, `bypass=1`), so its own crossings are interpolated over that step.
-
-The wordline stage agrees with the macro to within 0.1 ns at tt (clock to `rrwl` at 50% was 3.02 ns in the macro, 2.93 ns in the wordline run).
+- The access deck steps 300 to 450 ps at a time through the read (maximum step 2 ns, `bypass=1`), so its crossings of `sae_rep` and of `q` are interpolated over that step. The last `q` went from 0.52 V to -0.01 V in one 350 ps step.
+- `sa` to `q` at 50% took 1.6 to 1.7 ns in the macro and 1.45 to 1.5 ns in an earlier sense run at tt, whose bitlines held a fixed split. That part of the path is the same in both decks.
+- `t_replica` alone leaves out the charge that `rrwl` couples into the replica bitline as it rises. With `t_inverter` the two replica terms come within 0.05 ns of `replica_check_ns` at every corner.
 
 ## Bit-failure probability against supply
 
@@ -77,4 +80,4 @@ The hold bench sweeps its forcing sources to 0.7 V only, so hold SNM above 0.7 V
 | 0.85 | 244.8 | 113.1 | 9.9e-19 | 2.5e-16 |
 | 0.90 | 275.2 | 144.5 | 1.5e-29 | 3.9e-27 |
 
-Write margin sets the floor. Hold SNM stays above 27 sigma from 0.6 V up, since these supplies apply to the array while it is active. Twenty samples give sigma to within about 16% (one standard error), and the tails beyond about 6 sigma rest on the normal assumption alone.
+Write margin sets the floor at about 0.8 V. Hold SNM is 27 sigma or more above zero from 0.6 V up and adds nothing to the table. Twenty samples give sigma to within about 16% (one standard error), and the tails beyond about 6 sigma rest on the normal assumption alone.
