@@ -30,7 +30,7 @@ rd1 low d1 1k
 rd0 low d0 1k
 
 * REPLICA STAND-IN
-* sae_rep rises when the model's wordline and replica stages say it would, as fast as the replica drives it.
+* sae_rep rises when the wordline, replica and inverter stages put it, at the slope of the real replica.
 vsae_rep sae_rep_s 0 pwl(@SAE_PWL@)
 rsae_rep sae_rep_s sae_rep 100
 
