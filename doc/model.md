@@ -43,9 +43,9 @@ A run took 190 to 224 s on a loaded machine, nearly all of it in the access deck
 
 ## Known misses
 
-The model reads low at every corner. A run of the access deck at tt that saved the inner nodes showed where the rest lies:
+The model reads low at every corner. A run of the access deck at tt that saved the inner nodes, and a run with a finer time step, showed where the difference lies:
 
-- The access deck steps 300 to 450 ps at a time through the read (maximum step 2 ns, `bypass=1`), so its crossings of `sae_rep` and of `q` are interpolated over that step. The last `q` went from 0.52 V to -0.01 V in one 350 ps step.
+- The access deck steps 300 to 450 ps at a time through the read (maximum step 2 ns, `bypass=1`), so its crossings of `sae_rep` and of `q` are interpolated over that step. The last `q` went from 0.52 V to -0.01 V in one 350 ps step. A copy of the deck at tt with a maximum step of 0.1 ns (run by hand with ngspice on the same header and netlist, 608 s) read every bit right and gave 8.457 ns against 8.962 ns. Against that figure the model is 1.9% low. Most of the model's error at tt is therefore the reference's own time step.
 - `sa` to `q` at 50% took 1.6 to 1.7 ns in the macro and 1.45 to 1.5 ns in an earlier sense run at tt, whose bitlines held a fixed split. That part of the path is the same in both decks.
 - `t_replica` alone leaves out the charge that `rrwl` couples into the replica bitline as it rises. With `t_inverter` the two replica terms come within 0.05 ns of `replica_check_ns` at every corner.
 
