@@ -36,7 +36,8 @@ class Sequence:
     cycles: list = field(default_factory=list)
     extra: dict = field(default_factory=dict)   # more expectations for the bench's own checker
     ic: list = field(default_factory=list)      # initial conditions, as netlist lines
-    step_ns: float = 0.5                         # print step; the time step itself is limited to 2 ns
+    step_ns: float = 0.5                         # print step
+    max_step_ns: float = 2.0                     # time step limit
 
     def add(self, count=1, **inputs):
         for _ in range(count):
@@ -126,7 +127,7 @@ class Sequence:
             lines.append(f"v{pin} {pin}_source 0 pwl({pairs})")
             lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
         lines += self.ic
-        lines.append(f".tran {self.step_ns}n {self.stop_ns():.1f}n 0 2n")
+        lines.append(f".tran {self.step_ns}n {self.stop_ns():.1f}n 0 {self.max_step_ns}n")
         return "\n".join(lines) + "\n"
 
     def expectations(self):
@@ -171,7 +172,8 @@ ACCESS_ORDER = [0, 4, 8, 12, 0]
 
 
 def access():
-    sequence = Sequence("access")
+    # A fine time step, so the q edges that set the access time are resolved and not interpolated
+    sequence = Sequence("access", step_ns=0.1, max_step_ns=0.2)
     wake(sequence)
     for address, data in ACCESS_WORDS.items():
         sequence.write(address, data)

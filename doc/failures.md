@@ -44,3 +44,11 @@ At ss_cold clock to `rwl` was 5.4 ns against 5.0 ns for the clock, register and 
 ## q one read late in the whole macro
 
 The first checkerboard run at tt read 264 of 288 bits wrong, and every read returned what the same column had read the time before. The sense window was three long-channel inverters long, about 2.0 ns at tt, while `sae` rose 1.0 ns after the window opened and the sense amplifier's SR latch moved `sa` another 1.0 ns later. The `q` latches closed 9 ps before `sa` moved, so they kept the previous value. The periphery bench had missed it because its `sa` came from sources. The window delay line now has seven stages (3.5 ns at tt), which leaves 0.8 ns between the `q` latch taking the new value and the window closing.
+
+## q shows the column's previous value during a read (open)
+
+The `q` latches open with the sense window, before the sense amplifiers of the addressed columns have resolved, so for about 2 ns each `q` follows the SR latch value that its column kept from the previous read of that column. The access plot at tt shows `q0` dipping for 2 ns on the first read. The final value and the access time are right, but `q` can pulse once during a read. The fix would open the latches only once the four amplifiers have resolved, for example from a completion signal of the sense amplifiers; it is not made yet.
+
+## Access time read long by the time step
+
+The model's development runs showed the access deck's 2 ns time-step limit letting ngspice step 300 to 450 ps across the `q` edges, so the interpolated crossings read 8.96 ns at tt against 8.46 ns with a 0.1 ns limit. The access stimulus now limits the step to 0.2 ns, which gives 8.58 ns at about twice the CPU time.
