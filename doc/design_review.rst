@@ -23,8 +23,8 @@ contradicted a premise of a finding, the table says so.
      - Every gate from ``clk`` to ``q`` in ``sacram_ctrl``, ``sacram_rowdec`` and the sense amplifier
        is hand-written with nfet_01v8 (or nfet_01v8_lvt) and pfet_01v8_lvt, sized at 1.0 V sf_cold.
        No kit cell is on the access path.
-     - ``access_time`` at every corner; the periphery bench (``periph``) prints the stage delays at
-       1.0 V for sf_cold, fs_hot, ss_cold and tt.
+     - ``access_time`` at every corner; the model bench prints the stage delays (clock to wordline,
+       replica, sense and output) at 1.0 V at every corner, and doc/model.md records them.
    * - L1
      - fatal
      - At 1.0 V sf_cold the kit cells' pfet_01v8_hvt pull-ups and a plain pfet_01v8 sit at threshold,
@@ -69,8 +69,10 @@ contradicted a premise of a finding, the table says so.
      - A model of the access time without the element that times ``sae`` (a gate chain of 3.5 ns against
        a 0.45 ns bitline term) was about 25% off, and its comparison could not fail.
      - ``sae`` is timed by a replica bitline with six always-on read stacks, which tracks the cell's read
-       current and bitline load. The model is not built yet and stands on the pending list.
-     - ``model_access`` (pending).
+       current and bitline load. The model writes the replica stage as replica capacitance times trip
+       swing over replica current, plus the trip inverter's own delay, and takes its transistor figure
+       from the access deck itself.
+     - ``model_access`` at every corner.
    * - L4
      - minor
      - In this kit sf is fast NMOS with slow PMOS, and fs the reverse, so the plan's worst corners were

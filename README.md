@@ -100,7 +100,7 @@ Each whole-macro run is one ngspice process on one thread with about 4,900 devic
 
 The first full run took 84 minutes of wall time for its spec check with `-j 5`, which includes about 3,100 small sample runs of 1 to 9 s each. The model bench and the finer access step add about 50 CPU minutes, so CI runs with `-j 6`. The wall time of the whole CI on a clean clone is CI_WALL.
 
-We checked `.option klu bypass=1` on the access bench at tt and 1.1 V against KLU alone: BYPASS_CHECK
+We checked `.option klu bypass=1` on the access bench at tt and 1.1 V against KLU alone, with two copies of the access deck that differ only in that option, each run once by `signoff sim`. Both read every bit right. The access time was 6.3949 ns with bypass and 6.3961 ns without, a difference of 1.2 ps, and bypass took 300 s of CPU time against 403 s.
 
 ## Layout of the repository
 
