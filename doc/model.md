@@ -29,7 +29,7 @@ The bench prints every term as `name = number`. `replica_check_ns` is the real r
 
 ## Results
 
-Each row is one run of `signoff sim signoff/sacram.toml model --corner CORNER`, on the schematics, nominal seed, vdd = 1.0 V as the row sets it.
+Each row is one run of `signoff sim signoff/sacram.toml model --corner CORNER`, on the schematics, nominal seed, vdd = 1.0 V as the row sets it. These runs used the access deck with its earlier 2 ns time-step limit; the deck now limits the step to 0.2 ns, which moves the transistor figure at tt from 8.962 to 8.579 ns.
 
 | Corner | t_wordline (ns) | V_trip (V) | I_rep (uA) | C_rep (fF) | t_replica (ns) | t_inverter (ns) | replica check (ns) | I_cell (uA) | split (mV) | t_sense (ns) | model (ns) | transistors (ns) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Each row is one run of `signoff sim signoff/sacram.toml model --corner CORNER`, 
 | sf_cold | 2.806 | 0.570 | 89.1 | 22.3 | 0.108 | 0.141 | 0.265 | 14.85 | 71.7 | 4.641 | 7.695 | 8.454 | 8.97 |
 | fs_hot | 3.691 | 0.874 | 42.7 | 25.4 | 0.075 | 0.205 | 0.310 | 7.12 | 21.0 | 6.322 | 10.293 | 11.049 | 6.84 |
 
-A run took 190 to 224 s on a loaded machine, nearly all of it in the access deck, which peaked at 3.2 GB. The stage decks take about 40 s together. The bench's `minutes = 8` allows about twice that.
+A run took 190 to 224 s on a loaded machine, nearly all of it in the access deck, which peaked at 3.2 GB. The stage decks take about 40 s together. With the 0.2 ns step the access deck alone takes about 5.5 CPU minutes at tt, and the bench's `minutes = 20` allows for that.
 
 ## Known misses
 
