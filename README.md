@@ -70,7 +70,7 @@ An access is accepted on a rising edge where `ready` was 1 before it. Accesses p
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and every item still open stands in `signoff/pending` with its reason.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. Every item still open stands in `signoff/pending` with its reason, and CI prints that list after the run. The configuration `signoff/sacram.toml` is of kind models and judges the schematics, so it cannot see the parts that are not built yet (the drawn tile, its own analog configuration and the planted faults). Those stand in the pending list under keys of our own, and no release is cut while any line of that list stands.
 
 ## Running
 
