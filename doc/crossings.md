@@ -20,4 +20,4 @@ The hold SNM bench runs on `vret` alone, so a supply crossing does not apply to 
 | sf_cold, temp=70 | 1.96 | 4.30 | 4.89 | 0 of 316 | 3.4 | 681 | 3 |
 | fs_hot, temp=0 | 4.05 | 8.62 | 6.63 | 0 of 316 | 8.5 | 691 | 3 |
 
-Every block kept working, and no figure came near its limit. The shortest write pulse is 3.44 ns at ff, 1.2 V, 0 C, above the 3 ns floor that the control bench checks. The whole-macro access at fs, 1.0 V, 0 C has not been run; it stays on the pending list. There are no kit resistors or capacitors in the design, so no passive crossing applies.
+Every block kept working, and no figure came near its limit. The shortest write pulse is 3.44 ns at ff, 1.2 V, 0 C, above the 3 ns floor that the control bench checks. The whole-macro access bench also ran once at fs, 1.0 V, 0 C (`signoff sim signoff/sacram.toml access --corner fs_hot --at temp=0`, 0.2 ns time step): every bit read as written and the access time was 11.00 ns, against 20 ns. There are no kit resistors or capacitors in the design, so no passive crossing applies.
