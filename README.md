@@ -25,14 +25,14 @@ Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device mo
 
 ## Results
 
-Every figure below is from the transistor schematics; nothing is drawn or extracted yet, and no figure comes from the model unless the row says so. The runs are those of the first full `signoff run signoff/sacram.toml -j 5` on this machine (named by bench and corner), except where a row names another run. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier).
+Every figure below is from the transistor schematics; nothing is drawn or extracted yet, and no figure comes from the model unless the row says so. The runs are those of the first full `signoff run signoff/sacram.toml -j 5` on this machine (named by bench and corner), except where a row names another run. The CI run on a clean clone repeated every row; its figures matched the first run's wherever the benches had not changed (pattern, address, supply, wake-up, retention, the sample rows and the goals were read and compared). Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier).
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
 | Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | | pattern, schematic |
 | Address walk, every word distinct from its one-bit neighbours (`address_tt`) | 0 of 256 bits wrong | 0 | tt | address, schematic |
-| Read access at 1.0 V (`access_time`) | 20 ns | 12.29 ns | ss_cold | access, schematic, 2 ns time step |
-| Read access at 1.0 V, tt, 0.2 ns time step | | 8.58 ns | tt | `signoff sim ... access --corner tt`, schematic |
+| Read access at 1.0 V (`access_time`) | 20 ns | 11.41 ns (7.07 to 11.41) | ss_cold | access, schematic, 0.2 ns time step, CI run on a clean clone |
+| Read access at 1.0 V, fs, 0 C (crossing) | 20 ns | 11.00 ns | | access, schematic, doc/crossings.md |
 | Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic |
 | Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 150.3 mV (206.5 mean, 14.0 sigma) | fs_hot | write_margin, schematic |
 | Half-select droop, every seed (`half_select_droop`) | 50 mV | 17.7 mV | sf_cold | half_select, schematic |
@@ -40,13 +40,13 @@ Every figure below is from the transistor schematics; nothing is drawn or extrac
 | Cells flipped in retention (`retention_data`) | 0 | 0 of 256 | ff_hot | retention, schematic |
 | Wake-up, `pd` falling to first correct read, 25 MHz (`wakeup_time`) | 200 ns | 172.4 ns | ss_cold | wakeup, schematic |
 | Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 14.0 uA | tt | supply, schematic |
-| Model against transistors, access at 1.0 V (`model_access`) | 15% | 6.8 to 9.5% | ss_cold | model, model and schematic, runs of the model's own development |
+| Model against transistors, access at 1.0 V (`model_access`) | 15% | 2.6 to 4.2% | sf_cold | model, model against schematic, CI run on a clean clone |
 | Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures of 2222 checks, 0 unknown outputs | | seq_rtl, RTL in Icarus |
 | Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`) | 0, 0, at least 0, at least 0 | 0, 0, 20.03 ns, 0.23 ns | | seq_flow, routed netlist |
 | Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 40 of 288 bits wrong (unmet) | ss_cold | pattern, schematic |
 | Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 8.1 mV | tt | sense_offset, schematic |
 
-The access bench's 2 ns time-step limit interpolates the `q` edges coarsely and reads about 0.4 ns long at tt against a 0.2 ns limit (8.96 against 8.58 ns), and 0.5 ns against a 0.1 ns limit (8.46 ns). The deck now runs with the 0.2 ns limit. The specification holds the access time, the write margin and the sense offset on the extracted tile, which does not exist yet, so those rows stand on the pending list until it does.
+The first full run used a 2 ns time-step limit in the access deck, which interpolated the `q` edges coarsely and read 8.96 ns at tt (12.29 ns at ss_cold). The deck now limits the step to 0.2 ns, which gives 8.58 ns at tt; a 0.1 ns limit gave 8.46 ns in a run made by hand, so the figures still read about 1.4% long. The specification holds the access time, the write margin and the sense offset on the extracted tile, which does not exist yet, so those rows stand on the pending list until it does.
 
 ## Pins
 
@@ -98,7 +98,7 @@ Each whole-macro run is one ngspice process on one thread with about 4,900 devic
 | retention | not measured, runs at ff_hot only | not measured | 12.3 ff_hot (lone, with other runs on the machine), 9.2 (full run) | 30 |
 | model, with the 2 ns access deck | 3.2 to 3.7 a corner (lone) | | | 20 |
 
-The first full run took 84 minutes of wall time for its spec check with `-j 5`, which includes about 3,100 small sample runs of 1 to 9 s each. The model bench and the finer access step add about 50 CPU minutes, so CI runs with `-j 6`. The wall time of the whole CI on a clean clone is CI_WALL.
+The first full run took 84 minutes of wall time for its spec check with `-j 5`, which includes about 3,100 small sample runs of 1 to 9 s each. The model bench and the finer access step add about 50 CPU minutes, so CI runs with `-j 6`. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, `-j 6`) took 88 minutes of wall time (5,257 s), of which the spec check took 5,245 s, and ended in `SIGNOFF PASS` with the open items below it.
 
 We checked `.option klu bypass=1` on the access bench at tt and 1.1 V against KLU alone, with two copies of the access deck that differ only in that option, each run once by `signoff sim`. Both read every bit right. The access time was 6.3949 ns with bypass and 6.3961 ns without, a difference of 1.2 ps, and bypass took 300 s of CPU time against 403 s.
 

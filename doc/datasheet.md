@@ -2,7 +2,7 @@
 
 sacram is a 64-word by 4-bit single-port SRAM macro for the always-on domain of a SKY130 microcontroller. It runs from a 1.0 to 1.2 V periphery supply, keeps its data at 0.7 V in retention, and wakes up by itself within a few clock cycles. Every figure below comes from ngspice runs of the transistor schematics with junction areas and estimated wire loads (0.15 fF per um at a 5 by 4 um cell pitch). Nothing is drawn yet, so no figure comes from an extracted layout.
 
-The runs are named by their bench and corner. Unless a row says otherwise, they are the runs of `signoff run signoff/sacram.toml -j 5` made on this machine at the first landing, and the sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
+The runs are named by their bench and corner. Unless a row says otherwise, they are the runs of the CI on a clean clone (`signoff run signoff/sacram.toml -j 6`, 0.2 ns time step in the access deck), and the sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
 
 ## Operation
 
@@ -36,8 +36,7 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 
 | Parameter | Condition | tt | ss_cold | ff_hot | sf_cold | fs_hot | Unit |
 |---|---|---|---|---|---|---|---|
-| Read access, `clk` 50% to last `q` within 10% | 1.0 V, 20 fF and one gate on each `q` | 8.96 | 12.29 | 7.33 | 8.45 | 11.05 | ns |
-| Read access, 0.2 ns time step | 1.0 V | 8.58 | | | | | ns |
+| Read access, `clk` 50% to last `q` within 10% | 1.0 V, 20 fF and one gate on each `q` | 8.58 | 11.41 | 7.07 | 8.03 | 10.61 | ns |
 | Hold SNM, mean (sigma) | `vret` = 0.7 V | 222.9 (3.7) | 202.6 (3.8) | 244.0 (3.7) | 155.3 (3.7) | 291.6 (3.1) | mV |
 | Write margin, mean (sigma) | 1.0 V | 339.0 (12.2) | 248.0 (12.5) | 439.3 (12.7) | 432.8 (13.7) | 206.5 (14.0) | mV |
 | Half-select droop, largest of 200 seeds | corner supply | 14.2 | 14.8 | 16.1 | 17.7 | 9.3 | mV |
