@@ -23,7 +23,7 @@ def bus(name, width):
 def ports():
     return " ".join([
         bus("rwl", ROWS), bus("wwl", ROWS), "rrwl", bus("cws", 4), "pre_n", "wpre_n",
-        bus("sae", 4), bus("wbl", COLUMNS), bus("wblb", COLUMNS), bus("sa", COLUMNS),
+        bus("sae", 4), bus("wbl", COLUMNS), bus("wblb", COLUMNS), bus("set", COLUMNS), bus("reset", COLUMNS),
         "sae_rep", "vdd", "vdda", "vss",
     ])
 
@@ -40,7 +40,7 @@ def netlist():
         "* DRAWN TILE: rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier",
         "xtile " + " ".join([
             bus("rwl", TILE_ROWS), bus("wwl", TILE_ROWS), "cws1 cws0 pre_n wpre_n sae0",
-            "rbl1 rbl0 rblb1 rblb0 wbl1 wbl0 wblb1 wblb0 sa0 vdd vdda vss sacram_tile",
+            "rbl1 rbl0 rblb1 rblb0 wbl1 wbl0 wblb1 wblb0 set0 reset0 vdd vdda vss sacram_tile",
         ]),
         "",
         "* CELLS",
@@ -61,7 +61,7 @@ def netlist():
             f"vdd vss sacram_precharge"
         )
     for column in range(1, COLUMNS):
-        lines.append(f"xsense_{column} sae{column % 4} rbl{column} rblb{column} sa{column} vdd vss sacram_sense")
+        lines.append(f"xsense_{column} sae{column % 4} rbl{column} rblb{column} set{column} reset{column} vdd vss sacram_sense")
 
     lines += ["", "* REPLICA COLUMN", "xreplica rrwl pre_n sae_rep vdd vss sacram_replica"]
 

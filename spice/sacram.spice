@@ -6,7 +6,8 @@ xheader arr_on vdd vret vdda vss sacram_header
 
 * CONTROL
 xctrl clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 ready pre_en sae_rep
-+ sa15 sa14 sa13 sa12 sa11 sa10 sa9 sa8 sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0
++ set15 set14 set13 set12 set11 set10 set9 set8 set7 set6 set5 set4 set3 set2 set1 set0
++ reset15 reset14 reset13 reset12 reset11 reset10 reset9 reset8 reset7 reset6 reset5 reset4 reset3 reset2 reset1 reset0
 + ra3 ra2 ra1 ra0 rden wren pre_n wpre_n cws3 cws2 cws1 cws0 sae3 sae2 sae1 sae0
 + wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 vdd vss sacram_ctrl
 
@@ -29,7 +30,8 @@ xcore
 + rrwl cws3 cws2 cws1 cws0 pre_n wpre_n sae3 sae2 sae1 sae0
 + wbl15 wbl14 wbl13 wbl12 wbl11 wbl10 wbl9 wbl8 wbl7 wbl6 wbl5 wbl4 wbl3 wbl2 wbl1 wbl0
 + wblb15 wblb14 wblb13 wblb12 wblb11 wblb10 wblb9 wblb8 wblb7 wblb6 wblb5 wblb4 wblb3 wblb2 wblb1 wblb0
-+ sa15 sa14 sa13 sa12 sa11 sa10 sa9 sa8 sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0
++ set15 set14 set13 set12 set11 set10 set9 set8 set7 set6 set5 set4 set3 set2 set1 set0
++ reset15 reset14 reset13 reset12 reset11 reset10 reset9 reset8 reset7 reset6 reset5 reset4 reset3 reset2 reset1 reset0
 + sae_rep vdd vdda vss sacram_core
 
 .ends sacram

@@ -1,4 +1,4 @@
-.subckt sacram_sense sae rbl rblb sa vdd vss
+.subckt sacram_sense sae rbl rblb set reset vdd vss
 
 * TAIL AND INPUT PAIR
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: full drive with sae at 1.0 V
@@ -18,26 +18,12 @@ xpre_outp outp sae vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=
 xpre_dp dp sae vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the last decision from dp
 xpre_dn dn sae vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the last decision from dn
 
-* OUTPUT BUFFERS
+* OUTPUT RAILS
+* Both rails stay low while sae is low, and exactly one rises once the latch has decided.
 * outn and outp each drive one equal inverter, so the latch state never loads them unevenly.
-xbuf_pn set outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal on both sides
+xbuf_pn set outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 12 fF of wire to the output mux
 xbuf_nn set outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal on both sides
-xbuf_pp reset outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal on both sides
+xbuf_pp reset outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 12 fF of wire to the output mux
 xbuf_np reset outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal on both sides
-xinv_pn set_n set vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow pull-up at sf_cold, so twice the nfet
-xinv_nn set_n set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xinv_pp reset_n reset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow pull-up at sf_cold, so twice the nfet
-xinv_np reset_n reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-
-* SR LATCH
-* sa = nand(set_n, sab), sab = nand(reset_n, sa); both inputs high holds
-xsa_p1 sa set_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output mux
-xsa_p2 sa sab vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output mux
-xsa_n1 sa set_n sa_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.126 pd=2.26 ps=1.98 $ stack of two, twice the width
-xsa_n2 sa_mid sab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.98 ps=2.26 $ stack of two, twice the width
-xsab_p1 sab reset_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal node, minimum
-xsab_p2 sab sa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ internal node, minimum
-xsab_n1 sab reset_n sab_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ internal node, minimum
-xsab_n2 sab_mid sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ internal node, minimum
 
 .ends
