@@ -2,6 +2,12 @@
 
 STACKS = 6
 ROWS = 16
+COLUMNS = 16
+
+# Drawn pitch and wire figure, as in the core's generator
+WIRE_FF_PER_UM = 0.15
+CELL_WIDTH_UM = 5.0
+CELL_HEIGHT_UM = 4.0
 
 ACCESS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14"
 DRIVE = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42"
@@ -20,7 +26,7 @@ xequ rbl_rep vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=
 
 TAIL = """
 * WIRE AND SENSE LOAD
-cwire rbl_rep vss 9.6f $ 64 um of bitline at 0.15 fF/um
+cwire rbl_rep vss {bitline:.2f}f $ {bitline_um:.0f} um of bitline
 xsense_load vdd rbl_rep vdd vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sense input gate, drains precharged
 
 * TRIP INVERTER
@@ -40,7 +46,18 @@ def main():
     for row in range(STACKS, ROWS):
         lines.append(f"xload{row} rbl_rep vss rep{row} vss {ACCESS} $ drain load of an idle row\n")
         lines.append(f"xoff{row} rep{row} vss vss vss {DRIVE} $ cell read drive\n")
-    lines.append(TAIL)
+    lines.append("\n* DUMMY READ ROW\n")
+    lines.append("* rrwl carries what a read wordline carries: one read stack a side for each of 16 cells.\n")
+    for column in range(STACKS, COLUMNS):
+        lines.append(f"xdon{column} vss rrwl don{column} vss {ACCESS} $ conducting side, parked at vss\n")
+        lines.append(f"xdond{column} don{column} vdd vss vss {DRIVE} $ cell read drive, on\n")
+    for column in range(COLUMNS):
+        lines.append(f"xdoff{column} vdd rrwl doff{column} vss {ACCESS} $ idle side on a precharged bitline\n")
+        lines.append(f"xdoffd{column} doff{column} vss vss vss {DRIVE} $ cell read drive, off\n")
+    wordline_um = COLUMNS * CELL_WIDTH_UM
+    lines.append(f"cwire_rrwl rrwl vss {wordline_um * WIRE_FF_PER_UM:.2f}f $ {wordline_um:.0f} um, as a read wordline\n")
+    bitline_um = ROWS * CELL_HEIGHT_UM
+    lines.append(TAIL.format(bitline=bitline_um * WIRE_FF_PER_UM, bitline_um=bitline_um))
     with open("spice/sacram_replica.spice", "w") as netlist:
         netlist.write("".join(lines))
 

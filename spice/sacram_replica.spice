@@ -43,8 +43,64 @@ xoff14 rep14 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218
 xload15 rbl_rep vss rep15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ drain load of an idle row
 xoff15 rep15 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive
 
+* DUMMY READ ROW
+* rrwl carries what a read wordline carries: one read stack a side for each of 16 cells.
+xdon6 vss rrwl don6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond6 don6 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdon7 vss rrwl don7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond7 don7 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdon8 vss rrwl don8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond8 don8 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdon9 vss rrwl don9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond9 don9 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdon10 vss rrwl don10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond10 don10 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdon11 vss rrwl don11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond11 don11 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdon12 vss rrwl don12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond12 don12 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdon13 vss rrwl don13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond13 don13 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdon14 vss rrwl don14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond14 don14 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdon15 vss rrwl don15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ conducting side, parked at vss
+xdond15 don15 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, on
+xdoff0 vdd rrwl doff0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd0 doff0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff1 vdd rrwl doff1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd1 doff1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff2 vdd rrwl doff2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd2 doff2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff3 vdd rrwl doff3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd3 doff3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff4 vdd rrwl doff4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd4 doff4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff5 vdd rrwl doff5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd5 doff5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff6 vdd rrwl doff6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd6 doff6 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff7 vdd rrwl doff7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd7 doff7 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff8 vdd rrwl doff8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd8 doff8 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff9 vdd rrwl doff9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd9 doff9 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff10 vdd rrwl doff10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd10 doff10 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff11 vdd rrwl doff11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd11 doff11 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff12 vdd rrwl doff12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd12 doff12 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff13 vdd rrwl doff13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd13 doff13 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff14 vdd rrwl doff14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd14 doff14 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+xdoff15 vdd rrwl doff15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
+xdoffd15 doff15 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
+cwire_rrwl rrwl vss 12.00f $ 80 um, as a read wordline
+
 * WIRE AND SENSE LOAD
-cwire rbl_rep vss 9.6f $ 64 um of bitline at 0.15 fF/um
+cwire rbl_rep vss 9.60f $ 64 um of bitline
 xsense_load vdd rbl_rep vdd vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sense input gate, drains precharged
 
 * TRIP INVERTER
