@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG ?= signoff/sacram.toml
 BENCH ?= pattern
@@ -7,7 +8,7 @@ JOBS ?= 6
 
 GENERATED = build/sacram_seq.spice spice/sacram_core.spice
 
-.PHONY: all sim test check stimulus failure clean
+.PHONY: all sim test check stimulus failure layout clean
 
 all: $(GENERATED)
 
@@ -16,6 +17,11 @@ build/sacram_seq.spice: rtl/sacram_seq.sv scripts/synth_seq.sh
 
 spice/sacram_core.spice: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py $@
+
+layout: build/layout/sacram_tile.gds
+
+build/layout/sacram_tile.gds: layout/sacram_tile.py
+	$(PYTHON_EXE) layout/sacram_tile.py $@
 
 stimulus:
 	$(PYTHON) scripts/gen_stimulus.py benches/stim

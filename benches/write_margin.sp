@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * TILE
-xtile vss vss vss vss vss vss vss wwl0 vss cws0 vss vdd vss rbl1 rbl0 rblb1 rblb0 wbl1 wbl0 wblb1 wblb0 sa0 vdd vdd vss sacram_tile
+xtile vss vss vss vss vss vss vss wwl0 vss cws0 vss vdd vss rbl1 rbl0 rblb1 rblb0 wbl1 wbl0 wblb1 wblb0 set0 reset0 vdd vdd vss sacram_tile
 
 * WRITE DEVICES ON
 vwwl0 wwl0_drive 0 pwl(0 0 2n 0 2.15n {vdd})
@@ -25,13 +25,14 @@ rrbl1 rbl1 vdd 100k
 rrblb1 rblb1 vdd 100k
 rwbl1 wbl1 vdd 100k
 rwblb1 wblb1 vdd 100k
-csa0 sa0 vss 5f
+cset0 set0 vss 5f
+creset0 reset0 vss 5f
 
 .control
 set num_threads=1
-save v(xtile.xcell_r0c0.q) v(xtile.xcell_r0c0.qb) v(wbl0) v(wblb0)
+save v(xtile.xcell_r0c0_q) v(xtile.xcell_r0c0_qb) v(wbl0) v(wblb0)
 tran 0.5n 2100n
-let state = v(xtile.xcell_r0c0.q) - v(xtile.xcell_r0c0.qb)
+let state = v(xtile.xcell_r0c0_q) - v(xtile.xcell_r0c0_qb)
 meas tran flip0 find v(wbl0) when state=0 fall=1 td=30n
 meas tran flip1 find v(wblb0) when state=0 rise=1 td=1100n
 let write0 = flip0 * 1000
