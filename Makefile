@@ -6,7 +6,7 @@ BENCH ?= pattern
 CORNER ?= tt
 JOBS ?= 6
 
-GENERATED = build/sacram_seq.spice spice/sacram_core.spice
+GENERATED = build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
 
 .PHONY: all sim test check stimulus failure layout clean
 

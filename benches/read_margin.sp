@@ -55,10 +55,10 @@ xcell_12_0 rwl12 wwl12 cws0 rbl0 rblb0 wbl0 wblb0 vdd vss sacram_cell
 xcell_13_0 rwl13 wwl13 cws0 rbl0 rblb0 wbl0 wblb0 vdd vss sacram_cell
 xcell_14_0 rwl14 wwl14 cws0 rbl0 rblb0 wbl0 wblb0 vdd vss sacram_cell
 xcell_15_0 rwl15 wwl15 cws0 rbl0 rblb0 wbl0 wblb0 vdd vss sacram_cell
-.ic v(xtile.xcell_r0c0.q)={pol*vdd} v(xtile.xcell_r0c0.qb)={(1-pol)*vdd}
-.ic v(xtile.xcell_r1c0.q)={(1-pol)*vdd} v(xtile.xcell_r1c0.qb)={pol*vdd}
-.ic v(xtile.xcell_r2c0.q)={(1-pol)*vdd} v(xtile.xcell_r2c0.qb)={pol*vdd}
-.ic v(xtile.xcell_r3c0.q)={(1-pol)*vdd} v(xtile.xcell_r3c0.qb)={pol*vdd}
+.ic v(xtile.xcell_r0c0_q)={pol*vdd} v(xtile.xcell_r0c0_qb)={(1-pol)*vdd}
+.ic v(xtile.xcell_r1c0_q)={(1-pol)*vdd} v(xtile.xcell_r1c0_qb)={pol*vdd}
+.ic v(xtile.xcell_r2c0_q)={(1-pol)*vdd} v(xtile.xcell_r2c0_qb)={pol*vdd}
+.ic v(xtile.xcell_r3c0_q)={(1-pol)*vdd} v(xtile.xcell_r3c0_qb)={pol*vdd}
 .ic v(xcell_4_0.q)={(1-pol)*vdd} v(xcell_4_0.qb)={pol*vdd}
 .ic v(xcell_5_0.q)={(1-pol)*vdd} v(xcell_5_0.qb)={pol*vdd}
 .ic v(xcell_6_0.q)={(1-pol)*vdd} v(xcell_6_0.qb)={pol*vdd}
@@ -107,11 +107,11 @@ xsense_8 sae0 rbl8 rblb8 set8 reset8 vdd vss sacram_sense
 xsense_12 sae0 rbl12 rblb12 set12 reset12 vdd vss sacram_sense
 
 * WIRE LOADS, AS IN THE CORE AND THE TOP LEVEL
-* Drawn cell pitch and the tile's extracted wire figure; the tile carries its own four rows.
-.param wire = 0.15f cell_w = 5.0 cell_h = 4.0
+* Drawn cell pitch and the tile's extracted wire figures; the extracted tile carries its own four rows.
+.param cell_w = 6.4 cell_h = 6.5 wire = 0.20f wire_wbl = 0.27f wire_wl = 0.26f
 cw_rbl0 rbl0 vss {12 * cell_h * wire}
 cw_rblb0 rblb0 vss {12 * cell_h * wire}
-cw_wbl0 wbl0 vss {12 * cell_h * wire}
+cw_wbl0 wbl0 vss {12 * cell_h * wire_wbl}
 cw_wblb0 wblb0 vss {12 * cell_h * wire}
 cw_rbl4 rbl4 vss {16 * cell_h * wire}
 cw_rblb4 rblb4 vss {16 * cell_h * wire}
@@ -119,7 +119,7 @@ cw_rbl8 rbl8 vss {16 * cell_h * wire}
 cw_rblb8 rblb8 vss {16 * cell_h * wire}
 cw_rbl12 rbl12 vss {16 * cell_h * wire}
 cw_rblb12 rblb12 vss {16 * cell_h * wire}
-cw_rwl0 rwl0 vss {14 * cell_w * wire}
+cw_rwl0 rwl0 vss {14 * cell_w * wire_wl}
 cw_pre_n pre_n vss {17 * cell_w * wire}
 cw_sae0 sae0 vss {17 * cell_w * wire}
 cw_set0 set0 vss {(0.5 * cell_w + 10) * wire}
@@ -146,7 +146,7 @@ cq0 q0 vss 20f
 
 .control
 set num_threads=1
-save v(sae0) v(rbl0) v(rblb0) v(set0) v(reset0) v(rwl0) v(rrwl) v(sae_rep) v(vdd)
+save v(sae0) v(rbl0) v(rblb0) v(set0) v(reset0) v(xtile.xcell_r0c0_q) v(vdd)
 let worst = 10
 let wrong = 0
 let run = 0
@@ -154,6 +154,11 @@ while run < 2
   alterparam pol = $&run
   reset
   tran 10p 100n
+  * The read cell must start where .ic put it
+  meas tran q_start find v(xtile.xcell_r0c0_q) at=1n
+  if abs(q_start - $&run * v(vdd)[0]) > 0.1 * v(vdd)[0]
+    let wrong = wrong + 1
+  end
   meas tran sae_at when v(sae0)={vdd/2} rise=1 td=60n
   meas tran rbl_at find v(rbl0) at=sae_at
   meas tran rblb_at find v(rblb0) at=sae_at

@@ -9,11 +9,14 @@ COLUMNS = 16
 TILE_ROWS = 4
 TILE_COLUMNS = 2
 
-# Estimated wire loads until the array is drawn
-WIRE_FF_PER_UM = 0.15
-CELL_WIDTH_UM = 5.0
-CELL_HEIGHT_UM = 4.0
-ARRAY_WIDTH_UM = 85.0
+# DRAWN PITCH AND EXTRACTED WIRE
+# Per-micron figures of the drawn tile's column 1 and rows 1 to 3, which carry no periphery.
+# wbl runs beside cws, so it couples more than wblb.
+CELL_WIDTH_UM = 6.4
+CELL_HEIGHT_UM = 6.5
+ARRAY_WIDTH_UM = COLUMNS * CELL_WIDTH_UM
+FF_PER_UM = {"rbl": 0.20, "rblb": 0.20, "wbl": 0.27, "wblb": 0.20, "cws": 0.33,
+             "rwl": 0.26, "wwl": 0.245, "periphery": 0.20}
 
 
 def bus(name, width):
@@ -65,26 +68,26 @@ def netlist():
 
     lines += ["", "* REPLICA COLUMN", "xreplica rrwl pre_n sae_rep vdd vss sacram_replica"]
 
-    # The tile carries its own share of wire, so the core adds the rest
+    # The extracted tile carries its own share of wire, so the core adds the rest
     lines += ["", "* WIRE LOADS"]
-    bitline = ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM
-    bitline_tile = TILE_ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM
+    bitline_um = ROWS * CELL_HEIGHT_UM
+    tile_bitline_um = TILE_ROWS * CELL_HEIGHT_UM
     for column in range(COLUMNS):
-        load = bitline - (bitline_tile if column < TILE_COLUMNS else 0.0)
+        length = bitline_um - (tile_bitline_um if column < TILE_COLUMNS else 0.0)
         for line in ("rbl", "rblb", "wbl", "wblb"):
-            lines.append(f"cw_{line}{column} {line}{column} vss {load:.2f}f")
-    wordline = COLUMNS * CELL_WIDTH_UM * WIRE_FF_PER_UM
-    wordline_tile = TILE_COLUMNS * CELL_WIDTH_UM * WIRE_FF_PER_UM
+            lines.append(f"cw_{line}{column} {line}{column} vss {length * FF_PER_UM[line]:.2f}f")
+    wordline_um = COLUMNS * CELL_WIDTH_UM
+    tile_wordline_um = TILE_COLUMNS * CELL_WIDTH_UM
     for row in range(ROWS):
-        load = wordline - (wordline_tile if row < TILE_ROWS else 0.0)
+        length = wordline_um - (tile_wordline_um if row < TILE_ROWS else 0.0)
         for line in ("rwl", "wwl"):
-            lines.append(f"cw_{line}{row} {line}{row} vss {load:.2f}f")
-    # Each column select runs up four columns and across the array once
-    select = 4 * ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM + ARRAY_WIDTH_UM * WIRE_FF_PER_UM
+            lines.append(f"cw_{line}{row} {line}{row} vss {length * FF_PER_UM[line]:.2f}f")
+    # Each column select runs up its four columns and once across the array
     for index in range(4):
-        tile_share = bitline_tile if index < TILE_COLUMNS else 0.0
-        lines.append(f"cw_cws{index} cws{index} vss {select - tile_share:.2f}f")
-    across = ARRAY_WIDTH_UM * WIRE_FF_PER_UM
+        up = 4 * bitline_um - (tile_bitline_um if index < TILE_COLUMNS else 0.0)
+        load = up * FF_PER_UM["cws"] + ARRAY_WIDTH_UM * FF_PER_UM["periphery"]
+        lines.append(f"cw_cws{index} cws{index} vss {load:.2f}f")
+    across = ARRAY_WIDTH_UM * FF_PER_UM["periphery"]
     for net in ("pre_n", "wpre_n", "sae0", "sae1", "sae2", "sae3"):
         lines.append(f"cw_{net} {net} vss {across:.2f}f")
     lines += [".ends sacram_core", ""]

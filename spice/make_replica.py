@@ -4,10 +4,11 @@ STACKS = 6
 ROWS = 16
 COLUMNS = 16
 
-# Drawn pitch and wire figure, as in the core's generator
-WIRE_FF_PER_UM = 0.15
-CELL_WIDTH_UM = 5.0
-CELL_HEIGHT_UM = 4.0
+# Drawn pitch and extracted wire figures, as in the core's generator
+CELL_WIDTH_UM = 6.4
+CELL_HEIGHT_UM = 6.5
+BITLINE_FF_PER_UM = 0.20
+WORDLINE_FF_PER_UM = 0.26
 
 ACCESS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14"
 DRIVE = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42"
@@ -55,9 +56,9 @@ def main():
         lines.append(f"xdoff{column} vdd rrwl doff{column} vss {ACCESS} $ idle side on a precharged bitline\n")
         lines.append(f"xdoffd{column} doff{column} vss vss vss {DRIVE} $ cell read drive, off\n")
     wordline_um = COLUMNS * CELL_WIDTH_UM
-    lines.append(f"cwire_rrwl rrwl vss {wordline_um * WIRE_FF_PER_UM:.2f}f $ {wordline_um:.0f} um, as a read wordline\n")
+    lines.append(f"cwire_rrwl rrwl vss {wordline_um * WORDLINE_FF_PER_UM:.2f}f $ {wordline_um:.0f} um, as a read wordline\n")
     bitline_um = ROWS * CELL_HEIGHT_UM
-    lines.append(TAIL.format(bitline=bitline_um * WIRE_FF_PER_UM, bitline_um=bitline_um))
+    lines.append(TAIL.format(bitline=bitline_um * BITLINE_FF_PER_UM, bitline_um=bitline_um))
     with open("spice/sacram_replica.spice", "w") as netlist:
         netlist.write("".join(lines))
 

@@ -37,53 +37,53 @@ xcore
 * WIRE LOADS
 * Floorplan: row decoder left of the array, replica column between them, column periphery and
 * write drivers below the array, control under the row decoder with the sequencer and header beside it.
-* Lengths from the cell pitch (5 by 4 um) at 0.15 fF/um.
-cw_set15 set15 vss 13.12f $ 88 um
-cw_reset15 reset15 vss 13.12f $ 88 um
-cw_set14 set14 vss 12.38f $ 82 um
-cw_reset14 reset14 vss 12.38f $ 82 um
-cw_set13 set13 vss 11.62f $ 78 um
-cw_reset13 reset13 vss 11.62f $ 78 um
-cw_set12 set12 vss 10.88f $ 72 um
-cw_reset12 reset12 vss 10.88f $ 72 um
-cw_set11 set11 vss 10.12f $ 68 um
-cw_reset11 reset11 vss 10.12f $ 68 um
-cw_set10 set10 vss 9.38f $ 62 um
-cw_reset10 reset10 vss 9.38f $ 62 um
-cw_set9 set9 vss 8.62f $ 58 um
-cw_reset9 reset9 vss 8.62f $ 58 um
-cw_set8 set8 vss 7.88f $ 52 um
-cw_reset8 reset8 vss 7.88f $ 52 um
-cw_set7 set7 vss 7.12f $ 48 um
-cw_reset7 reset7 vss 7.12f $ 48 um
-cw_set6 set6 vss 6.38f $ 42 um
-cw_reset6 reset6 vss 6.38f $ 42 um
-cw_set5 set5 vss 5.62f $ 38 um
-cw_reset5 reset5 vss 5.62f $ 38 um
-cw_set4 set4 vss 4.88f $ 32 um
-cw_reset4 reset4 vss 4.88f $ 32 um
-cw_set3 set3 vss 4.12f $ 28 um
-cw_reset3 reset3 vss 4.12f $ 28 um
-cw_set2 set2 vss 3.38f $ 22 um
-cw_reset2 reset2 vss 3.38f $ 22 um
-cw_set1 set1 vss 2.62f $ 18 um
-cw_reset1 reset1 vss 2.62f $ 18 um
-cw_set0 set0 vss 1.88f $ 12 um
-cw_reset0 reset0 vss 1.88f $ 12 um
-cw_sae_rep sae_rep vss 2.25f $ 15 um
-cw_rden rden vss 11.10f $ 74 um
-cw_wren wren vss 11.10f $ 74 um
-cw_ra3 ra3 vss 2.25f $ 15 um
-cw_ra2 ra2 vss 2.25f $ 15 um
-cw_ra1 ra1 vss 2.25f $ 15 um
-cw_ra0 ra0 vss 2.25f $ 15 um
-cw_wdrv wdrv vss 13.50f $ 90 um
-cw_wd3 wd3 vss 12.00f $ 80 um
-cw_wd2 wd2 vss 9.00f $ 60 um
-cw_wd1 wd1 vss 6.00f $ 40 um
-cw_wd0 wd0 vss 3.00f $ 20 um
-cw_arr_on arr_on vss 3.00f $ 20 um
-cw_pre_en pre_en vss 3.00f $ 20 um
-cw_ready ready vss 3.00f $ 20 um
+* Lengths from the drawn cell pitch (6.4 by 6.5 um), at the tile's extracted 0.2 fF/um.
+cw_set15 set15 vss 21.84f $ 109 um
+cw_reset15 reset15 vss 21.84f $ 109 um
+cw_set14 set14 vss 20.56f $ 103 um
+cw_reset14 reset14 vss 20.56f $ 103 um
+cw_set13 set13 vss 19.28f $ 96 um
+cw_reset13 reset13 vss 19.28f $ 96 um
+cw_set12 set12 vss 18.00f $ 90 um
+cw_reset12 reset12 vss 18.00f $ 90 um
+cw_set11 set11 vss 16.72f $ 84 um
+cw_reset11 reset11 vss 16.72f $ 84 um
+cw_set10 set10 vss 15.44f $ 77 um
+cw_reset10 reset10 vss 15.44f $ 77 um
+cw_set9 set9 vss 14.16f $ 71 um
+cw_reset9 reset9 vss 14.16f $ 71 um
+cw_set8 set8 vss 12.88f $ 64 um
+cw_reset8 reset8 vss 12.88f $ 64 um
+cw_set7 set7 vss 11.60f $ 58 um
+cw_reset7 reset7 vss 11.60f $ 58 um
+cw_set6 set6 vss 10.32f $ 52 um
+cw_reset6 reset6 vss 10.32f $ 52 um
+cw_set5 set5 vss 9.04f $ 45 um
+cw_reset5 reset5 vss 9.04f $ 45 um
+cw_set4 set4 vss 7.76f $ 39 um
+cw_reset4 reset4 vss 7.76f $ 39 um
+cw_set3 set3 vss 6.48f $ 32 um
+cw_reset3 reset3 vss 6.48f $ 32 um
+cw_set2 set2 vss 5.20f $ 26 um
+cw_reset2 reset2 vss 5.20f $ 26 um
+cw_set1 set1 vss 3.92f $ 20 um
+cw_reset1 reset1 vss 3.92f $ 20 um
+cw_set0 set0 vss 2.64f $ 13 um
+cw_reset0 reset0 vss 2.64f $ 13 um
+cw_sae_rep sae_rep vss 3.00f $ 15 um
+cw_rden rden vss 22.80f $ 114 um
+cw_wren wren vss 22.80f $ 114 um
+cw_ra3 ra3 vss 3.00f $ 15 um
+cw_ra2 ra2 vss 3.00f $ 15 um
+cw_ra1 ra1 vss 3.00f $ 15 um
+cw_ra0 ra0 vss 3.00f $ 15 um
+cw_wdrv wdrv vss 22.48f $ 112 um
+cw_wd3 wd3 vss 19.92f $ 100 um
+cw_wd2 wd2 vss 14.80f $ 74 um
+cw_wd1 wd1 vss 9.68f $ 48 um
+cw_wd0 wd0 vss 4.56f $ 23 um
+cw_arr_on arr_on vss 4.00f $ 20 um
+cw_pre_en pre_en vss 4.00f $ 20 um
+cw_ready ready vss 4.00f $ 20 um
 
 .ends sacram

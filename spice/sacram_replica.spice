@@ -97,10 +97,10 @@ xdoff14 vdd rrwl doff14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.
 xdoffd14 doff14 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
 xdoff15 vdd rrwl doff15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ idle side on a precharged bitline
 xdoffd15 doff15 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.063 as=0.1218 pd=1.14 ps=1.42 $ cell read drive, off
-cwire_rrwl rrwl vss 12.00f $ 80 um, as a read wordline
+cwire_rrwl rrwl vss 26.62f $ 102 um, as a read wordline
 
 * WIRE AND SENSE LOAD
-cwire rbl_rep vss 9.60f $ 64 um of bitline
+cwire rbl_rep vss 20.80f $ 104 um of bitline
 xsense_load vdd rbl_rep vdd vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sense input gate, drains precharged
 
 * TRIP INVERTER
