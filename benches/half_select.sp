@@ -48,15 +48,37 @@ xpre_13 pre_n wpre_n rbl13 rblb13 wbl13 wblb13 vdd 0 sacram_precharge
 xpre_14 pre_n wpre_n rbl14 rblb14 wbl14 wblb14 vdd 0 sacram_precharge
 xpre_15 pre_n wpre_n rbl15 rblb15 wbl15 wblb15 vdd 0 sacram_precharge
 
-* WRITE DRIVERS AND ROW DRIVER
+* WRITE DRIVERS
 xwrite3 wdrv d3 cws3 cws2 cws1 cws0 wbl15 wbl14 wbl13 wbl12 wblb15 wblb14 wblb13 wblb12 vdd 0 sacram_write
 xwrite2 wdrv d2 cws3 cws2 cws1 cws0 wbl11 wbl10 wbl9 wbl8 wblb11 wblb10 wblb9 wblb8 vdd 0 sacram_write
 xwrite1 wdrv d1 cws3 cws2 cws1 cws0 wbl7 wbl6 wbl5 wbl4 wblb7 wblb6 wblb5 wblb4 vdd 0 sacram_write
 xwrite0 wdrv d0 cws3 cws2 cws1 cws0 wbl3 wbl2 wbl1 wbl0 wblb3 wblb2 wblb1 wblb0 vdd 0 sacram_write
-xrowdec 0 0 0 0 0 wren
-+ rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
-+ wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ rrwl vdd 0 sacram_rowdec
+
+* WRITE WORDLINE DRIVER
+* Row 0's gate and driver as sized in sacram_rowdec, with the decoded select tied high, since the
+* other fifteen rows and the read drivers only hold their lines low. rwl0 is held low by a source.
+xwg_na wwl0_n wren wwl0_m 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xwg_nb wwl0_m vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xwg_pa wwl0_n wren vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xwg_pb wwl0_n vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xwd_n wwl0 wwl0_n 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwd_p wwl0 wwl0_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vrwl0 rwl0 0 0
+
+* COLUMN SELECT DRIVERS
+* Gate and driver of each select as sized in sacram_ctrl, with the enable tied high.
+.subckt select_driver select out vdd vss
+xna out_n vdd mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=2.3
+xnb mid select vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
+xpa out_n vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xpb out_n select vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdn out out_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdp out out_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+xsel0 cs0 cws0 vdd 0 select_driver
+xsel1 cs1 cws1 vdd 0 select_driver
+xsel2 cs2 cws2 vdd 0 select_driver
+xsel3 cs3 cws3 vdd 0 select_driver
 
 * REST OF THE ARRAY, BENCH STAND-IN
 * Fifteen more rows on each write bitline: their write-column drains and 60 um of wire.
@@ -78,6 +100,12 @@ cw_wbl13 wbl13 0 {rest_load}
 cw_wbl14 wbl14 0 {rest_load}
 cw_wbl15 wbl15 0 {rest_load}
 cw_wwl0 wwl0 0 12f
+* Each select: the write-column gates of the other 60 cells (0.75 fF each) and 340 um of wire.
+.param rest_select=141f
+cw_cws0 cws0 0 {rest_select}
+cw_cws1 cws1 0 {rest_select}
+cw_cws2 cws2 0 {rest_select}
+cw_cws3 cws3 0 {rest_select}
 
 * CONTROL, AS THE WRITE PULSE ORDERS IT
 * History from 1 ns: every column select and the drivers pull all write bitlines low with the
@@ -88,14 +116,14 @@ vpre pre_n_source 0 0
 rpre pre_n_source pre_n 1k
 vwpre wpre_n_source 0 pwl(0 0 1n 0 1.15n {vdd} 6n {vdd} 6.15n 0 10n 0 10.15n {vdd} 17n {vdd} 17.15n 0)
 rwpre wpre_n_source wpre_n 1k
-vcws0 cws0_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0 10.5n 0 10.65n {vdd} 19n {vdd} 19.15n 0)
-rcws0 cws0_source cws0 1k
-vcws1 cws1_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0)
-rcws1 cws1_source cws1 1k
-vcws2 cws2_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0)
-rcws2 cws2_source cws2 1k
-vcws3 cws3_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0)
-rcws3 cws3_source cws3 1k
+vcs0 cs0_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0 10.5n 0 10.65n {vdd} 19n {vdd} 19.15n 0)
+rcs0 cs0_source cs0 1k
+vcs1 cs1_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0)
+rcs1 cs1_source cs1 1k
+vcs2 cs2_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0)
+rcs2 cs2_source cs2 1k
+vcs3 cs3_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 4n {vdd} 4.15n 0)
+rcs3 cs3_source cs3 1k
 vwdrv wdrv_source 0 pwl(0 0 1.5n 0 1.65n {vdd} 5n {vdd} 5.15n 0 10.5n 0 10.65n {vdd} 16n {vdd} 16.15n 0)
 rwdrv wdrv_source wdrv 1k
 vwren wren_source 0 pwl(0 0 11n 0 11.15n {vdd} 15.5n {vdd} 15.65n 0)
@@ -108,6 +136,8 @@ vd3 d3 0 0
 .save v(wwl0) v(xcell_0.q) v(xcell_1.q) v(xcell_2.q) v(xcell_3.q) v(xcell_4.q) v(xcell_5.q) v(xcell_6.q) v(xcell_7.q)
 + v(xcell_8.q) v(xcell_9.q) v(xcell_10.q) v(xcell_11.q) v(xcell_12.q) v(xcell_13.q) v(xcell_14.q) v(xcell_15.q)
 
+* Bypass left the nominal tt droop within 0.01 mV
+.option klu bypass=1
 .control
 set num_threads=1
 tran 0.02n 24n 0 0.1n

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * TILE, ROWS OFF, PRECHARGE OFF
-xtile vss vss vss vss vss vss vss vss vss vss vdd vdd sae0 rbl1 rbl0 rblb1 rblb0 wbl1 wbl0 wblb1 wblb0 sa0 vdd vdd vss sacram_tile
+xtile vss vss vss vss vss vss vss vss vss vss vdd vdd sae0 rbl1 rbl0 rblb1 rblb0 wbl1 wbl0 wblb1 wblb0 set0 reset0 vdd vdd vss sacram_tile
 
 * INPUTS
 * The pair sits 50 mV under vdd, where a read leaves the bitlines.
@@ -25,11 +25,12 @@ rwbl1 wbl1 vdd 100k
 rwblb1 wblb1 vdd 100k
 rwbl0 wbl0 vdd 100k
 rwblb0 wblb0 vdd 100k
-csa0 sa0 vss 5f
+cset0 set0 vss 5f
+creset0 reset0 vss 5f
 
 .control
 set num_threads=1
-save v(sa0) v(vdd)
+save v(set0) v(reset0) v(vdd)
 
 * BISECTION OVER +-100 MV
 * Bounds are kept as shell variables, since vectors stay in the plot of their run.
@@ -42,8 +43,8 @@ while step < 12
   alterparam split = $middle
   reset
   tran 10p 5n
-  let decision = v(sa0)[length(v(sa0)) - 1] / v(vdd)[length(v(vdd)) - 1]
-  if decision > 0.5
+  let decision = (v(set0)[length(v(set0)) - 1] - v(reset0)[length(v(reset0)) - 1]) / v(vdd)[length(v(vdd)) - 1]
+  if decision > 0
     set high = $middle
   else
     set low = $middle
@@ -57,18 +58,18 @@ set offset = $&offset
 alterparam split = 0.1
 reset
 tran 10p 5n
-let decision = v(sa0)[length(v(sa0)) - 1] / v(vdd)[length(v(vdd)) - 1]
+let decision = (v(set0)[length(v(set0)) - 1] - v(reset0)[length(v(reset0)) - 1]) / v(vdd)[length(v(vdd)) - 1]
 set top = $&decision
 alterparam split = -0.1
 reset
 tran 10p 5n
-let decision = v(sa0)[length(v(sa0)) - 1] / v(vdd)[length(v(vdd)) - 1]
+let decision = (v(set0)[length(v(set0)) - 1] - v(reset0)[length(v(reset0)) - 1]) / v(vdd)[length(v(vdd)) - 1]
 set bottom = $&decision
 
-if $top > 0.5 and $bottom < 0.5
+if $top > 0.5 and $bottom < -0.5
   echo "offset_mv = $offset"
 else
-  echo "no decision change within +-100 mV: sa0 at $top and $bottom of vdd"
+  echo "no decision change within +-100 mV: set0 - reset0 at $top and $bottom of vdd"
 end
 .endc
 .end

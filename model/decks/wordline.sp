@@ -30,6 +30,7 @@ rd0 low d0 1k
 * CONTROL AND ROW DECODER
 xctrl clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 ready pre_en sae_rep
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + ra3 ra2 ra1 ra0 rden wren pre_n wpre_n cws3 cws2 cws1 cws0 sae3 sae2 sae1 sae0
 + wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 vdd 0 sacram_ctrl
 xrow ra3 ra2 ra1 ra0 rden wren
