@@ -235,11 +235,21 @@ def wakeup():
     return sequence
 
 
-def cell_path(row, column):
-    """Hierarchical name of a cell in a deck whose macro instance is xdut."""
-    if row < 4 and column < 2:
-        return f"xdut.xcore.xtile.xcell_r{row}c{column}"
-    return f"xdut.xcore.xcell_{row}_{column}"
+TILE_ROWS = 4
+TILE_COLUMNS = 2
+
+
+def cell_node(row, column, node):
+    """Name of a cell's storage node (q or qb) in a deck whose macro instance is xdut.
+
+    The drawn tile is flat in its extraction, so a node of one of its cells is a net of the tile
+    named after the cell, and not a node inside a cell instance.
+    """
+    if node not in ("q", "qb"):
+        raise ValueError(f"a cell has no storage node {node!r}")
+    if row < TILE_ROWS and column < TILE_COLUMNS:
+        return f"xdut.xcore.xtile.xcell_r{row}c{column}_{node}"
+    return f"xdut.xcore.xcell_{row}_{column}.{node}"
 
 
 def retention():
@@ -252,9 +262,9 @@ def retention():
     for row in range(ROWS):
         for column in range(ROWS):
             value = (row + column) % 2
-            path = cell_path(row, column)
-            sequence.ic.append(f".ic v({path}.q)={{{value}*vret}} v({path}.qb)={{{1 - value}*vret}}")
-            cells.append({"q": f"{path}.q", "qb": f"{path}.qb", "expect": value})
+            q, qb = cell_node(row, column, "q"), cell_node(row, column, "qb")
+            sequence.ic.append(f".ic v({q})={{{value}*vret}} v({qb})={{{1 - value}*vret}}")
+            cells.append({"q": q, "qb": qb, "expect": value})
     sequence.extra["cells"] = cells
     sequence.ic.append(".save v(xdut.vdda) " + " ".join(f"v({c['q']}) v({c['qb']})" for c in cells))
     return sequence

@@ -3,6 +3,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 from sacram_tools import stimulus
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -50,3 +52,26 @@ def test_committed_stimulus_is_current(tmp_path):
     assert names == sorted(os.listdir(committed))
     match, mismatch, errors = filecmp.cmpfiles(tmp_path, committed, names, shallow=False)
     assert not mismatch and not errors
+
+
+def test_tile_cells_are_flat_nets_of_the_tile():
+    assert stimulus.cell_node(0, 0, "q") == "xdut.xcore.xtile.xcell_r0c0_q"
+    assert stimulus.cell_node(3, 1, "qb") == "xdut.xcore.xtile.xcell_r3c1_qb"
+    assert stimulus.cell_node(4, 0, "q") == "xdut.xcore.xcell_4_0.q"
+    assert stimulus.cell_node(0, 2, "qb") == "xdut.xcore.xcell_0_2.qb"
+
+
+def test_unknown_cell_node_fails():
+    with pytest.raises(ValueError):
+        stimulus.cell_node(0, 0, "m")
+
+
+def test_retention_probes_follow_the_tile():
+    sequence = stimulus.retention()
+    cells = sequence.extra["cells"]
+    assert len(cells) == stimulus.ROWS * stimulus.ROWS
+    tile = [cell for cell in cells if ".xtile." in cell["q"]]
+    assert len(tile) == stimulus.TILE_ROWS * stimulus.TILE_COLUMNS
+    text = sequence.spice("test")
+    assert "xtile.xcell_r0c0_q)" in text and "xtile.xcell_r0c0.q" not in text
+    assert "xcell_r2c1_q)={1*vret} v(xdut.xcore.xtile.xcell_r2c1_qb)={0*vret}" in text
