@@ -174,7 +174,8 @@ ACCESS_ORDER = [0, 4, 8, 12, 0]
 def access():
     # A fine time step, so the q edges that set the access time are resolved and not interpolated
     sequence = Sequence("access", step_ns=0.1, max_step_ns=0.2)
-    wake(sequence)
+    # Six cycles (240 ns) cover the slowest wake-up (172 ns at ss_cold), and the fine step makes each cycle costly
+    wake(sequence, cycles=6)
     for address, data in ACCESS_WORDS.items():
         sequence.write(address, data)
     for address in ACCESS_ORDER:
