@@ -251,167 +251,333 @@ def draw_bitcell():
 
 
 # COLUMN PERIPHERY
-# Devices sit in one p row and one n row. Every terminal drops a met1 stub to a met2 trunk of its own
-# net in the channel beside its row, and nets that span channels are joined by met1 links at the right.
+# Every device is a diffusion strip running down the column, with its gates across it. Nets run on
+# met1 lanes down the column and the shared controls on met2 across it. The read and write bitlines
+# keep their array tracks.
 
-TRUNK_PITCH = 0.42
+LANES = {
+    "wbl": TRACKS["wbl"], "wblb": TRACKS["wblb"], "rblb": TRACKS["rblb"], "rbl": TRACKS["rbl"],
+    "vss": TRACKS["vss"], "wpre_n": 2.5, "vdd_spine": 3.15, "pre_n": 3.9,
+    "sae": 2.7, "dp": 3.955, "dn": 4.755, "tail": 5.155, "vdd": 5.155,
+    "outn": 5.8, "outp": 6.2, "set": 3.955, "reset": 4.755,
+}
+STRIP_RIGHT = 5.3
+ISLAND_GAP = 0.27
+WELL_GAP = 0.55   # n-diffusion 0.34 outside the n-well, p-diffusion 0.18 inside
+VT_GAP = 0.6
 
-P_TRUNKS = ["rbl", "rblb", "wbl", "wblb", "vdd", "outn", "outp", "dp", "dn", "set", "reset"]
-P_GATE_TRUNKS = ["pre_n", "wpre_n", "sae", "outn", "outp"]
-N_GATE_TRUNKS = ["rbl", "rblb", "vss", "sae", "outn", "outp"]
-N_TRUNKS = ["dp", "dn", "tail", "outn", "outp", "vss", "set", "reset"]
-LINKS = ["rbl", "rblb", "outn", "outp", "sae", "dp", "dn", "set", "reset", "vss"]
-
-# island: (width, items, node nets, gate nets, lvt)
-P_ISLANDS = [
-    (1.0, ["c", 0.35, "c", 0.35, "c"], ["rblb", "vdd", "rbl"], ["pre_n", "pre_n"]),
-    (0.42, ["c", 0.35, "c"], ["rbl", "rblb"], ["pre_n"]),
-    (1.0, ["c", 0.35, "c", 0.35, "c"], ["wblb", "vdd", "wbl"], ["wpre_n", "wpre_n"]),
-    (0.42, ["c", 0.35, "c", 0.35, "c"], ["dp", "vdd", "dn"], ["sae", "sae"]),
-    (0.6, ["c", 0.35, "c", 0.35, "c"], ["outn", "vdd", "outp"], ["sae", "sae"]),
-    (2.0, ["c", 0.5, "c", 0.5, "c"], ["outn", "vdd", "outp"], ["outp", "outn"]),
-    (1.26, ["c", 0.35, "c", 0.35, "c"], ["set", "vdd", "reset"], ["outn", "outp"]),
+# The input pair halves run A B B A down the column (A on rbl, B on rblb), each half with its own
+# drain. The dummies at both ends sit on their own diffusion with every terminal on vss.
+PAIR_ISLANDS = [
+    (["dp", "tail", "dn"], ["rbl", "rblb"]),
+    (["dn", "tail", "dp"], ["rblb", "rbl"]),
 ]
 
-# The input pair halves run A B B A (A on rbl, B on rblb), each half with its own drain. The dummies at
-# the row ends sit on their own diffusion with every terminal on vss, so they load neither dp nor dn.
-DUMMY = (1.5, ["c", 0.5, "c"], ["vss", "vss"], ["vss"], False)
-N_ISLANDS = [
-    DUMMY,
-    (1.5, ["c", 0.5, "c", 0.5, "c"], ["dp", "tail", "dn"], ["rbl", "rblb"], False),
-    (1.5, ["c", 0.5, "c", 0.5, "c"], ["dn", "tail", "dp"], ["rblb", "rbl"], False),
-    DUMMY,
-    (2.0, ["c", 0.5, "c"], ["outn", "dp"], ["outp"], True),
-    (2.0, ["c", 0.15, "c"], ["tail", "vss"], ["sae"], True),
-    (2.0, ["c", 0.5, "c"], ["dn", "outp"], ["outn"], True),
-    # The shared source is 0.5 um long so that the two 0.15 um gates can carry pads side by side
-    (0.42, ["c", 0.15, ("c", 0.5), 0.15, "c"], ["set", "vss", "reset"], ["outn", "outp"], False),
-]
-ISLAND_GAP = 0.4
-VT_GAP = 0.8   # lvt to regular gates, with the lvtn edge between
 
+class Frame:
+    """Draws through a transformation, so that Row can lay strips down the column."""
 
-class Channel:
-    def __init__(self, cell, names, top):
+    def __init__(self, cell, trans):
         self.cell = cell
-        self.y = {name: top - index * TRUNK_PITCH for index, name in enumerate(names)}
-        self.span = {name: [None, None] for name in names}
+        self.trans = trans
 
-    def reach(self, name, x):
-        low, high = self.span[name]
-        self.span[name] = [x if low is None else min(low, x), x if high is None else max(high, x)]
-
-    def stub(self, name, x, y):
-        box(self.cell, "met1", x - 0.115, min(y, self.y[name]) - 0.145, x + 0.115, max(y, self.y[name]) + 0.145)
-        via(self.cell, x, self.y[name])
-        self.reach(name, x)
-
-    def draw(self):
-        for name, (low, high) in self.span.items():
-            if low is not None:
-                y = self.y[name]
-                box(self.cell, "met2", low - 0.16, y - 0.13, high + 0.16, y + 0.13)
-
-    @property
-    def bottom(self):
-        return min(self.y.values())
+    def shapes(self, index):
+        return FrameShapes(self.cell.shapes(index), self.trans)
 
 
-def draw_islands(cell, x, islands, align_y, n_type, contact_channel, gate_channel):
-    """Row of islands aligned at the pad side; returns the x range and the diffusion extent."""
-    extent = []
-    lvt_runs = []
-    previous_lvt = None
-    for width, items, node_nets, gate_nets, *lvt in islands:
-        lvt = lvt[0] if lvt else True
-        if previous_lvt is not None:
-            x += ISLAND_GAP if lvt == previous_lvt else VT_GAP
-        y0 = align_y - width if n_type else align_y
-        row = Row(cell, x, y0, width, items)
-        contacts = [c for c in row.contacts if c is not None]
-        for contact, net in zip(contacts, node_nets):
-            mcon(cell, contact, row.middle)
-            contact_channel.stub(net, contact, row.middle)
-        pad_y = align_y + 0.275 if n_type else align_y - 0.32
+class FrameShapes:
+    def __init__(self, shapes, trans):
+        self.target = shapes
+        self.trans = trans
+
+    def insert(self, shape):
+        self.target.insert(shape.transformed(self.trans))
+
+
+class Strip:
+    """A Row turned to run downwards from top, across x to x + width."""
+
+    def __init__(self, cell, x, top, width, items, p_type, lvt=True):
+        self.row = Row(Frame(cell, db.Trans.R270), -top, x, width, items)
+        self.x0, self.x1 = x, x + width
+        self.top, self.bottom = top, -self.row.x1
+        self.p_type = p_type
+        self.lvt = lvt
+        self.box = (self.x0, self.bottom, self.x1, self.top)
+
+    def contact_y(self, number):
+        return -self.row.contacts[number]
+
+    def gate_y(self, number):
+        start, stop = self.row.gates[number]
+        return -stop, -start
+
+
+class Periphery:
+    def __init__(self, cell):
+        self.cell = cell
+        self.strips = []
+        self.taps = []   # (box, p_type)
+
+    def strip(self, x, top, width, items, p_type, lvt=True):
+        strip = Strip(self.cell, x, top, width, items, p_type, lvt)
+        self.strips.append(strip)
+        return strip
+
+    def tie(self, strip, number, lane, metal=True):
+        y = strip.contact_y(number)
+        box(self.cell, "li", min(lane - 0.085, strip.x0 + 0.1), y - 0.085, max(lane + 0.085, strip.x1 - 0.1), y + 0.085)
+        if metal:
+            mcon(self.cell, lane, y)
+        return y
+
+    def pad(self, strip, number, pad_x, metal=True):
+        y0, y1 = strip.gate_y(number)
+        clearance = 0.32 if strip.p_type else 0.275
+        assert pad_x >= strip.x1 + clearance - 1e-6 or pad_x <= strip.x0 - clearance + 1e-6, (pad_x, strip.box)
+        edge = strip.x1 if pad_x > strip.x1 else strip.x0
+        box(self.cell, "poly", edge, y0, pad_x, y1)
+        y = (y0 + y1) / 2
+        poly_pad(self.cell, pad_x, y)
+        if metal:
+            mcon(self.cell, pad_x, y)
+        return y
+
+    def tap(self, x, y, p_type):
+        box(self.cell, "tap", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        li_contact_column(self.cell, x, y - 0.25, y + 0.25)
+        self.taps.append(((x - 0.25, y - 0.25, x + 0.25, y + 0.25), p_type))
+
+    def lane(self, net, y0, y1):
+        x = LANES[net]
+        box(self.cell, "met1", x - 0.115, min(y0, y1) - 0.145, x + 0.115, max(y0, y1) + 0.145)
+
+    def rail(self, y, vias):
+        box(self.cell, "met2", 0, y - 0.13, CELL_WIDTH, y + 0.13)
+        for x in vias:
+            via(self.cell, x, y)
+
+    def implants(self):
+        for name, p_type in (("psdm", True), ("nsdm", False)):
+            own = [grown(s.box, 0.125) for s in self.strips if s.p_type == p_type]
+            own += [grown(b, 0.125) for b, tap_p in self.taps if tap_p == p_type]
+            other = [grown(s.box, 0.125) for s in self.strips if s.p_type != p_type]
+            other += [grown(b, 0.125) for b, tap_p in self.taps if tap_p != p_type]
+            for x0, y0, x1, y1 in merge_close(own, 0.38, other):
+                box(self.cell, name, x0, y0, x1, y1)
+
+
+def grown(shape, margin):
+    x0, y0, x1, y1 = shape
+    return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def gap_between(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return max(dx, dy)
+
+
+def merge_close(boxes, spacing, forbidden):
+    """Joins boxes closer than spacing into their bounding box, unless that box would cover a forbidden one."""
+    boxes = list(boxes)
+    merged = True
+    while merged:
+        merged = False
+        for i in range(len(boxes)):
+            for j in range(i + 1, len(boxes)):
+                a, b = boxes[i], boxes[j]
+                if gap_between(a, b) >= spacing:
+                    continue
+                joined = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+                if any(gap_between(joined, f) <= 0 and not (f[2] <= joined[0] or f[0] >= joined[2] or f[3] <= joined[1] or f[1] >= joined[3]) for f in forbidden):
+                    continue
+                boxes[j] = joined
+                del boxes[i]
+                merged = True
+                break
+            if merged:
+                break
+    return boxes
+
+
+def merge_npc(cell):
+    # Pads on neighbouring gates come closer than the 0.27 um npc spacing, so they share one opening
+    shapes = cell.shapes(layer["npc"])
+    boxes = [(s.box.left * 0.001, s.box.bottom * 0.001, s.box.right * 0.001, s.box.top * 0.001) for s in shapes.each()]
+    shapes.clear()
+    for x0, y0, x1, y1 in merge_close(boxes, 0.27, []):
+        box(cell, "npc", x0, y0, x1, y1)
+
+
+def draw_periphery(cell):
+    top = Periphery(cell)
+    lane_ends = {}
+
+    def reach(net, y):
+        low, high = lane_ends.get(net, (y, y))
+        lane_ends[net] = (min(low, y), max(high, y))
+
+    # BITLINE PRECHARGE
+    # Each bitline drain sits 0.285 um of li from its track, on both sides of both pairs.
+    y = -0.7
+    pre_rbl = top.strip(5.0, y, 1.0, ["c", 0.35, "c"], True)
+    pre_wbl = top.strip(0.75, y, 1.0, ["c", 0.35, "c"], True)
+    equ = top.strip(5.79, pre_rbl.bottom - ISLAND_GAP, 0.42, ["c", 0.35, "c"], True)
+    pre_rblb = top.strip(4.6, equ.bottom - ISLAND_GAP, 1.0, ["c", 0.35, "c"], True)
+    pre_wblb = top.strip(1.125, pre_rblb.top, 1.0, ["c", 0.35, "c"], True)
+    upper_vdd = top.tie(pre_rbl, 0, 5.25)
+    top.tie(pre_wbl, 0, 1.4)
+    lower_vdd = top.tie(pre_rblb, 1, 5.0)
+    top.tie(pre_wblb, 1, 1.6)
+    for strip, number, net in ((pre_rbl, 1, "rbl"), (equ, 0, "rbl"), (equ, 1, "rblb"), (pre_rblb, 0, "rblb"),
+                               (pre_wbl, 1, "wbl"), (pre_wblb, 0, "wblb")):
+        top.tie(strip, number, LANES[net])
+    for strip in (pre_rbl, equ, pre_rblb):
+        reach("pre_n", top.pad(strip, 0, LANES["pre_n"]))
+    for strip in (pre_wbl, pre_wblb):
+        reach("wpre_n", top.pad(strip, 0, LANES["wpre_n"]))
+    spine_tap_y = (equ.top + equ.bottom) / 2
+    top.tap(LANES["vdd_spine"], spine_tap_y, False)
+    mcon(cell, LANES["vdd_spine"], spine_tap_y)
+    top.rail(upper_vdd, [1.4, LANES["vdd_spine"], 5.25])
+    top.rail(lower_vdd, [1.6, LANES["vdd_spine"], 5.0])
+    pre_n_y, wpre_n_y = -1.7, -2.6
+    top.rail(pre_n_y, [LANES["pre_n"]])
+    top.rail(wpre_n_y, [LANES["wpre_n"]])
+    for net in ("pre_n", "wpre_n"):
+        top.lane(net, *lane_ends[net])
+    bitline_bottom = pre_wblb.contact_y(0)
+    top.lane("wbl", 0, bitline_bottom)
+    top.lane("wblb", 0, bitline_bottom)
+    precharge_strips = [pre_rbl, pre_wbl, equ, pre_rblb, pre_wblb]
+    precharge_bottom = pre_rblb.bottom
+    box(cell, "nwell", 0, precharge_bottom - 0.18, CELL_WIDTH, y + 0.25)
+    box(cell, "lvtn", 0.75 - 0.18, precharge_bottom - 0.18, 6.21 + 0.18, y + 0.18)
+    reach("vdd_spine", upper_vdd)
+
+    # INPUT PAIR
+    width = 1.5
+    x = STRIP_RIGHT - width
+    y = precharge_bottom - WELL_GAP
+    dummy_top = top.strip(x, y, width, ["c", 0.5, "c"], False, lvt=False)
+    islands = []
+    y = dummy_top.bottom - ISLAND_GAP
+    for node_nets, gate_nets in PAIR_ISLANDS:
+        island = top.strip(x, y, width, ["c", 0.5, "c", 0.5, "c"], False, lvt=False)
+        for number, net in enumerate(node_nets):
+            reach(net, top.tie(island, number, LANES[net]))
         for number, net in enumerate(gate_nets):
-            start, stop = row.gates[number]
-            middle = (start + stop) / 2
-            if n_type:
-                box(cell, "poly", start, align_y, stop, pad_y + 0.165)
-            else:
-                box(cell, "poly", start, pad_y - 0.165, stop, align_y)
-            poly_pad(cell, middle, pad_y)
-            mcon(cell, middle, pad_y)
-            gate_channel.stub(net, middle, pad_y)
-        if lvt and previous_lvt:
-            lvt_runs[-1].append((row.x0, row.x1, y0, y0 + width))
-        elif lvt:
-            lvt_runs.append([(row.x0, row.x1, y0, y0 + width)])
-        extent.append((row.x0, row.x1, y0, y0 + width))
-        previous_lvt = lvt
-        x = row.x1
-    for run in lvt_runs:
-        box(cell, "lvtn", run[0][0] - 0.18, min(e[2] for e in run) - 0.18, run[-1][1] + 0.18, max(e[3] for e in run) + 0.18)
-    left, right = extent[0][0], extent[-1][1]
-    box(cell, "npc", left - 0.1, pad_y - 0.185, right + 0.1, pad_y + 0.185)
-    return left, right, min(e[2] for e in extent), max(e[3] for e in extent)
+            reach(net, top.pad(island, number, LANES[net]))
+        islands.append(island)
+        y = island.bottom - ISLAND_GAP
+    dummy_bottom = top.strip(x, y, width, ["c", 0.5, "c"], False, lvt=False)
+    dummy_pad_x = x - 0.275
+    for dummy in (dummy_top, dummy_bottom):
+        for number in (0, 1):
+            reach("vss", top.tie(dummy, number, LANES["vss"]))
+            top.tie(dummy, number, dummy_pad_x, metal=False)
+        top.pad(dummy, 0, dummy_pad_x, metal=False)
+        box(cell, "li", dummy_pad_x - 0.085, dummy.contact_y(1), dummy_pad_x + 0.085, dummy.contact_y(0))
+    sense_tap = (2.25, dummy_top.contact_y(0) - 0.165)
+    top.tap(*sense_tap, True)
+    box(cell, "li", sense_tap[0] - 0.085, dummy_top.contact_y(0) - 0.085, dummy_pad_x, dummy_top.contact_y(0) + 0.085)
+    bitline_bottom = min(lane_ends["rbl"][0], lane_ends["rblb"][0])
+    top.lane("rbl", 0, bitline_bottom)
+    top.lane("rblb", 0, bitline_bottom)
 
+    # TAIL AND N LATCH
+    width = 2.0
+    x = STRIP_RIGHT - width
+    y = dummy_bottom.bottom - VT_GAP
+    tail = top.strip(x, y, width, ["c", 0.15, "c"], False)
+    reach("tail", top.tie(tail, 0, LANES["tail"]))
+    reach("vss", top.tie(tail, 1, LANES["vss"]))
+    reach("sae", top.pad(tail, 0, LANES["sae"]))
+    latch_n = top.strip(x, tail.bottom - ISLAND_GAP, width, ["c", 0.5, "c"], False)
+    reach("outn", top.tie(latch_n, 0, LANES["outn"]))
+    reach("dp", top.tie(latch_n, 1, LANES["dp"]))
+    reach("outp", top.pad(latch_n, 0, LANES["outp"]))
+    latch_p_side = top.strip(x, latch_n.bottom - ISLAND_GAP, width, ["c", 0.5, "c"], False)
+    reach("dn", top.tie(latch_p_side, 0, LANES["dn"]))
+    reach("outp", top.tie(latch_p_side, 1, LANES["outp"]))
+    reach("outn", top.pad(latch_p_side, 0, LANES["outn"]))
+    sae_y = tail.bottom - 0.1
+    top.rail(sae_y, [LANES["sae"]])
+    reach("sae", sae_y)
 
-def draw_periphery(cell, x_start, x_links):
-    p_channel = Channel(cell, P_TRUNKS, -0.4)
-    p_bottom = p_channel.bottom - 0.4 - 2.0
-    p_gate_channel = Channel(cell, P_GATE_TRUNKS, p_bottom - 0.32 - 0.45)
-    n_gate_channel = Channel(cell, N_GATE_TRUNKS, p_gate_channel.bottom - TRUNK_PITCH)
-    n_top = n_gate_channel.bottom - 0.45 - 0.275
-    n_channel = Channel(cell, N_TRUNKS, n_top - 2.0 - 0.4)
+    # P LATCH, AMPLIFIER PRECHARGE AND OUTPUT PULL-UPS
+    y = latch_p_side.bottom - WELL_GAP
+    well_top = y + 0.18
+    latch = top.strip(x, y, width, ["c", 0.5, "c", 0.5, "c"], True)
+    reach("outn", top.tie(latch, 0, LANES["outn"]))
+    reach("vdd", top.tie(latch, 1, LANES["vdd"]))
+    reach("outp", top.tie(latch, 2, LANES["outp"]))
+    reach("outp", top.pad(latch, 0, LANES["outp"]))
+    reach("outn", top.pad(latch, 1, LANES["outn"]))
+    width = 0.6
+    pre_out = top.strip(STRIP_RIGHT - width, latch.bottom - ISLAND_GAP, width, ["c", 0.35, "c", 0.35, "c"], True)
+    reach("outn", top.tie(pre_out, 0, LANES["outn"]))
+    reach("vdd", top.tie(pre_out, 1, LANES["vdd"]))
+    reach("outp", top.tie(pre_out, 2, LANES["outp"]))
+    for number in (0, 1):
+        reach("sae", top.pad(pre_out, number, LANES["sae"]))
+    width = 0.42
+    pre_d = top.strip(STRIP_RIGHT - width, pre_out.bottom - ISLAND_GAP, width, ["c", 0.35, "c", 0.35, "c"], True)
+    # dn's li runs as far as dp's, so the two carry the same strap
+    reach("dp", top.tie(pre_d, 0, LANES["dp"]))
+    reach("vdd", top.tie(pre_d, 1, LANES["vdd"]))
+    reach("dn", top.tie(pre_d, 2, LANES["dn"]))
+    top.tie(pre_d, 2, LANES["dp"], metal=False)
+    for number in (0, 1):
+        reach("sae", top.pad(pre_d, number, LANES["sae"]))
+    width = 1.26
+    pull_up = top.strip(STRIP_RIGHT - width, pre_d.bottom - ISLAND_GAP, width, ["c", 0.35, ("c", 0.3), 0.35, "c"], True)
+    reach("set", top.tie(pull_up, 0, LANES["set"]))
+    vdd_y = top.tie(pull_up, 1, LANES["vdd"])
+    reach("vdd", vdd_y)
+    reach("reset", top.tie(pull_up, 2, LANES["reset"]))
+    reach("outn", top.pad(pull_up, 0, LANES["outn"]))
+    reach("outp", top.pad(pull_up, 1, LANES["outp"]))
+    # The n tap sits left of the spine, so that one p implant can cover the whole band
+    top.tap(LANES["vdd_spine"] - 0.6, vdd_y, False)
+    box(cell, "li", LANES["vdd_spine"] - 0.685, vdd_y - 0.085, LANES["vdd_spine"] + 0.085, vdd_y + 0.085)
+    mcon(cell, LANES["vdd_spine"], vdd_y)
+    top.rail(vdd_y, [LANES["vdd_spine"], LANES["vdd"]])
+    reach("vdd_spine", vdd_y)
+    well_bottom = min(pull_up.bottom, vdd_y - 0.25) - 0.18
+    box(cell, "nwell", 0, well_bottom, CELL_WIDTH, well_top)
+    box(cell, "lvtn", 3.3 - 0.18, pull_up.bottom - 0.18, STRIP_RIGHT + 0.18, tail.top + 0.18)
 
-    # TAPS
-    ntap_x = x_start + 0.25
-    box(cell, "tap", ntap_x - 0.25, p_bottom, ntap_x + 0.25, p_bottom + 0.5)
-    li_contact_column(cell, ntap_x, p_bottom, p_bottom + 0.5)
-    mcon(cell, ntap_x, p_bottom + 0.25)
-    p_channel.stub("vdd", ntap_x, p_bottom + 0.25)
-    ptap_x = x_start + 0.25
-    box(cell, "tap", ptap_x - 0.25, n_top - 0.5, ptap_x + 0.25, n_top)
-    li_contact_column(cell, ptap_x, n_top - 0.5, n_top)
-    mcon(cell, ptap_x, n_top - 0.25)
-    n_channel.stub("vss", ptap_x, n_top - 0.25)
+    # OUTPUT PULL-DOWNS
+    width = 0.42
+    pull_down = top.strip(STRIP_RIGHT - width, well_bottom - 0.34 - 0.01, width,
+                          ["c", 0.15, ("c", 0.5), 0.15, "c"], False, lvt=False)
+    reach("set", top.tie(pull_down, 0, LANES["set"]))
+    reach("vss", top.tie(pull_down, 1, LANES["vss"]))
+    reach("reset", top.tie(pull_down, 2, LANES["reset"]))
+    reach("outn", top.pad(pull_down, 0, LANES["outn"]))
+    reach("outp", top.pad(pull_down, 1, LANES["outp"]))
+    bottom_tap_y = pull_down.bottom - 0.55
+    top.tap(LANES["vss"], bottom_tap_y, True)
+    mcon(cell, LANES["vss"], bottom_tap_y)
+    reach("vss", bottom_tap_y)
+    bottom = bottom_tap_y - 0.5
+    reach("set", bottom + 0.145)
+    reach("reset", bottom + 0.145)
 
-    # DEVICE ROWS
-    p_left, p_right, _, p_top = draw_islands(cell, x_start + 1.1, P_ISLANDS, p_bottom, False, p_channel, p_gate_channel)
-    n_left, n_right, n_bottom, _ = draw_islands(cell, x_start + 1.1, N_ISLANDS, n_top, True, n_channel, n_gate_channel)
+    # LANES
+    # dp and dn straps span the same rows
+    low = min(lane_ends["dp"][0], lane_ends["dn"][0])
+    high = max(lane_ends["dp"][1], lane_ends["dn"][1])
+    lane_ends["dp"] = lane_ends["dn"] = (low, high)
+    lane_ends["vss"] = (lane_ends["vss"][0], 0)
+    for net in ("dp", "dn", "tail", "vdd", "outn", "outp", "set", "reset", "vss", "sae", "vdd_spine"):
+        top.lane(net, *lane_ends[net])
 
-    # WELLS AND IMPLANTS
-    split = x_start + 0.8
-    box(cell, "nwell", x_start - 0.18, p_bottom - 0.5, p_right + 0.3, p_top + 0.3)
-    box(cell, "nsdm", x_start - 0.125, p_bottom - 0.125, split, p_bottom + 0.625)
-    box(cell, "psdm", split, p_bottom - 0.125, p_right + 0.125, p_top + 0.125)
-    box(cell, "psdm", x_start - 0.125, n_top - 0.625, split, n_top + 0.125)
-    box(cell, "nsdm", split, n_bottom - 0.125, n_right + 0.125, n_top + 0.125)
-
-    # LINKS BETWEEN CHANNELS
-    channels = [p_channel, p_gate_channel, n_gate_channel, n_channel]
-    link_x = {}
-    for index, net in enumerate(LINKS):
-        x = x_links + index * TRUNK_PITCH
-        link_x[net] = x
-        levels = [channel.y[net] for channel in channels if net in channel.y]
-        for channel in channels:
-            if net in channel.y:
-                via(cell, x, channel.y[net])
-                channel.reach(net, x)
-        box(cell, "met1", x - 0.115, min(levels) - 0.17, x + 0.115, max(levels) + 0.17)
-
-    # dp and dn get straps of equal length in every channel
-    for channel in channels:
-        if "dp" in channel.span:
-            low = min(channel.span["dp"][0], channel.span["dn"][0])
-            high = max(channel.span["dp"][1], channel.span["dn"][1])
-            channel.span["dp"] = [low, high]
-            channel.span["dn"] = [low, high]
-    for channel in channels:
-        channel.draw()
-    return channels, link_x, n_channel.bottom
+    top.implants()
+    merge_npc(cell)
+    return {"pre_n": pre_n_y, "wpre_n": wpre_n_y, "sae0": sae_y, "vdd": vdd_y, "bottom": bottom}
 
 
 CELL_PORTS = {"rwl": ("met2", RWL_Y), "wwl": ("met2", WWL_Y)}
@@ -420,8 +586,6 @@ CELL_PORTS = {"rwl": ("met2", RWL_Y), "wwl": ("met2", WWL_Y)}
 # TILE
 ROWS = 4
 COLUMNS = 2
-PERIPHERY_X = 1.3
-LINK_X = 16.5
 
 
 def draw_tile(bitcell):
@@ -431,18 +595,7 @@ def draw_tile(bitcell):
             tile.insert(db.CellInstArray(bitcell.cell_index(), db.Trans(db.Vector(snap(column * CELL_WIDTH), snap(row * CELL_HEIGHT)))))
     top = ROWS * CELL_HEIGHT
     right = COLUMNS * CELL_WIDTH
-    channels, link_x, bottom = draw_periphery(tile, PERIPHERY_X, LINK_X)
-    p_channel, p_gate_channel, n_gate_channel, n_channel = channels
-
-    # column 0 bitlines run down to their trunks
-    # wbl lands left of its track, clear of wblb going past
-    for net, shift in (("rbl", 0), ("rblb", 0), ("wbl", -0.1), ("wblb", 0)):
-        x = TRACKS[net]
-        y = p_channel.y[net]
-        box(tile, "met1", x - 0.115, y - 0.17, x + 0.115, 0)
-        box(tile, "met1", x + shift - 0.14, y - 0.17, x + 0.115, y + 0.17)
-        via(tile, x + shift, y)
-        p_channel.reach(net, x + shift)
+    rails = draw_periphery(tile)
 
     # SUPPLY STRAPS ABOVE ROW 3
     vdda_y, vss_y = top + 0.4, top + 0.82
@@ -452,12 +605,8 @@ def draw_tile(bitcell):
             x = TRACKS[net] + offset
             box(tile, "met1", x - 0.115, top, x + 0.115, y + 0.17)
             via(tile, x, y)
-    box(tile, "met2", TRACKS["vdda"] - 0.16, vdda_y - 0.13, TRACKS["vdda"] + CELL_WIDTH + 0.16, vdda_y + 0.13)
-    vss_link = link_x["vss"]
-    box(tile, "met2", TRACKS["vss"] - 0.16, vss_y - 0.13, vss_link + 0.16, vss_y + 0.13)
-    via(tile, vss_link, vss_y)
-    box(tile, "met1", vss_link - 0.115, n_channel.y["vss"], vss_link + 0.115, vss_y + 0.17)
-    p_channel.draw()
+    for net, y in (("vdda", vdda_y), ("vss", vss_y)):
+        box(tile, "met2", TRACKS[net] - 0.16, y - 0.13, TRACKS[net] + CELL_WIDTH + 0.16, y + 0.13)
 
     # PORT LABELS
     for row in range(ROWS):
@@ -468,11 +617,11 @@ def draw_tile(bitcell):
             label(tile, "met1_label", f"{net}{column}", TRACKS[net] + column * CELL_WIDTH, top - CELL_HEIGHT / 2)
     label(tile, "met1_label", "vdda", TRACKS["vdda"], top - CELL_HEIGHT / 2)
     label(tile, "met1_label", "vss", TRACKS["vss"], top - CELL_HEIGHT / 2)
-    ports = [(p_channel, "vdd", "vdd"), (p_gate_channel, "pre_n", "pre_n"), (p_gate_channel, "wpre_n", "wpre_n"),
-             (p_gate_channel, "sae", "sae0"), (n_channel, "set", "set0"), (n_channel, "reset", "reset0")]
-    for channel, net, text in ports:
-        label(tile, "met2_label", text, channel.span[net][0], channel.y[net])
-    box(tile, "boundary", 0, bottom - 0.4, link_x["vss"] + 0.4, vss_y + 0.4)
+    for net in ("pre_n", "wpre_n", "sae0", "vdd"):
+        label(tile, "met2_label", net, 0.3, rails[net])
+    for net in ("set", "reset"):
+        label(tile, "met1_label", f"{net}0", LANES[net], rails["bottom"] + 0.1)
+    box(tile, "boundary", 0, rails["bottom"], right, vss_y + 0.4)
     return tile
 
 
