@@ -450,7 +450,6 @@ def draw_periphery(cell):
     bitline_bottom = pre_wblb.contact_y(0)
     top.lane("wbl", 0, bitline_bottom)
     top.lane("wblb", 0, bitline_bottom)
-    precharge_strips = [pre_rbl, pre_wbl, equ, pre_rblb, pre_wblb]
     precharge_bottom = pre_rblb.bottom
     box(cell, "nwell", 0, precharge_bottom - 0.18, CELL_WIDTH, y + 0.25)
     box(cell, "lvtn", 0.75 - 0.18, precharge_bottom - 0.18, 6.21 + 0.18, y + 0.18)
@@ -461,7 +460,6 @@ def draw_periphery(cell):
     x = STRIP_RIGHT - width
     y = precharge_bottom - WELL_GAP
     dummy_top = top.strip(x, y, width, ["c", 0.5, "c"], False, lvt=False)
-    islands = []
     y = dummy_top.bottom - ISLAND_GAP
     for node_nets, gate_nets in PAIR_ISLANDS:
         island = top.strip(x, y, width, ["c", 0.5, "c", 0.5, "c"], False, lvt=False)
@@ -469,7 +467,6 @@ def draw_periphery(cell):
             reach(net, top.tie(island, number, LANES[net]))
         for number, net in enumerate(gate_nets):
             reach(net, top.pad(island, number, LANES[net]))
-        islands.append(island)
         y = island.bottom - ISLAND_GAP
     dummy_bottom = top.strip(x, y, width, ["c", 0.5, "c"], False, lvt=False)
     dummy_pad_x = x - 0.275

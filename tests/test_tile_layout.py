@@ -33,6 +33,27 @@ def test_cell_pitch(tile):
     assert cell.dbbox().width() <= 6.4 + 1e-6
 
 
+def test_outline_is_two_columns_wide(tile):
+    top = tile.cell("sacram_tile")
+    outlines = [shape.box for shape in top.shapes(tile.layer(235, 4)).each()]
+    assert len(outlines) == 1
+    assert (outlines[0].left, outlines[0].right) == (0, 12800)
+    assert outlines[0].bottom < -20000
+
+
+def test_periphery_inside_column_0(tile):
+    top = tile.cell("sacram_tile")
+    drawn = [(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (93, 44), (94, 20), (125, 44), (95, 20)]
+    below_array = 0
+    for number, datatype in drawn:
+        for shape in top.shapes(tile.layer(number, datatype)).each():
+            box = shape.bbox()
+            if box.top <= 0:
+                below_array += 1
+                assert 0 <= box.left and box.right <= 6400, (number, datatype, box)
+    assert below_array > 100
+
+
 def test_every_port_labelled_on_metal(tile):
     top = tile.cell("sacram_tile")
     labels = set()
