@@ -52,3 +52,25 @@ The `q` latches open with the sense window, before the sense amplifiers of the a
 ## Access time read long by the time step
 
 The model's development runs showed the access deck's 2 ns time-step limit letting ngspice step 300 to 450 ps across the `q` edges, so the interpolated crossings read 8.96 ns at tt against 8.46 ns with a 0.1 ns limit. The access stimulus now limits the step to 0.2 ns, which gives 8.58 ns at about twice the CPU time.
+
+## Tile layout: rule failures on the way to a clean drawing
+
+The first drawings of the tile failed these checks, each fixed in `layout/sacram_tile.py`:
+
+- A poly bridge joining the pull-down and read-drive gates left two concave corners 0.127 um apart (poly.1a). The bridge now starts 0.3 um inside the wide gate.
+- The poly-pad li, drawn vertically, came within 0.16 um corner to corner of the wbl contact's li (li.3). The pad li is drawn horizontally.
+- Taps running to the cell edge broke the 0.18 um n-well enclosure (diff/tap.10). They stop 0.2 um short of the edge.
+- A separate lvtn box on each lvt island, with 0.4 um gaps, failed lvtn.2. One lvtn box covers each run of lvt islands.
+- The wbl via pad came within 0.095 um of the wblb track (met1.2). The via moved 0.1 um left.
+- Dummy gates on vss with only their source and drain shorted were kept by LVS, which drops a dummy only when its gate, source and drain share one net. The dummies now sit on their own diffusion with every terminal on vss.
+- In the pitch-matched periphery the tap implants came out of the wrong kind (an n tap outside the n-well, floating wells in LVS). Each tap now takes the implant of its own kind.
+- An li bar from a p tap started at the tap's centre and left a notch under 0.17 um. It starts at the tap's li edge.
+- A tap's n implant split the p implants of its band below the 0.38 um psdm spacing. The tap moved 0.6 um left and joins the vdd spine in li.
+
+## Sense periphery wider than its column
+
+The first drawn periphery of column 0 was channel-routed under and beside the two columns, 16 um wide against a 6.4 um column pitch, and put about 11 fF of straps on each read bitline. Every column carries its own sense amplifier, so that drawing could not be stepped across the array. The precharge, input pair, latch and output devices are now stacked down column 0 within its width, and the tile is 12.8 by 52.65 um. The read bitlines fell from 16.4 fF to 9.5 fF (rbl0) and 7.9 fF (rblb0) in the tile.
+
+## Systematic offset of the drawn sense amplifier
+
+On the first drawn tile the sense-offset deck gave 44.5 mV of offset at tt with no mismatch, against 0.02 mV on the schematic. The set rail ran beside dn (1.9 fF), and dp and dn, outn and outp and the tail coupled unequally to their neighbours. The pitch-matched drawing brought it to -3.3 mV at tt, -2.3 mV at ss_cold and -1.4 mV at fs_hot.
