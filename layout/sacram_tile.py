@@ -258,20 +258,23 @@ def draw_bitcell():
 LANES = {
     "wbl": TRACKS["wbl"], "wblb": TRACKS["wblb"], "rblb": TRACKS["rblb"], "rbl": TRACKS["rbl"],
     "vss": TRACKS["vss"], "wpre_n": 2.5, "vdd_spine": 3.15, "pre_n": 3.9,
-    "sae": 2.7, "dp": 3.955, "dn": 4.755, "tail": 5.155, "vdd": 5.155,
-    "outn": 5.8, "outp": 6.2, "set": 3.955, "reset": 4.755,
 }
-STRIP_RIGHT = 5.3
 ISLAND_GAP = 0.27
 WELL_GAP = 0.55   # n-diffusion 0.34 outside the n-well, p-diffusion 0.18 inside
 VT_GAP = 0.6
 
-# The input pair halves run A B B A down the column (A on rbl, B on rblb), each half with its own
-# drain. The dummies at both ends sit on their own diffusion with every terminal on vss.
-PAIR_ISLANDS = [
-    (["dp", "tail", "dn"], ["rbl", "rblb"]),
-    (["dn", "tail", "dp"], ["rblb", "rbl"]),
+# SENSE AMPLIFIER HALVES
+# Lanes of the rbl half; the rblb half has them at 6.4 - x. Tail, sae and the n-well tap sit on the axis.
+AXIS = CELL_WIDTH / 2
+SIDE_LANES = {"cross_drain": 3.6, "vss": 4.0, "drain": 4.4, "vdd": 4.8, "rail": 5.2, "out": 5.75, "bit": 6.2}
+SIDES = [
+    {"sign": 1, "bit": "rbl", "drain": "dp", "out": "outn", "rail": "set"},
+    {"sign": -1, "bit": "rblb", "drain": "dn", "out": "outp", "rail": "reset"},
 ]
+
+
+def side_x(sign, x):
+    return x if sign > 0 else CELL_WIDTH - x
 
 
 class Frame:
@@ -347,6 +350,10 @@ class Periphery:
         box(self.cell, "tap", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         li_contact_column(self.cell, x, y - 0.25, y + 0.25)
         self.taps.append(((x - 0.25, y - 0.25, x + 0.25, y + 0.25), p_type))
+
+    def side_strip(self, sign, x, top, width, items, p_type, lvt=True):
+        left = x if sign > 0 else CELL_WIDTH - x - width
+        return self.strip(left, top, width, items, p_type, lvt)
 
     def lane(self, net, y0, y1):
         x = LANES[net]
@@ -454,123 +461,188 @@ def draw_periphery(cell):
     box(cell, "nwell", 0, precharge_bottom - 0.18, CELL_WIDTH, y + 0.25)
     box(cell, "lvtn", 0.75 - 0.18, precharge_bottom - 0.18, 6.21 + 0.18, y + 0.18)
     reach("vdd_spine", upper_vdd)
+    reach("vdd_spine", lower_vdd)
+
+    # SENSE AMPLIFIER
+    # The rbl half is drawn in its own coordinates and mirrored about the column's centre line for
+    # the rblb half. Wires that cross the axis run on met2, each side at its own level.
+    runs = {}
+
+    def run(net, x, y):
+        low, high = runs.get((net, x), (y, y))
+        runs[(net, x)] = (min(low, y), max(high, y))
+
+    def cross(net, x0, x1, y):
+        via(cell, x0, y)
+        via(cell, x1, y)
+        box(cell, "met2", x0, y - 0.13, x1, y + 0.13)
+
+    y = precharge_bottom - WELL_GAP
+    rblb_jog_y = lower_vdd - 0.4
+    vss_top_y = rblb_jog_y - 0.45
+    cross("rblb", TRACKS["rblb"], side_x(-1, SIDE_LANES["bit"]), rblb_jog_y)
+    top.rail(vss_top_y, [side_x(side["sign"], SIDE_LANES["vss"]) for side in SIDES])
+    for side in SIDES:
+        run("vdd", side_x(side["sign"], SIDE_LANES["vdd"]), lower_vdd)
+        run(side["bit"], side_x(side["sign"], SIDE_LANES["bit"]), rblb_jog_y if side["sign"] < 0 else 0)
+    run("rblb", TRACKS["rblb"], 0)
+    run("rblb", TRACKS["rblb"], rblb_jog_y)
+
+    # DUMMIES ABOVE THE PAIR
+    def dummy_row(y):
+        strips = []
+        for side in SIDES:
+            sign = side["sign"]
+            dummy = top.side_strip(sign, 3.45, y, 1.5, ["c", 0.5, "c"], False, lvt=False)
+            pad_x = side_x(sign, 4.95 + 0.275)
+            for number in (0, 1):
+                run("vss", side_x(sign, SIDE_LANES["vss"]), top.tie(dummy, number, side_x(sign, SIDE_LANES["vss"])))
+                top.tie(dummy, number, pad_x, metal=False)
+            top.pad(dummy, 0, pad_x, metal=False)
+            box(cell, "li", pad_x - 0.085, dummy.contact_y(1), pad_x + 0.085, dummy.contact_y(0))
+            strips.append(dummy)
+        return strips
+
+    dummies_top = dummy_row(y)
+    box(cell, "met1", SIDE_LANES["vss"] - 0.115, vss_top_y - 0.145, LANES["vss"] + 0.115, dummies_top[0].contact_y(0) + 0.145)
+    for side in SIDES:
+        tap_x = side_x(side["sign"], 5.8)
+        tap_y = (dummies_top[0].top + dummies_top[0].bottom) / 2
+        top.tap(tap_x, tap_y, True)
+        pad_x = side_x(side["sign"], 4.95 + 0.275)
+        box(cell, "li", min(pad_x, tap_x), tap_y - 0.085, max(pad_x, tap_x), tap_y + 0.085)
 
     # INPUT PAIR
-    width = 1.5
-    x = STRIP_RIGHT - width
-    y = precharge_bottom - WELL_GAP
-    dummy_top = top.strip(x, y, width, ["c", 0.5, "c"], False, lvt=False)
-    y = dummy_top.bottom - ISLAND_GAP
-    for node_nets, gate_nets in PAIR_ISLANDS:
-        island = top.strip(x, y, width, ["c", 0.5, "c", 0.5, "c"], False, lvt=False)
-        for number, net in enumerate(node_nets):
-            reach(net, top.tie(island, number, LANES[net]))
-        for number, net in enumerate(gate_nets):
-            reach(net, top.pad(island, number, LANES[net]))
-        y = island.bottom - ISLAND_GAP
-    dummy_bottom = top.strip(x, y, width, ["c", 0.5, "c"], False, lvt=False)
-    dummy_pad_x = x - 0.275
-    for dummy in (dummy_top, dummy_bottom):
-        for number in (0, 1):
-            reach("vss", top.tie(dummy, number, LANES["vss"]))
-            top.tie(dummy, number, dummy_pad_x, metal=False)
-        top.pad(dummy, 0, dummy_pad_x, metal=False)
-        box(cell, "li", dummy_pad_x - 0.085, dummy.contact_y(1), dummy_pad_x + 0.085, dummy.contact_y(0))
-    sense_tap = (2.25, dummy_top.contact_y(0) - 0.165)
-    top.tap(*sense_tap, True)
-    box(cell, "li", sense_tap[0] - 0.085, dummy_top.contact_y(0) - 0.085, dummy_pad_x, dummy_top.contact_y(0) + 0.085)
-    bitline_bottom = min(lane_ends["rbl"][0], lane_ends["rblb"][0])
-    top.lane("rbl", 0, bitline_bottom)
-    top.lane("rblb", 0, bitline_bottom)
+    # Cross-quad: each side's island holds its own half on top and the other side's half below, so
+    # the islands read rbl, rblb down the right and rblb, rbl down the left.
+    y = dummies_top[0].bottom - ISLAND_GAP
+    pair = {}
+    for side in SIDES:
+        sign = side["sign"]
+        other = SIDES[1] if sign > 0 else SIDES[0]
+        island = top.side_strip(sign, 3.45, y, 1.5, ["c", 0.5, "c", 0.5, "c"], False, lvt=False)
+        pair[sign] = island
+        run(side["drain"], side_x(sign, SIDE_LANES["drain"]), top.tie(island, 0, side_x(sign, SIDE_LANES["drain"])))
+        tail_y = top.tie(island, 1, AXIS, metal=False)
+        run(side["bit"], side_x(sign, SIDE_LANES["bit"]), top.pad(island, 0, side_x(sign, SIDE_LANES["bit"])))
 
-    # TAIL AND N LATCH
-    width = 2.0
-    x = STRIP_RIGHT - width
-    y = dummy_bottom.bottom - VT_GAP
-    tail = top.strip(x, y, width, ["c", 0.15, "c"], False)
-    reach("tail", top.tie(tail, 0, LANES["tail"]))
-    reach("vss", top.tie(tail, 1, LANES["vss"]))
-    reach("sae", top.pad(tail, 0, LANES["sae"]))
-    latch_n = top.strip(x, tail.bottom - ISLAND_GAP, width, ["c", 0.5, "c"], False)
-    reach("outn", top.tie(latch_n, 0, LANES["outn"]))
-    reach("dp", top.tie(latch_n, 1, LANES["dp"]))
-    reach("outp", top.pad(latch_n, 0, LANES["outp"]))
-    latch_p_side = top.strip(x, latch_n.bottom - ISLAND_GAP, width, ["c", 0.5, "c"], False)
-    reach("dn", top.tie(latch_p_side, 0, LANES["dn"]))
-    reach("outp", top.tie(latch_p_side, 1, LANES["outp"]))
-    reach("outn", top.pad(latch_p_side, 0, LANES["outn"]))
-    sae_y = tail.bottom - 0.1
-    top.rail(sae_y, [LANES["sae"]])
-    reach("sae", sae_y)
+        # other drain, over to the far side
+        drain_y = top.tie(island, 2, side_x(sign, SIDE_LANES["cross_drain"]))
+        level = drain_y - (0.21 if sign > 0 else 0.61)
+        stub = side_x(sign, SIDE_LANES["cross_drain"])
+        box(cell, "met1", stub - 0.115, level, stub + 0.115, drain_y)
+        far = side_x(-sign, SIDE_LANES["drain"])
+        cross(other["drain"], stub, far, level)
+        run(other["drain"], far, level)
+
+        # other bitline, over to the far side
+        gate_y = top.pad(island, 1, side_x(sign, SIDE_LANES["out"]))
+        level = gate_y + (0.2 if sign > 0 else -0.2)
+        stub = side_x(sign, SIDE_LANES["out"])
+        box(cell, "met1", stub - 0.115, min(level, gate_y), stub + 0.115, max(level, gate_y))
+        far = side_x(-sign, SIDE_LANES["bit"])
+        cross(other["bit"], stub, far, level)
+        run(other["bit"], far, level)
+    mcon(cell, AXIS, tail_y)
+    tail_top = tail_y
+    dummies_bottom = dummy_row(pair[1].bottom - ISLAND_GAP)
+
+    # TAIL
+    # Both halves bring their gates to one sae pad on the axis, under the strips and clear of the tail contact.
+    y = dummies_bottom[0].bottom - VT_GAP
+    for side in SIDES:
+        sign = side["sign"]
+        tail = top.side_strip(sign, 3.5, y, 1.0, ["c", 0.15, "c"], False)
+        tail_y = top.tie(tail, 0, AXIS, metal=False)
+        run("vss", side_x(sign, SIDE_LANES["vss"]), top.tie(tail, 1, side_x(sign, SIDE_LANES["vss"])))
+        gate_low, gate_high = tail.gate_y(0)
+        box(cell, "poly", AXIS, gate_low, tail.x0 if sign > 0 else tail.x1, gate_high)
+    mcon(cell, AXIS, tail_y)
+    box(cell, "met1", AXIS - 0.115, tail_y - 0.145, AXIS + 0.115, tail_top + 0.145)
+    sae_y = tail.bottom - 0.21
+    box(cell, "poly", AXIS - 0.075, sae_y, AXIS + 0.075, gate_high)
+    poly_pad(cell, AXIS, sae_y)
+    mcon(cell, AXIS, sae_y)
+    top.rail(sae_y, [AXIS])
+    run("sae", AXIS, sae_y)
+
+    # N LATCH
+    y = sae_y - 0.5
+    for side in SIDES:
+        sign = side["sign"]
+        latch_n = top.side_strip(sign, 3.45, y, 2.0, ["c", 0.5, "c"], False)
+        run(side["drain"], side_x(sign, SIDE_LANES["drain"]), top.tie(latch_n, 0, side_x(sign, SIDE_LANES["drain"])))
+        run(side["out"], side_x(sign, SIDE_LANES["out"]), top.tie(latch_n, 1, side_x(sign, SIDE_LANES["out"])))
+        run("far_" + side["out"], side_x(sign, SIDE_LANES["bit"]), top.pad(latch_n, 0, side_x(sign, SIDE_LANES["bit"])))
+
+    # OUTPUT CROSSOVER
+    # Each side's far lane (at the bit lane's place) carries the other side's output to its latch gates.
+    levels = {1: latch_n.bottom - 0.2, -1: latch_n.bottom - 0.6}
+    for side in SIDES:
+        sign = side["sign"]
+        other = SIDES[1] if sign > 0 else SIDES[0]
+        far = side_x(sign, SIDE_LANES["bit"])
+        home = side_x(-sign, SIDE_LANES["out"])
+        cross(other["out"], far, home, levels[sign])
+        run("far_" + side["out"], far, levels[sign])
+        run(other["out"], home, levels[sign])
 
     # P LATCH, AMPLIFIER PRECHARGE AND OUTPUT PULL-UPS
-    y = latch_p_side.bottom - WELL_GAP
+    y = latch_n.bottom - 0.8
     well_top = y + 0.18
-    latch = top.strip(x, y, width, ["c", 0.5, "c", 0.5, "c"], True)
-    reach("outn", top.tie(latch, 0, LANES["outn"]))
-    reach("vdd", top.tie(latch, 1, LANES["vdd"]))
-    reach("outp", top.tie(latch, 2, LANES["outp"]))
-    reach("outp", top.pad(latch, 0, LANES["outp"]))
-    reach("outn", top.pad(latch, 1, LANES["outn"]))
-    width = 0.6
-    pre_out = top.strip(STRIP_RIGHT - width, latch.bottom - ISLAND_GAP, width, ["c", 0.35, "c", 0.35, "c"], True)
-    reach("outn", top.tie(pre_out, 0, LANES["outn"]))
-    reach("vdd", top.tie(pre_out, 1, LANES["vdd"]))
-    reach("outp", top.tie(pre_out, 2, LANES["outp"]))
-    for number in (0, 1):
-        reach("sae", top.pad(pre_out, number, LANES["sae"]))
-    width = 0.42
-    pre_d = top.strip(STRIP_RIGHT - width, pre_out.bottom - ISLAND_GAP, width, ["c", 0.35, "c", 0.35, "c"], True)
-    # dn's li runs as far as dp's, so the two carry the same strap
-    reach("dp", top.tie(pre_d, 0, LANES["dp"]))
-    reach("vdd", top.tie(pre_d, 1, LANES["vdd"]))
-    reach("dn", top.tie(pre_d, 2, LANES["dn"]))
-    top.tie(pre_d, 2, LANES["dp"], metal=False)
-    for number in (0, 1):
-        reach("sae", top.pad(pre_d, number, LANES["sae"]))
-    width = 1.26
-    pull_up = top.strip(STRIP_RIGHT - width, pre_d.bottom - ISLAND_GAP, width, ["c", 0.35, ("c", 0.3), 0.35, "c"], True)
-    reach("set", top.tie(pull_up, 0, LANES["set"]))
-    vdd_y = top.tie(pull_up, 1, LANES["vdd"])
-    reach("vdd", vdd_y)
-    reach("reset", top.tie(pull_up, 2, LANES["reset"]))
-    reach("outn", top.pad(pull_up, 0, LANES["outn"]))
-    reach("outp", top.pad(pull_up, 1, LANES["outp"]))
-    # The n tap sits left of the spine, so that one p implant can cover the whole band
-    top.tap(LANES["vdd_spine"] - 0.6, vdd_y, False)
-    box(cell, "li", LANES["vdd_spine"] - 0.685, vdd_y - 0.085, LANES["vdd_spine"] + 0.085, vdd_y + 0.085)
-    mcon(cell, LANES["vdd_spine"], vdd_y)
-    top.rail(vdd_y, [LANES["vdd_spine"], LANES["vdd"]])
-    reach("vdd_spine", vdd_y)
-    well_bottom = min(pull_up.bottom, vdd_y - 0.25) - 0.18
+    for side in SIDES:
+        sign = side["sign"]
+        lanes = {name: side_x(sign, x) for name, x in SIDE_LANES.items()}
+        latch_p = top.side_strip(sign, 3.45, y, 2.0, ["c", 0.5, "c"], True)
+        run(side["out"], lanes["out"], top.tie(latch_p, 0, lanes["out"]))
+        run("vdd", lanes["vdd"], top.tie(latch_p, 1, lanes["vdd"]))
+        run("far_" + side["out"], lanes["bit"], top.pad(latch_p, 0, lanes["bit"]))
+        pre_out = top.side_strip(sign, 3.6, latch_p.bottom - ISLAND_GAP, 0.6, ["c", 0.35, "c"], True)
+        run(side["out"], lanes["out"], top.tie(pre_out, 0, lanes["out"]))
+        run("vdd", lanes["vdd"], top.tie(pre_out, 1, lanes["vdd"]))
+        run("sae", AXIS, top.pad(pre_out, 0, AXIS, metal=sign > 0))
+        pre_d = top.side_strip(sign, 3.6, pre_out.bottom - ISLAND_GAP, 0.42, ["c", 0.35, "c"], True)
+        run(side["drain"], lanes["drain"], top.tie(pre_d, 0, lanes["drain"]))
+        run("vdd", lanes["vdd"], top.tie(pre_d, 1, lanes["vdd"]))
+        run("sae", AXIS, top.pad(pre_d, 0, AXIS, metal=sign > 0))
+        pull_up = top.side_strip(sign, 3.45, pre_d.bottom - ISLAND_GAP, 1.26, ["c", 0.35, "c"], True)
+        run("vdd", lanes["vdd"], top.tie(pull_up, 0, lanes["vdd"]))
+        run(side["rail"], lanes["rail"], top.tie(pull_up, 1, lanes["rail"]))
+        run(side["out"], lanes["out"], top.pad(pull_up, 0, lanes["out"]))
+    vdd_y = pull_up.bottom - 0.55
+    top.tap(AXIS, vdd_y, False)
+    mcon(cell, AXIS, vdd_y)
+    top.rail(vdd_y, [AXIS] + [side_x(side["sign"], SIDE_LANES["vdd"]) for side in SIDES])
+    for side in SIDES:
+        run("vdd", side_x(side["sign"], SIDE_LANES["vdd"]), vdd_y)
+    well_bottom = vdd_y - 0.25 - 0.18
     box(cell, "nwell", 0, well_bottom, CELL_WIDTH, well_top)
-    box(cell, "lvtn", 3.3 - 0.18, pull_up.bottom - 0.18, STRIP_RIGHT + 0.18, tail.top + 0.18)
+    box(cell, "lvtn", side_x(-1, 5.45) - 0.18, pull_up.bottom - 0.18, 5.45 + 0.18, dummies_bottom[0].bottom - VT_GAP + 0.18)
 
     # OUTPUT PULL-DOWNS
-    width = 0.42
-    pull_down = top.strip(STRIP_RIGHT - width, well_bottom - 0.34 - 0.01, width,
-                          ["c", 0.15, ("c", 0.5), 0.15, "c"], False, lvt=False)
-    reach("set", top.tie(pull_down, 0, LANES["set"]))
-    reach("vss", top.tie(pull_down, 1, LANES["vss"]))
-    reach("reset", top.tie(pull_down, 2, LANES["reset"]))
-    reach("outn", top.pad(pull_down, 0, LANES["outn"]))
-    reach("outp", top.pad(pull_down, 1, LANES["outp"]))
+    for side in SIDES:
+        sign = side["sign"]
+        lanes = {name: side_x(sign, x) for name, x in SIDE_LANES.items()}
+        pull_down = top.side_strip(sign, 3.45, well_bottom - 0.34 - 0.01, 0.42, ["c", 0.15, "c"], False, lvt=False)
+        run(side["rail"], lanes["rail"], top.tie(pull_down, 0, lanes["rail"]))
+        run("vss", lanes["vss"], top.tie(pull_down, 1, lanes["vss"]))
+        run(side["out"], lanes["out"], top.pad(pull_down, 0, lanes["out"]))
     bottom_tap_y = pull_down.bottom - 0.55
-    top.tap(LANES["vss"], bottom_tap_y, True)
-    mcon(cell, LANES["vss"], bottom_tap_y)
-    reach("vss", bottom_tap_y)
+    for side in SIDES:
+        tap_x = side_x(side["sign"], SIDE_LANES["vss"])
+        top.tap(tap_x, bottom_tap_y, True)
+        mcon(cell, tap_x, bottom_tap_y)
+        run("vss", tap_x, bottom_tap_y)
     bottom = bottom_tap_y - 0.5
-    reach("set", bottom + 0.145)
-    reach("reset", bottom + 0.145)
+    for side in SIDES:
+        run(side["rail"], side_x(side["sign"], SIDE_LANES["rail"]), bottom + 0.145)
 
     # LANES
-    # dp and dn straps span the same rows
-    low = min(lane_ends["dp"][0], lane_ends["dn"][0])
-    high = max(lane_ends["dp"][1], lane_ends["dn"][1])
-    lane_ends["dp"] = lane_ends["dn"] = (low, high)
-    lane_ends["vss"] = (lane_ends["vss"][0], 0)
-    for net in ("dp", "dn", "tail", "vdd", "outn", "outp", "set", "reset", "vss", "sae", "vdd_spine"):
+    lane_ends["vss"] = (vss_top_y, 0)
+    for net in ("vss", "vdd_spine"):
         top.lane(net, *lane_ends[net])
+    for (net, x), (low, high) in runs.items():
+        box(cell, "met1", x - 0.115, low - 0.145, x + 0.115, high + 0.145)
 
     top.implants()
     merge_npc(cell)
@@ -616,8 +688,8 @@ def draw_tile(bitcell):
     label(tile, "met1_label", "vss", TRACKS["vss"], top - CELL_HEIGHT / 2)
     for net in ("pre_n", "wpre_n", "sae0", "vdd"):
         label(tile, "met2_label", net, 0.3, rails[net])
-    for net in ("set", "reset"):
-        label(tile, "met1_label", f"{net}0", LANES[net], rails["bottom"] + 0.1)
+    for side in SIDES:
+        label(tile, "met1_label", f"{side['rail']}0", side_x(side["sign"], SIDE_LANES["rail"]), rails["bottom"] + 0.1)
     box(tile, "boundary", 0, rails["bottom"], right, vss_y + 0.4)
     return tile
 
