@@ -527,17 +527,19 @@ def draw_periphery(cell):
         run(side["bit"], side_x(sign, SIDE_LANES["bit"]), top.pad(island, 0, side_x(sign, SIDE_LANES["bit"])))
 
         # other drain, over to the far side
+        # The four crossings read rblb, dp, dn, rbl from the top, so each has its twin's neighbours,
+        # and the two drain stubs are equal.
         drain_y = top.tie(island, 2, side_x(sign, SIDE_LANES["cross_drain"]))
-        level = drain_y - (0.21 if sign > 0 else 0.61)
+        level = drain_y + (-0.2 if sign > 0 else 0.2)
         stub = side_x(sign, SIDE_LANES["cross_drain"])
-        box(cell, "met1", stub - 0.115, level, stub + 0.115, drain_y)
+        box(cell, "met1", stub - 0.115, min(level, drain_y), stub + 0.115, max(level, drain_y))
         far = side_x(-sign, SIDE_LANES["drain"])
         cross(other["drain"], stub, far, level)
         run(other["drain"], far, level)
 
         # other bitline, over to the far side
         gate_y = top.pad(island, 1, side_x(sign, SIDE_LANES["out"]))
-        level = gate_y + (0.2 if sign > 0 else -0.2)
+        level = drain_y + (0.6 if sign > 0 else -0.6)
         stub = side_x(sign, SIDE_LANES["out"])
         box(cell, "met1", stub - 0.115, min(level, gate_y), stub + 0.115, max(level, gate_y))
         far = side_x(-sign, SIDE_LANES["bit"])
@@ -587,8 +589,13 @@ def draw_periphery(cell):
         run("far_" + side["out"], far, levels[sign])
         run(other["out"], home, levels[sign])
 
+    # Unshielded, the upper crossover picks up the sae rail above and the lower one the vdd rail below.
+    vss_lanes = [side_x(side["sign"], SIDE_LANES["vss"]) for side in SIDES]
+    top.rail(levels[1] + 0.4, vss_lanes)
+    top.rail(levels[-1] - 0.4, vss_lanes)
+
     # P LATCH, AMPLIFIER PRECHARGE AND OUTPUT PULL-UPS
-    y = latch_n.bottom - 0.8
+    y = latch_n.bottom - 1.2
     well_top = y + 0.18
     for side in SIDES:
         sign = side["sign"]
