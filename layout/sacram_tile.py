@@ -488,7 +488,7 @@ def draw_periphery(cell):
     run("rblb", TRACKS["rblb"], 0)
     run("rblb", TRACKS["rblb"], rblb_jog_y)
 
-    # DUMMIES ABOVE THE PAIR
+    # PAIR DUMMIES
     def dummy_row(y):
         strips = []
         for side in SIDES:
