@@ -73,4 +73,4 @@ The first drawn periphery of column 0 was channel-routed under and beside the tw
 
 ## Systematic offset of the drawn sense amplifier
 
-On the first drawn tile the sense-offset deck gave 44.5 mV of offset at tt with no mismatch, against 0.02 mV on the schematic. The set rail ran beside dn (1.9 fF), and dp and dn, outn and outp and the tail coupled unequally to their neighbours. The pitch-matched drawing brought it to -3.3 mV at tt, -2.3 mV at ss_cold and -1.4 mV at fs_hot.
+On the first drawn tile the sense-offset deck gave 44.5 mV of offset at tt with no mismatch, against 0.02 mV on the schematic. The set rail ran beside dn (1.9 fF), and dp and dn, outn and outp and the tail coupled unequally to their neighbours. The pitch-matched drawing brought it to -3.3 mV at tt, still unequal on the tail, the supplies and the output straps. The amplifier is now drawn as two mirror images about the column's centre line, with the input pair as a cross-quad of the two ABBA islands. A first mirrored version gave -5.4 mV because the rbl crossing ran beside dn's, and the output crossovers picked up the sae and vdd rails above and below them unequally. With the crossings reordered and vss shields above and below the output crossovers, the nominal offset is -0.07 mV at tt, +0.02 mV at ss_cold and +0.17 mV at fs_hot (`signoff sim signoff/sacram.toml sense_offset --samples 0`).
