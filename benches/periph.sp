@@ -1,6 +1,6 @@
 sacram periphery: control, row decoder and write drivers at 25 MHz
 
-.param rin=1k tedge=150p
+.param rin=1k tedge=150p split=0.1
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -49,45 +49,95 @@ rd2 d2_s d2 {rin}
 rd1 d1_s d1 {rin}
 rd0 d0_s d0 {rin}
 
-* SENSE AMPLIFIER OUTPUTS
+* SENSE AMPLIFIERS
 * Column 4b+k. Column 0 holds 0101 throughout, column 1 holds 1010 until 210 ns, and every other
-* column holds the word that a wrong column select would show.
-vsa0 sa0_s 0 {vdd}
-vsa4 sa4_s 0 0
-vsa8 sa8_s 0 {vdd}
-vsa12 sa12_s 0 0
-vsa1 sa1_s 0 pwl(0 0 210n 0 {210n+tedge} {vdd})
-vsa5 sa5_s 0 pwl(0 {vdd} 210n {vdd} {210n+tedge} 0)
-vsa9 sa9_s 0 pwl(0 0 210n 0 {210n+tedge} {vdd})
-vsa13 sa13_s 0 pwl(0 {vdd} 210n {vdd} {210n+tedge} 0)
-vsa2 sa2_s 0 pwl(0 0 160n 0 {160n+tedge} {vdd})
-vsa6 sa6_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} 0)
-vsa10 sa10_s 0 pwl(0 0 160n 0 {160n+tedge} {vdd})
-vsa14 sa14_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} 0)
-vsa3 sa3_s 0 pwl(0 0 160n 0 {160n+tedge} {vdd})
-vsa7 sa7_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} 0)
-vsa11 sa11_s 0 pwl(0 0 160n 0 {160n+tedge} {vdd})
-vsa15 sa15_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} 0)
-rsa0 sa0_s sa0 {rin}
-rsa1 sa1_s sa1 {rin}
-rsa2 sa2_s sa2 {rin}
-rsa3 sa3_s sa3 {rin}
-rsa4 sa4_s sa4 {rin}
-rsa5 sa5_s sa5 {rin}
-rsa6 sa6_s sa6 {rin}
-rsa7 sa7_s sa7 {rin}
-rsa8 sa8_s sa8 {rin}
-rsa9 sa9_s sa9 {rin}
-rsa10 sa10_s sa10 {rin}
-rsa11 sa11_s sa11 {rin}
-rsa12 sa12_s sa12 {rin}
-rsa13 sa13_s sa13 {rin}
-rsa14 sa14_s sa14 {rin}
-rsa15 sa15_s sa15 {rin}
+* column holds the word that a wrong column select would show. Each pair of read bitlines is held
+* split apart, and the amplifiers give the control their set and reset rails as in the macro.
+vrbl0 rbl0_s 0 {vdd}
+vrblb0 rblb0_s 0 {vdd - split}
+vrbl1 rbl1_s 0 pwl(0 {vdd - split} 210n {vdd - split} {210n+tedge} {vdd})
+vrblb1 rblb1_s 0 pwl(0 {vdd} 210n {vdd} {210n+tedge} {vdd - split})
+vrbl2 rbl2_s 0 pwl(0 {vdd - split} 160n {vdd - split} {160n+tedge} {vdd})
+vrblb2 rblb2_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} {vdd - split})
+vrbl3 rbl3_s 0 pwl(0 {vdd - split} 160n {vdd - split} {160n+tedge} {vdd})
+vrblb3 rblb3_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} {vdd - split})
+vrbl4 rbl4_s 0 {vdd - split}
+vrblb4 rblb4_s 0 {vdd}
+vrbl5 rbl5_s 0 pwl(0 {vdd} 210n {vdd} {210n+tedge} {vdd - split})
+vrblb5 rblb5_s 0 pwl(0 {vdd - split} 210n {vdd - split} {210n+tedge} {vdd})
+vrbl6 rbl6_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} {vdd - split})
+vrblb6 rblb6_s 0 pwl(0 {vdd - split} 160n {vdd - split} {160n+tedge} {vdd})
+vrbl7 rbl7_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} {vdd - split})
+vrblb7 rblb7_s 0 pwl(0 {vdd - split} 160n {vdd - split} {160n+tedge} {vdd})
+vrbl8 rbl8_s 0 {vdd}
+vrblb8 rblb8_s 0 {vdd - split}
+vrbl9 rbl9_s 0 pwl(0 {vdd - split} 210n {vdd - split} {210n+tedge} {vdd})
+vrblb9 rblb9_s 0 pwl(0 {vdd} 210n {vdd} {210n+tedge} {vdd - split})
+vrbl10 rbl10_s 0 pwl(0 {vdd - split} 160n {vdd - split} {160n+tedge} {vdd})
+vrblb10 rblb10_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} {vdd - split})
+vrbl11 rbl11_s 0 pwl(0 {vdd - split} 160n {vdd - split} {160n+tedge} {vdd})
+vrblb11 rblb11_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} {vdd - split})
+vrbl12 rbl12_s 0 {vdd - split}
+vrblb12 rblb12_s 0 {vdd}
+vrbl13 rbl13_s 0 pwl(0 {vdd} 210n {vdd} {210n+tedge} {vdd - split})
+vrblb13 rblb13_s 0 pwl(0 {vdd - split} 210n {vdd - split} {210n+tedge} {vdd})
+vrbl14 rbl14_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} {vdd - split})
+vrblb14 rblb14_s 0 pwl(0 {vdd - split} 160n {vdd - split} {160n+tedge} {vdd})
+vrbl15 rbl15_s 0 pwl(0 {vdd} 160n {vdd} {160n+tedge} {vdd - split})
+vrblb15 rblb15_s 0 pwl(0 {vdd - split} 160n {vdd - split} {160n+tedge} {vdd})
+rrbl0 rbl0_s rbl0 {rin}
+rrblb0 rblb0_s rblb0 {rin}
+rrbl1 rbl1_s rbl1 {rin}
+rrblb1 rblb1_s rblb1 {rin}
+rrbl2 rbl2_s rbl2 {rin}
+rrblb2 rblb2_s rblb2 {rin}
+rrbl3 rbl3_s rbl3 {rin}
+rrblb3 rblb3_s rblb3 {rin}
+rrbl4 rbl4_s rbl4 {rin}
+rrblb4 rblb4_s rblb4 {rin}
+rrbl5 rbl5_s rbl5 {rin}
+rrblb5 rblb5_s rblb5 {rin}
+rrbl6 rbl6_s rbl6 {rin}
+rrblb6 rblb6_s rblb6 {rin}
+rrbl7 rbl7_s rbl7 {rin}
+rrblb7 rblb7_s rblb7 {rin}
+rrbl8 rbl8_s rbl8 {rin}
+rrblb8 rblb8_s rblb8 {rin}
+rrbl9 rbl9_s rbl9 {rin}
+rrblb9 rblb9_s rblb9 {rin}
+rrbl10 rbl10_s rbl10 {rin}
+rrblb10 rblb10_s rblb10 {rin}
+rrbl11 rbl11_s rbl11 {rin}
+rrblb11 rblb11_s rblb11 {rin}
+rrbl12 rbl12_s rbl12 {rin}
+rrblb12 rblb12_s rblb12 {rin}
+rrbl13 rbl13_s rbl13 {rin}
+rrblb13 rblb13_s rblb13 {rin}
+rrbl14 rbl14_s rbl14 {rin}
+rrblb14 rblb14_s rblb14 {rin}
+rrbl15 rbl15_s rbl15 {rin}
+rrblb15 rblb15_s rblb15 {rin}
+xsense0 sae0 rbl0 rblb0 set0 reset0 vdd vss sacram_sense
+xsense1 sae1 rbl1 rblb1 set1 reset1 vdd vss sacram_sense
+xsense2 sae2 rbl2 rblb2 set2 reset2 vdd vss sacram_sense
+xsense3 sae3 rbl3 rblb3 set3 reset3 vdd vss sacram_sense
+xsense4 sae0 rbl4 rblb4 set4 reset4 vdd vss sacram_sense
+xsense5 sae1 rbl5 rblb5 set5 reset5 vdd vss sacram_sense
+xsense6 sae2 rbl6 rblb6 set6 reset6 vdd vss sacram_sense
+xsense7 sae3 rbl7 rblb7 set7 reset7 vdd vss sacram_sense
+xsense8 sae0 rbl8 rblb8 set8 reset8 vdd vss sacram_sense
+xsense9 sae1 rbl9 rblb9 set9 reset9 vdd vss sacram_sense
+xsense10 sae2 rbl10 rblb10 set10 reset10 vdd vss sacram_sense
+xsense11 sae3 rbl11 rblb11 set11 reset11 vdd vss sacram_sense
+xsense12 sae0 rbl12 rblb12 set12 reset12 vdd vss sacram_sense
+xsense13 sae1 rbl13 rblb13 set13 reset13 vdd vss sacram_sense
+xsense14 sae2 rbl14 rblb14 set14 reset14 vdd vss sacram_sense
+xsense15 sae3 rbl15 rblb15 set15 reset15 vdd vss sacram_sense
 
 * DEVICES UNDER TEST
 xctrl clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 ready pre_en sae_rep
-+ sa15 sa14 sa13 sa12 sa11 sa10 sa9 sa8 sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0
++ set15 set14 set13 set12 set11 set10 set9 set8 set7 set6 set5 set4 set3 set2 set1 set0
++ reset15 reset14 reset13 reset12 reset11 reset10 reset9 reset8 reset7 reset6 reset5 reset4 reset3 reset2 reset1 reset0
 + ra3 ra2 ra1 ra0 rden wren pre_n wpre_n cws3 cws2 cws1 cws0 sae3 sae2 sae1 sae0
 + wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 vdd vss sacram_ctrl
 xrow ra3 ra2 ra1 ra0 rden wren
@@ -146,7 +196,7 @@ crrwl rrwl 0 36f
 * COLUMN LOADS
 * pre_n: 16 columns of three precharge gates and the replica's, 85 um of wire
 * cws: 64 cells of two write gates, 340 um of wire
-* sae: four sense amplifiers and 85 um of wire
+* sae: four sense amplifiers and 85 um of wire, on top of the amplifiers placed above
 cpre pre_n 0 120f
 cwpre wpre_n 0 13f
 ccws0 cws0 0 147f
@@ -304,6 +354,22 @@ foreach n q1 q3
   end
 end
 
+* Q HOLDS 0101 THROUGH THE WRITE
+foreach n q0 q2
+  let checks = checks + 1
+  if vecmin(v($n)[13800,17990]) < hi
+    let errors = errors + 1
+    echo "fail: $n moved during the write"
+  end
+end
+foreach n q1 q3
+  let checks = checks + 1
+  if vecmax(v($n)[13800,17990]) > lo
+    let errors = errors + 1
+    echo "fail: $n moved during the write"
+  end
+end
+
 * WRITE OF 1010 TO ROW 5, COLUMN 2 AT 140 NS
 foreach n wwl5 wren wdrv cws2 wpre_n
   let checks = checks + 1
@@ -391,6 +457,7 @@ let t_pre_off = -1
 let t_rden_on = -1
 let t_rwl_on = -1
 let t_sae = -1
+let t_sae_off = -1
 let t_rden_off = -1
 let t_pre_on = -1
 let t_q0 = -1
@@ -402,6 +469,7 @@ meas tran t_pre_off when v(pre_n)=mid rise=1 td=175n
 meas tran t_rden_on when v(rden)=mid rise=1 td=175n
 meas tran t_rwl_on when v(rwl9)=mid rise=1 td=175n
 meas tran t_sae when v(sae1)=mid rise=1 td=175n
+meas tran t_sae_off when v(sae1)=mid fall=1 td=175n
 meas tran t_rden_off when v(rden)=mid fall=1 td=175n
 meas tran t_pre_on when v(pre_n)=mid fall=1 td=175n
 meas tran t_q0 when v(q0)=mid fall=1 td=175n
@@ -426,6 +494,10 @@ if t_sae < t_rwl_on | t_rden_off < t_sae | t_pre_on < t_rden_off
   let read_ok = 0
 end
 if t_q0 < t_sae | t_q1 < t_sae | t_q2 < t_sae | t_q3 < t_sae
+  let read_ok = 0
+end
+* The rails fall with sae, so every q latch must have flipped before sae falls.
+if t_sae_off < t_q
   let read_ok = 0
 end
 let checks = checks + 1
@@ -469,10 +541,12 @@ if read_ok = 1
   let clk_to_rden_end_ns = (t_rden_off - t_clk)*1e9
   let sae_to_q_ns = (t_q - t_sae)*1e9
   let clk_to_q_ns = (t_q - t_clk)*1e9
+  let q_to_sae_off_ns = (t_sae_off - t_q)*1e9
   echo "clk_to_rwl_ns = $&clk_to_rwl_ns"
   echo "clk_to_rden_end_ns = $&clk_to_rden_end_ns"
   echo "sae_to_q_ns = $&sae_to_q_ns"
   echo "clk_to_q_ns = $&clk_to_q_ns"
+  echo "q_to_sae_off_ns = $&q_to_sae_off_ns"
 end
 if write_ok = 1
   let write_pulse_ns = (t_wwl_off - t_wwl_on)*1e9

@@ -2,16 +2,8 @@
 
 import sys
 
-from sacram_tools.readback import bench_parser, count_errors, load_run
+from sacram_tools.readback import bench_parser, clock_edge, count_errors, extra_transitions, load_run
 from sacram_tools.waves import WaveError
-
-
-def clock_edge(waves, edge_ns, vdd):
-    """The clock's rising 50% crossing at the nominal edge."""
-    found = waves.crossings("clk", 0.5 * vdd, True, (edge_ns - 1.0) * 1e-9, (edge_ns + 2.0) * 1e-9)
-    if not found:
-        raise WaveError(f"no rising clock edge near {edge_ns} ns")
-    return found[0]
 
 
 def settle_time(waves, bit, final, start, stop, vdd):
@@ -46,14 +38,16 @@ def main(argv=None):
     try:
         vdd, waves, expectations = load_run(args)
         errors, total = count_errors(waves, expectations, vdd)
-        print(f"read_errors = {errors}")
-        if errors:
-            print(f"access: {errors} of {total} bits read wrong, so no access time", file=sys.stderr)
-            return 0
-        delays = access_times(waves, expectations, vdd)
+        extra = extra_transitions(waves, expectations, vdd)
+        delays = [] if errors else access_times(waves, expectations, vdd)
     except WaveError as error:
         print(f"access: {error}", file=sys.stderr)
         return 2
+    print(f"read_errors = {errors}")
+    print(f"q_extra = {extra}")
+    if errors:
+        print(f"access: {errors} of {total} bits read wrong, so no access time", file=sys.stderr)
+        return 0
     print(f"access_ns = {max(delays):.4f}")
     return 0
 

@@ -42,6 +42,49 @@ def count_errors(waves, expectations, vdd):
     return errors, bits * len(expectations["reads"])
 
 
+def clock_edge(waves, edge_ns, vdd):
+    """The clock's rising 50% crossing at the nominal edge."""
+    found = waves.crossings("clk", 0.5 * vdd, True, (edge_ns - 1.0) * 1e-9, (edge_ns + 2.0) * 1e-9)
+    if not found:
+        raise WaveError(f"no rising clock edge near {edge_ns} ns")
+    return found[0]
+
+
+def transitions(waves, name, level, start, stop):
+    """Crossings of `level` in either direction, from start up to but not including stop."""
+    both = waves.crossings(name, level, True, start, stop) + waves.crossings(name, level, False, start, stop)
+    return sum(1 for when in both if when < stop)
+
+
+def extra_transitions(waves, expectations, vdd):
+    """q crossings at 50% beyond the one that each changing bit needs, over every checked read.
+
+    A read's span runs from its clock edge to the next read's edge, or to its strobe for the last read.
+    """
+    bits = expectations["bits"]
+    reads = expectations["reads"]
+    if not reads:
+        raise WaveError("no checked reads")
+    mid = 0.5 * vdd
+    edges = [clock_edge(waves, read["edge_ns"], vdd) for read in reads]
+    stops = edges[1:] + [reads[-1]["strobe_ns"] * 1e-9]
+    if stops[-1] > waves.time[-1]:
+        raise WaveError(f"the table ends at {waves.time[-1] * 1e9:.2f} ns, before the last strobe")
+    first = [waves.at(f"q{bit}", edges[0]) for bit in range(bits)]
+    if None in first:
+        raise WaveError("q is not simulated at the first read's clock edge")
+    previous = sum(1 << bit for bit, value in enumerate(first) if value > mid)
+    extra = 0
+    for read, start, stop in zip(reads, edges, stops):
+        if stop <= start:
+            raise WaveError(f"the read at {read['edge_ns']} ns ends before its clock edge")
+        for bit in range(bits):
+            needed = ((read["expect"] ^ previous) >> bit) & 1
+            extra += max(transitions(waves, f"q{bit}", mid, start, stop) - needed, 0)
+        previous = read["expect"]
+    return extra
+
+
 def supply_volts():
     try:
         return float(os.environ["SIGNOFF_VDD"])
@@ -79,11 +122,13 @@ def main(argv=None):
     try:
         vdd, waves, expectations = load_run(args)
         errors, total = count_errors(waves, expectations, vdd)
+        extra = extra_transitions(waves, expectations, vdd)
     except WaveError as error:
         print(f"readback: {error}", file=sys.stderr)
         return 2
     print(f"checked_bits = {total}")
     print(f"{args.figure} = {errors}")
+    print(f"q_extra = {extra}")
     return 0
 
 

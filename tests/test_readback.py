@@ -120,3 +120,75 @@ def test_flipped_cells_counts_wrong_and_undecided():
     assert flips.flipped_cells(waves, cells) == 2
     cells[1]["expect"] = 0
     assert flips.flipped_cells(waves, cells) == 1
+
+
+# q transitions: q0 changes once in read 1, q1 pulses in read 1 though it holds 0,
+# q2 rises, falls and rises in read 2, q3 falls once in read 3
+
+def extra_case():
+    return Waves.read(case("q_extra.txt")), readback.load_expectations(case("q_extra.json"))
+
+
+def test_extra_transitions_known_answer():
+    waves, data = extra_case()
+    assert readback.extra_transitions(waves, data, 1.0) == 4
+
+
+def test_glitch_on_unchanged_bit_counts_both_edges():
+    waves, data = extra_case()
+    data["reads"] = data["reads"][:1]
+    data["reads"][0]["expect"] = 0b1001
+    assert readback.extra_transitions(waves, data, 1.0) == 2
+
+
+def test_changing_bit_gets_one_transition():
+    waves, data = extra_case()
+    data["reads"] = data["reads"][2:]
+    assert readback.extra_transitions(waves, data, 1.0) == 0
+
+
+def test_first_read_takes_q_at_its_edge_as_previous():
+    # q3 is 1 at the first edge, so holding it in read 1 needs no transition
+    waves, data = extra_case()
+    data["reads"] = data["reads"][:1]
+    assert readback.extra_transitions(waves, data, 1.0) == 2
+
+
+def test_extra_fails_when_the_table_ends_early():
+    waves, data = extra_case()
+    data["reads"][-1]["strobe_ns"] = 45.0
+    with pytest.raises(WaveError):
+        readback.extra_transitions(waves, data, 1.0)
+
+
+def test_readback_prints_q_extra(capsys):
+    code = readback.main([case("q_extra.json"), "--waves", case("q_extra.txt"), "--vdd", "1.0"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert "errors = 0" in output
+    assert "q_extra = 4" in output
+
+
+def test_access_prints_q_extra(capsys):
+    code = access.main([case("q_extra.json"), "--waves", case("q_extra.txt"), "--vdd", "1.0"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert "q_extra = 4" in output
+    assert "access_ns = 4.13" in output
+
+
+def test_garbled_table_prints_no_figure(capsys):
+    for main in (readback.main, access.main):
+        code = main([case("q_extra.json"), "--waves", case("q_garbled.txt"), "--vdd", "1.0"])
+        captured = capsys.readouterr()
+        assert code == 2
+        assert "=" not in captured.out
+        assert "q_garbled.txt" in captured.err
+
+
+def test_missing_table_prints_no_figure(capsys):
+    for main in (readback.main, access.main):
+        code = main([case("q_extra.json"), "--waves", case("nothing.txt"), "--vdd", "1.0"])
+        captured = capsys.readouterr()
+        assert code == 2
+        assert captured.out == ""

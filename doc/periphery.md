@@ -4,7 +4,7 @@ The periphery is three hand-sized blocks on `vdd`: the control (`sacram_ctrl`), 
 
 ## Read
 
-The edge loads the read flip-flop with `!cen & wen & ready`, decoded ahead of the edge. Its output turns the read precharge off, and `rden` rises only once `pre_n` itself is high. The row decoder raises `rwl` of the addressed row and `rrwl`, through a driver that is a copy of a row's with its select input tied high. When the replica raises `sae_rep`, an SR latch opens the sense window. The window clears the read flip-flop, which drops `rden`, raises `sae` of the registered column, and opens the four `q` latches, which see `sa[4b+s]` through a NAND-NAND mux. A delay line of three long-channel inverters closes the window, and `pre_n` returns low after that. The replica then precharges and `sae_rep` falls. No step waits for the clock's low phase.
+The edge loads the read flip-flop with `!cen & wen & ready`, decoded ahead of the edge. Its output turns the read precharge off, and `rden` rises only once `pre_n` itself is high. The row decoder raises `rwl` of the addressed row and `rrwl`, through a driver that is a copy of a row's with its select input tied high. When the replica raises `sae_rep`, an SR latch opens the sense window. The window clears the read flip-flop, which drops `rden`, and raises `sae` of the registered column. Each sense amplifier of that column raises one of its two rails once it has decided, `set` for a 1 and `reset` for a 0. For every bit, a NAND-NAND mux on each rail passes the addressed column's `set[4b+c]` and `reset[4b+c]` to an SR latch of cross-coupled NOR gates, which drives `q`. Both rails are low while `sae` is low, so `q` holds through writes and idle cycles and moves only once a rail has fired. A delay line of seven long-channel inverters closes the window, and `pre_n` returns low after that. The replica then precharges and `sae_rep` falls. No step waits for the clock's low phase.
 
 ## Write
 
@@ -12,7 +12,7 @@ The write flip-flop takes `!cen & !wen & ready`. It turns the write precharge of
 
 ## Precharge enable
 
-While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no access starts. Address and data registers load on every edge. An ignored cycle changes `ra`, `wd` and the column select but never opens a wordline or the `q` latches, so `q` holds.
+While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no access starts. Address and data registers load on every edge. An ignored cycle changes `ra`, `wd` and the column select but never opens a wordline or raises `sae`, so `q` holds.
 
 ## Testbench results
 
