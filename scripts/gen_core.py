@@ -23,11 +23,14 @@ def bus(name, width):
     return " ".join(f"{name}{i}" for i in reversed(range(width)))
 
 
+# Supplies come first. ngspice reads a port past the 99th that has the name of a parameter
+# (vdd, which every deck sets) as that parameter, and leaves the nets on it unconnected.
 def ports():
     return " ".join([
+        "vdd", "vdda", "vss",
         bus("rwl", ROWS), bus("wwl", ROWS), "rrwl", bus("cws", 4), "pre_n", "wpre_n",
         bus("sae", 4), bus("wbl", COLUMNS), bus("wblb", COLUMNS), bus("set", COLUMNS), bus("reset", COLUMNS),
-        "sae_rep", "vdd", "vdda", "vss",
+        "sae_rep",
     ])
 
 

@@ -24,7 +24,7 @@ xwrite1 wdrv wd1 cws3 cws2 cws1 cws0 wbl7 wbl6 wbl5 wbl4 wblb7 wblb6 wblb5 wblb4
 xwrite0 wdrv wd0 cws3 cws2 cws1 cws0 wbl3 wbl2 wbl1 wbl0 wblb3 wblb2 wblb1 wblb0 vdd vss sacram_write
 
 * ARRAY
-xcore
+xcore vdd vdda vss
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
 + rrwl cws3 cws2 cws1 cws0 pre_n wpre_n sae3 sae2 sae1 sae0
@@ -32,7 +32,7 @@ xcore
 + wblb15 wblb14 wblb13 wblb12 wblb11 wblb10 wblb9 wblb8 wblb7 wblb6 wblb5 wblb4 wblb3 wblb2 wblb1 wblb0
 + set15 set14 set13 set12 set11 set10 set9 set8 set7 set6 set5 set4 set3 set2 set1 set0
 + reset15 reset14 reset13 reset12 reset11 reset10 reset9 reset8 reset7 reset6 reset5 reset4 reset3 reset2 reset1 reset0
-+ sae_rep vdd vdda vss sacram_core
++ sae_rep sacram_core
 
 * WIRE LOADS
 * Floorplan: row decoder left of the array, replica column between them, column periphery and

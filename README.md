@@ -19,7 +19,7 @@ Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device mo
  | 4 x sacram_  |<===========================================>| sense amplifier     |
  | write        |                                             | tile: rows 0-3,     |
  +--------------+                                             | columns 0-1         |
-                      sae_rep, sa[15:0]                       +---------+-----------+
+                      sae_rep, set/reset[15:0]                +---------+-----------+
                       output mux and q latches in sacram_ctrl <---------+  -> q[3:0]
 ```
 

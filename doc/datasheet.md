@@ -51,7 +51,7 @@ The supply current corresponds to about 1.5 pJ for each cycle of the 10 MHz run.
 
 The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal. It read 40 of 288 bits wrong there in the first full run, so 0.9 V is not a supported supply.
 
-Note that during a read, each `q` first shows the value that its column's sense amplifier latched at that column's previous read, for up to about 2 ns, before the new value arrives. A `q` whose old and new values agree can therefore pulse once during a read. The access bench measures the last entry of `q` into its final band, so the access time includes this. Logic that samples `q` must do so after the access time, as it must anyway.
+During a read each `q` moves only once the addressed sense amplifier has decided, and a bit whose old and new values agree does not move. The `q_transitions` rows count every other transition in the access run and the checkerboard.
 
 ## Curves
 

@@ -45,9 +45,13 @@ At ss_cold clock to `rwl` was 5.4 ns against 5.0 ns for the clock, register and 
 
 The first checkerboard run at tt read 264 of 288 bits wrong, and every read returned what the same column had read the time before. The sense window was three long-channel inverters long, about 2.0 ns at tt, while `sae` rose 1.0 ns after the window opened and the sense amplifier's SR latch moved `sa` another 1.0 ns later. The `q` latches closed 9 ps before `sa` moved, so they kept the previous value. The periphery bench had missed it because its `sa` came from sources. The window delay line now has seven stages (3.5 ns at tt), which leaves 0.8 ns between the `q` latch taking the new value and the window closing.
 
-## q shows the column's previous value during a read (open)
+## q shows the column's previous value during a read
 
-The `q` latches open with the sense window, before the sense amplifiers of the addressed columns have resolved, so for about 2 ns each `q` follows the SR latch value that its column kept from the previous read of that column. The access plot at tt shows `q0` dipping for 2 ns on the first read. The final value and the access time are right, but `q` can pulse once during a read. The fix would open the latches only once the four amplifiers have resolved, for example from a completion signal of the sense amplifiers; it is not made yet.
+The `q` latches opened with the sense window, before the sense amplifiers of the addressed columns had resolved, so for about 2 ns each `q` followed the SR latch value that its column kept from the previous read of that column. The access plot at tt showed `q0` dipping for 2 ns on the first read. A completion detector on the amplifier's `outn` and `outp` was rejected, because both outputs dip together before the amplifier decides and such a detector fires early. The sense amplifier now exports two rails, `set` and `reset`, which are both low until it has decided. Each `q` is an SR latch set and reset by the addressed column's own rails through a NAND-NAND mux, so it moves only on a fired rail. The `q_transitions` rows count every transition beyond the one a changing bit needs.
+
+## Core supply lost past the 99th port
+
+With `set` and `reset` in place of `sa`, the core had 111 ports and `vdd` was the 109th. In the first access run at tt every `q` held its power-up value (10 of 20 bits wrong), and `sae_rep` never rose. ngspice had read that port as the parameter `vdd`, which every deck sets, so the precharge, sense amplifiers and replica sat on an unconnected net at 0 V. A resistor divider reproduced it: the supply as the 99th port of 101 works, as the 100th port of 102 it does not, and without a `.param vdd` both work. The core's supplies are now its first ports, and a test checks that no port named like a deck parameter lies past the 99th.
 
 ## Access time read long by the time step
 

@@ -16,16 +16,17 @@ While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no ac
 
 ## Testbench results
 
-`benches/periph.sp` runs the control, the decoder and four write drivers with estimated loads. It feeds the inputs through 1 kOhm with 150 ps edges at 25 MHz and loads each `q` with 20 fF and one gate. A precharged node that `rrwl` discharges stands in for the replica. The sequence is an ignored read with `ready` low, a read of row 0 column 0, a write of 1010 to row 5 column 2, a read of row 9 column 1, and an ignored read and write with `ready` low. `ctrl_errors` counts the failed checks out of `ctrl_checks`. These cover wordlines, selects, `sae`, write bitlines, `q` values and the order of the read and write edges. A write pulse under 3 ns is counted as an error.
+`benches/periph.sp` runs the control, the decoder and four write drivers with estimated loads, and sixteen sense amplifiers whose read bitlines are held 100 mV apart by sources. It feeds the inputs through 1 kOhm with 150 ps edges at 25 MHz and loads each `q` with 20 fF and one gate. A precharged node that `rrwl` discharges stands in for the replica. The sequence is an ignored read with `ready` low, a read of row 0 column 0, a write of 1010 to row 5 column 2, a read of row 9 column 1, and an ignored read and write with `ready` low. `ctrl_errors` counts the failed checks out of `ctrl_checks`. These cover wordlines, selects, `sae`, write bitlines, `q` values, `q` holding through the write, and the order of the read and write edges. A write pulse under 3 ns is counted as an error, and so is a `q` that crosses 50% after `sae` has fallen.
 
-| Corner | vdd (V) | clk to rwl (ns) | clk to rden end (ns) | sae to q (ns) | clk to q (ns) | write pulse (ns) | cws after wwl (ns) | errors |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.0 | 3.26 | 6.97 | 0.31 | 7.10 | 6.61 | 4.34 | 0 of 316 |
-| sf_cold | 1.0 | 3.25 | 6.83 | 0.40 | 7.10 | 9.00 | 5.62 | 0 of 316 |
-| fs_hot | 1.0 | 3.92 | 8.06 | 0.34 | 8.06 | 6.58 | 4.45 | 0 of 316 |
-| ss_cold | 1.0 | 4.35 | 9.40 | 0.41 | 9.70 | 9.50 | 5.96 | 0 of 316 |
-| ff_hot | 1.2 | 1.74 | 3.68 | 0.19 | 3.69 | 3.68 | 2.41 | 0 of 316 |
+| Corner | vdd (V) | clk to rwl (ns) | clk to rden end (ns) | sae to q (ns) | q to sae fall (ns) | clk to q (ns) | write pulse (ns) | cws after wwl (ns) | errors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.0 | 3.26 | 6.97 | 2.35 | 2.26 | 9.10 | 6.61 | 4.34 | 0 of 320 |
+| sf_cold | 1.0 | 3.25 | 6.83 | 2.35 | 2.83 | 9.02 | 9.00 | 5.62 | 0 of 320 |
+| fs_hot | 1.0 | 3.92 | 8.06 | 2.83 | 2.50 | 10.51 | 6.58 | 4.45 | 0 of 320 |
+| ss_cold | 1.0 | 4.35 | 9.39 | 3.11 | 3.22 | 12.33 | 9.50 | 5.96 | 0 of 320 |
+| ff_hot | 1.0 | 2.70 | 5.64 | 1.89 | 1.86 | 7.27 | 5.23 | 3.52 | 0 of 320 |
+| tt | 1.1 | 2.44 | 5.20 | 1.76 | 1.76 | 6.77 | 5.21 | 3.39 | 0 of 320 |
 
-The `sae` to `q` figure covers the window latch, the mux and the `q` latch and driver only, because the testbench drives `sa` from sources. Clock to `q` includes the stand-in replica, which takes about 3.5 ns from `rrwl` to `sae_rep` at 1.0 V sf_cold. It is not the macro's access time.
+The `sae` to `q` figure covers the sense amplifier at a 100 mV split, the mux, the `q` latch and the driver. Clock to `q` includes the stand-in replica, which takes about 3.5 ns from `rrwl` to `sae_rep` at 1.0 V sf_cold. It is not the macro's access time.
 
 These are schematic runs at the nominal seed. No mismatch samples and no extracted netlists have been run.
