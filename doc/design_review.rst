@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any block was designed. Each finding below is a failing case that the
 reviewers worked through by hand, with the fix that went into the design and the run that now covers it.
-A second reading of the plan later added the address-aliasing case (A1). Where our own simulations
-contradicted a premise of a finding, the table says so.
+A second reading of the plan later added the address-aliasing case (A1). A review of the first landing's
+netlists added C1 to C4, and a review of the resulting plan changes, with short runs of the sense
+amplifier alone, added P1 to P4. Where our own simulations contradicted a premise of a finding, the table
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +98,72 @@ contradicted a premise of a finding, the table says so.
        with every one-bit address change (and whose other bits cover all 16 values), then reads all 64
        back.
      - The project row ``address_tt`` (bench ``address``).
+   * - C1
+     - serious
+     - ``rrwl`` drove six gates and no wire while a real ``rwl`` drives 32 gates and 12 fF from the same
+       driver, so the replica started early and reads passed only because six gates follow ``sae_rep``.
+     - Fixed. ``rrwl`` now carries a dummy read row (one read stack a side for each of 16 cells, ten of
+       the conducting ones parked at ``vss``, besides the replica's six) and the wire of a read wordline
+       at the drawn pitch. The six gates after the replica were kept, because the split at ``sae`` is
+       far above the floor at every corner (below).
+     - The project row ``read_margin``: the addressed bitline split when ``sae`` rises, at 1.0 V, at
+       least 65 mV (the offset mean's 5 mV bound plus six times the sigma row's 10 mV), bench
+       ``read_margin`` on the extracted tile, every corner.
+   * - C2
+     - serious
+     - No wire load on ``sa[15:0]``, ``sae_rep``, ``rden``, ``wren``, ``wdrv``, ``ra[3:0]`` or
+       ``rrwl``.
+     - Fixed. The top level carries a wire capacitor on every net between blocks, from a floorplan
+       written beside them, the drawn cell pitch (6.4 by 6.5 um) and the tile's extracted 0.20 fF/um.
+       The core's bitline, wordline, select and periphery estimates use the per-net figures of the
+       extracted tile (0.20 to 0.33 fF/um), and the tile itself is the extraction.
+     - ``function``, ``access_time``, ``q_transitions``.
+   * - C3
+     - minor
+     - Retention: floating write bitlines were expected to settle over 0.4 ms, so the array figure
+       would read half of the settled value.
+     - Already handled; premise not confirmed. In retention the off precharge pfets outleak the cells'
+       write stacks, so the write bitlines stay within 2 mV of ``vdd``, where the active phase leaves
+       them (bench ``wbl_retention``: 1,199.9 mV at ff_hot, 1,097.8 mV at tt; from 0 V they recover
+       in 0.19 us at ff_hot). The whole macro at ff_hot read the write bitlines at 1.1999 V from 1 us to
+       the end of the retention run.
+     - ``retention_current``; bench ``wbl_retention`` at every corner.
+   * - C4
+     - serious
+     - The ``q`` latches opened with the sense window, so each ``q`` showed its column's previous result
+       for about 2 ns on every read.
+     - Fixed. The sense amplifiers lost their SR latch and export ``set`` and ``reset`` rails, both low
+       until the latch decides. Each ``q`` is an SR latch set or reset from the addressed column's rails
+       through a two-rail 4:1 mux, so ``q`` moves only once a rail has fired.
+     - The project rows ``q_transitions`` (access bench, every corner) and ``q_transitions_pattern``
+       (checkerboard, every corner).
+   * - P1
+     - serious
+     - With the tile drawn and extracted flat, the retention stimulus named tile cells through the
+       hierarchy, so ngspice would ignore its ``.ic`` lines.
+     - Fixed. The stimulus generator writes ``xtile.xcell_rRcC_q`` for the tile's cells, with a unit
+       test. The write-margin and read-margin decks use the flat names, and the read-margin deck checks
+       that its read cell starts where ``.ic`` put it. No other deck probes inside the tile.
+     - ``retention_current``, ``retention_data``, ``read_margin``, the write-margin rows.
+   * - P2
+     - serious
+     - A completion detector on ``outn`` and ``outp`` fires before the amplifier decides, because both
+       outputs dip together.
+     - Fixed as the plan says, with no detector: the ``q`` latches take the resolved rails (C4). In the
+       macro at ss_cold the losing rail never rose above 6 mV.
+     - ``q_transitions_pattern``, over every row wrap of the checkerboard.
+   * - P3
+     - serious
+     - An ABBA pair with a shared middle drain loads one side about 1 fF more and shifts the offset by
+       15 to 19 mV.
+     - Fixed. Each half has its own drain, the two ABBA islands form a cross-quad, and the whole
+       amplifier is drawn as two mirror images about the column's centre. The nominal extracted offset
+       is -0.07 mV at tt (44.5 mV on the first, unsymmetric drawing).
+     - The project row ``sense_offset_mean`` (100 seeds at tt, within 5 mV) and ``read_margin``.
+   * - P4
+     - minor
+     - The tile's locked row does not depend on the drawing's parasitics, so a faulty drawing can pass
+       it.
+     - Fixed. The layout fault straps the lower half of each input-pair island to the other side's
+       drain, which the write-margin row cannot see, and LVS refuses it.
+     - The ``[[fault]]`` of ``signoff/sacram_tile.toml``.
