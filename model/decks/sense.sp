@@ -68,18 +68,26 @@ xsense8 sae0 rbl8 rblb8 set8 reset8 vdd 0 sacram_sense
 xsense12 sae0 rbl12 rblb12 set12 reset12 vdd 0 sacram_sense
 
 * WIRE AND GATE LOADS
-cw_sae0 sae0 0 12.75f
-csae1 sae1 0 25f
-csae2 sae2 0 25f
-csae3 sae3 0 25f
+cw_sae0 sae0 0 20.5f
+csae1 sae1 0 20.5f
+csae2 sae2 0 20.5f
+csae3 sae3 0 20.5f
 cpre pre_n 0 120f
-cwpre wpre_n 0 13f
-ccws0 cws0 0 147f
-ccws1 cws1 0 147f
-ccws2 cws2 0 147f
-ccws3 cws3 0 147f
-crden rden 0 10f
-cwren wren 0 10f
+cwpre wpre_n 0 20.5f
+ccws0 cws0 0 157f
+ccws1 cws1 0 157f
+ccws2 cws2 0 157f
+ccws3 cws3 0 157f
+crden rden 0 22.8f
+cwren wren 0 22.8f
+cw_set0 set0 0 2.64f
+cw_reset0 reset0 0 2.64f
+cw_set4 set4 0 7.76f
+cw_reset4 reset4 0 7.76f
+cw_set8 set8 0 12.88f
+cw_reset8 reset8 0 12.88f
+cw_set12 set12 0 18f
+cw_reset12 reset12 0 18f
 
 * OUTPUT LOADS, 20 fF AND ONE GATE EACH
 cq3 q3 0 20f

@@ -61,49 +61,57 @@ xpre14 pre_n wpre_n vdd vdd vdd vdd vdd 0 sacram_precharge
 xpre15 pre_n wpre_n vdd vdd vdd vdd vdd 0 sacram_precharge
 
 * WIRE AND GATE LOADS
-* Wordlines: 16 cells of two read or write gates and 80 um of wire. Columns as in the core.
-crwl0 rwl0 0 36f
-crwl1 rwl1 0 36f
-crwl2 rwl2 0 36f
-crwl3 rwl3 0 36f
-crwl4 rwl4 0 36f
-crwl5 rwl5 0 36f
-crwl6 rwl6 0 36f
-crwl7 rwl7 0 36f
-crwl8 rwl8 0 36f
-crwl9 rwl9 0 36f
-crwl10 rwl10 0 36f
-crwl11 rwl11 0 36f
-crwl12 rwl12 0 36f
-crwl13 rwl13 0 36f
-crwl14 rwl14 0 36f
-crwl15 rwl15 0 36f
-cwwl0 wwl0 0 36f
-cwwl1 wwl1 0 36f
-cwwl2 wwl2 0 36f
-cwwl3 wwl3 0 36f
-cwwl4 wwl4 0 36f
-cwwl5 wwl5 0 36f
-cwwl6 wwl6 0 36f
-cwwl7 wwl7 0 36f
-cwwl8 wwl8 0 36f
-cwwl9 wwl9 0 36f
-cwwl10 wwl10 0 36f
-cwwl11 wwl11 0 36f
-cwwl12 wwl12 0 36f
-cwwl13 wwl13 0 36f
-cwwl14 wwl14 0 36f
-cwwl15 wwl15 0 36f
-cw_pre_n pre_n 0 12.75f
-cwpre wpre_n 0 13f
-ccws0 cws0 0 147f
-ccws1 cws1 0 147f
-ccws2 cws2 0 147f
-ccws3 cws3 0 147f
-csae0 sae0 0 25f
-csae1 sae1 0 25f
-csae2 sae2 0 25f
-csae3 sae3 0 25f
+* Wordlines: 16 cells of two read or write gates (24 fF) and 102 um of wire. The rest as in the core and
+* the top level.
+crwl0 rwl0 0 51f
+crwl1 rwl1 0 51f
+crwl2 rwl2 0 51f
+crwl3 rwl3 0 51f
+crwl4 rwl4 0 51f
+crwl5 rwl5 0 51f
+crwl6 rwl6 0 51f
+crwl7 rwl7 0 51f
+crwl8 rwl8 0 51f
+crwl9 rwl9 0 51f
+crwl10 rwl10 0 51f
+crwl11 rwl11 0 51f
+crwl12 rwl12 0 51f
+crwl13 rwl13 0 51f
+crwl14 rwl14 0 51f
+crwl15 rwl15 0 51f
+cwwl0 wwl0 0 49f
+cwwl1 wwl1 0 49f
+cwwl2 wwl2 0 49f
+cwwl3 wwl3 0 49f
+cwwl4 wwl4 0 49f
+cwwl5 wwl5 0 49f
+cwwl6 wwl6 0 49f
+cwwl7 wwl7 0 49f
+cwwl8 wwl8 0 49f
+cwwl9 wwl9 0 49f
+cwwl10 wwl10 0 49f
+cwwl11 wwl11 0 49f
+cwwl12 wwl12 0 49f
+cwwl13 wwl13 0 49f
+cwwl14 wwl14 0 49f
+cwwl15 wwl15 0 49f
+cw_pre_n pre_n 0 20.5f
+cwpre wpre_n 0 20.5f
+ccws0 cws0 0 157f
+ccws1 cws1 0 157f
+ccws2 cws2 0 157f
+ccws3 cws3 0 157f
+csae0 sae0 0 20.5f
+csae1 sae1 0 20.5f
+csae2 sae2 0 20.5f
+csae3 sae3 0 20.5f
+crden rden 0 22.8f
+cwren wren 0 22.8f
+csae_rep sae_rep 0 3f
+cra3 ra3 0 3f
+cra2 ra2 0 3f
+cra1 ra1 0 3f
+cra0 ra0 0 3f
 cq0 q0 0 20f
 cq1 q1 0 20f
 cq2 q2 0 20f

@@ -70,7 +70,7 @@ An access is accepted on a rising edge where `ready` was 1 before it. Accesses p
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. Every item still open stands in `signoff/pending` with its reason, and CI prints that list after the run. The configuration `signoff/sacram.toml` is of kind models and judges the schematics, so it cannot see the parts that are not built yet (the drawn tile, its own analog configuration and the planted faults). Those stand in the pending list under keys of our own, and no release is cut while any line of that list stands.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. There are two configurations. `signoff/sacram.toml` is of kind models and holds every row of the specification and of the project. The drawn tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) has its `layout` key there, so every bench that holds the tile simulates its capacitance-only extraction, and the rest of the array is schematic with wire loads estimated from the drawn pitch. `signoff/sacram_tile.toml` is of kind analog and signs off the tile alone: DRC in KLayout's deck and Magic's, LVS, extraction and the locked row `tile_write_margin`, with the planted layout fault. Every item still open stands in `signoff/pending` with its reason, and CI prints that list after the run. The planted faults of the circuits and of the sequencer are not built yet, and no release is cut while any line of that list stands.
 
 ## Running
 
@@ -81,7 +81,7 @@ bash .ci/run                          # installs pytest, then runs the test comm
 make sim BENCH=pattern CORNER=tt      # the checkerboard on the whole macro at the typical corner
 ```
 
-The test command is `make check`. It builds the synthesized sequencer and the typed netlists, runs the unit tests, then `signoff run -j 6` on each configuration in `signoff/`, and prints `signoff/pending`.
+The test command is `make check`. It builds the synthesized sequencer, the typed netlists and the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run -j 6` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Cost
 
@@ -107,6 +107,7 @@ We checked `.option klu bypass=1` on the access bench at tt and 1.1 V against KL
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block; `sacram.spice` is the top level |
+| layout/ | the tile's drawing, a klayout.db script (`make layout`) |
 | rtl/ | the wake-up sequencer |
 | benches/ | ngspice decks, and the generated stimulus in `benches/stim/` |
 | sacram_tools/ | measurements that the benches use (readback, access time, SNM, droop, flips) and the stimulus generator |

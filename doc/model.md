@@ -13,13 +13,13 @@ error     = |t_model - t_transistor| / t_transistor * 100
 
 | Term | Run (model/decks) | What it measures |
 |---|---|---|
-| `t_wordline` | wordline.sp | `clk` at 50% to `rrwl` at 90%, in the control, the row decoder, the replica on `rrwl` and `pre_n`, the 16 precharges on `pre_n`, and estimated wordline and column loads (36 fF a wordline, 147 fF on `cws`, 12.75 fF of wire on `pre_n`) |
+| `t_wordline` | wordline.sp | `clk` at 50% to `rrwl` at 90%, in the control, the row decoder, the replica on `rrwl` and `pre_n`, the 16 precharges on `pre_n`, and the wordline and column loads of the core and top level at the drawn pitch (51 fF a read wordline and 49 fF a write wordline with their gates, 157 fF on `cws`, 20.5 fF of wire on `pre_n` and each `sae`, 22.8 fF on `rden` and `wren`) |
 | `V_trip` | replica_dc.sp | replica bitline level at which `sae_rep` crosses half supply, by a DC sweep of the bitline forced through its hierarchical name |
 | `I_rep` | replica_dc.sp | current of the six always-on stacks with `rrwl` high and the bitline at `vdd`, its precharge level |
 | `C_rep` | replica_cap.sp | replica bitline with the stacks off, discharged by a 10 uA sink: C = 10 uA * dt / dV between `vdd` - 20 mV and `V_trip` |
 | `t_inverter` | replica_cap.sp | a second replica discharged by a sink equal to `I_rep`, from its bitline crossing `V_trip` to `sae_rep` at 50%, with the control's sense window gates as load |
 | `I_cell` | cell_current.sp | read current of one cell holding 0, with `rwl` high and `rbl` held at `vdd` |
-| `t_sense` | sense.sp | `sae_rep` at 50% to the last `q` within 10% of its final level, in the control and the four sense amplifiers of word 0, reading 0101, 1010 and 0101; the last two reads are timed |
+| `t_sense` | sense.sp | `sae_rep` at 50% to the last `q` within 10% of its final level, in the control and the four sense amplifiers of word 0 with the wire of their `set` and `reset` rails, reading 0101, 1010 and 0101; the last two reads are timed |
 
 The discharge is timed from `rrwl` at 90% because `I_rep` is taken with `rrwl` at `vdd`. The replica carries the load of a real bitline, so a read bitline falls at `I_cell / C_rep` and has split by `split` when the replica trips. In the sense run one bitline of each column falls at that rate from `t_wordline` after the edge, through 1 kOhm into 25 fF. `sae_rep` rises at `t_wordline + t_replica + t_inverter` after the edge, with the 10 to 90% rise time that the wordline run measured on the real replica. The `q` outputs carry 20 fF and one sky130_fd_sc_hd__inv_1, as in the access deck.
 
@@ -28,6 +28,17 @@ The transistor figure is the access deck (benches/access.sp with the stimulus of
 The bench prints every term as `name = number`. `replica_check_ns` is the real replica's delay from `rrwl` at 90% to `sae_rep` at 50% in the wordline run, printed beside `replica_ns` and `inverter_ns`. `rwl_ns` is `clk` to `rwl0` at 50%.
 
 ## Results
+
+With the drawn tile, the dummy read row on `rrwl`, the rail latches for `q` and the wire loads of the drawn pitch, `signoff sim signoff/sacram.toml model --corner CORNER` gave these figures (nominal seed, 1.0 V, the access deck at its 0.2 ns step and the tile extracted):
+
+| Corner | t_wordline (ns) | C_rep (fF) | t_replica (ns) | t_inverter (ns) | I_cell (uA) | t_sense (ns) | model (ns) | transistors (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.544 | 34.3 | 0.155 | 0.218 | 10.43 | 4.723 | 8.639 | 8.884 | 2.76 |
+| ss_cold | 4.648 | 34.6 | 0.241 | 0.355 | 7.39 | 6.240 | 11.483 | 11.793 | 2.63 |
+
+Before the model's decks took the new wire loads, the model read 7.934 ns at tt against 8.884 ns (10.7%), because its wordline and sense runs still carried the first landing's estimates.
+
+### First landing
 
 Each row is one run of `signoff sim signoff/sacram.toml model --corner CORNER`, on the schematics, nominal seed, vdd = 1.0 V as the row sets it. These runs used the access deck with its earlier 2 ns time-step limit; the deck now limits the step to 0.2 ns, which moves the transistor figure at tt from 8.962 to 8.579 ns.
 
@@ -46,7 +57,7 @@ A run took 190 to 224 s on a loaded machine, nearly all of it in the access deck
 The model reads low at every corner. A run of the access deck at tt that saved the inner nodes, and a run with a finer time step, showed where the difference lies:
 
 - The access deck steps 300 to 450 ps at a time through the read (maximum step 2 ns, `bypass=1`), so its crossings of `sae_rep` and of `q` are interpolated over that step. The last `q` went from 0.52 V to -0.01 V in one 350 ps step. A copy of the deck at tt with a maximum step of 0.1 ns (run by hand with ngspice on the same header and netlist, 608 s) read every bit right and gave 8.457 ns against 8.962 ns. Against that figure the model is 1.9% low. Most of the model's error at tt is therefore the reference's own time step.
-- `sa` to `q` at 50% took 1.6 to 1.7 ns in the macro and 1.45 to 1.5 ns in an earlier sense run at tt, whose bitlines held a fixed split. That part of the path is the same in both decks.
+- In the first landing, `sa` to `q` at 50% took 1.6 to 1.7 ns in the macro and 1.45 to 1.5 ns in an earlier sense run at tt, whose bitlines held a fixed split. The `q` latches now take the sense amplifiers' rails, and that part of the path is the same in both decks.
 - `t_replica` alone leaves out the charge that `rrwl` couples into the replica bitline as it rises. With `t_inverter` the two replica terms come within 0.05 ns of `replica_check_ns` at every corner.
 
 ## Bit-failure probability against supply
