@@ -21,3 +21,5 @@ The hold SNM bench runs on `vret` alone, so a supply crossing does not apply to 
 | fs_hot, temp=0 | 4.05 | 8.62 | 6.63 | 0 of 316 | 8.5 | 691 | 3 |
 
 Every block kept working, and no figure came near its limit. The shortest write pulse is 3.44 ns at ff, 1.2 V, 0 C, above the 3 ns floor that the control bench checks. The whole-macro access bench also ran once at fs, 1.0 V, 0 C (`signoff sim signoff/sacram.toml access --corner fs_hot --at temp=0`, 0.2 ns time step): every bit read as written and the access time was 11.00 ns, against 20 ns. There are no kit resistors or capacitors in the design, so no passive crossing applies.
+
+The read-margin bench (the addressed bitline split when `sae` rises, on the extracted tile) also ran once at fs, 1.0 V, 0 C (`signoff sim signoff/sacram.toml read_margin --corner fs_hot --at temp=0`): both reads resolved the right way and the split was 460.8 mV, against the 65 mV floor.
