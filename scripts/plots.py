@@ -2,6 +2,7 @@
 """Draws the datasheet's curves from the run folders that signoff leaves under build/signoff."""
 
 import argparse
+import json
 import os
 import sys
 
@@ -15,9 +16,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from sacram_tools.waves import Waves  # noqa: E402
 
 
-def access_plot(table, output, window_ns):
+def access_plot(table, output, expectations):
     waves = Waves.read(table)
-    start, stop = window_ns
+    with open(expectations) as handle:
+        reads = json.load(handle)["reads"]
+    # From the edge before the first read to the last read's strobe
+    start, stop = reads[0]["edge_ns"] - 10.0, reads[-1]["strobe_ns"]
     time = [t * 1e9 for t in waves.time]
     keep = [i for i, t in enumerate(time) if start <= t <= stop]
     figure, axes = plt.subplots(5, 1, sharex=True, figsize=(6.4, 4.8))
@@ -26,6 +30,7 @@ def access_plot(table, output, window_ns):
         axis.plot([time[i] for i in keep], [values[i] for i in keep], linewidth=1)
         axis.set_ylabel(name, rotation=0, labelpad=14)
         axis.set_yticks([])
+        axis.set_ylim(-0.1, 1.2 * max(values))
     axes[-1].set_xlabel("time (ns)")
     figure.suptitle("Reads of words 0, 4, 8, 12 and 0")
     figure.tight_layout()
@@ -54,12 +59,13 @@ def butterfly_plot(table, output):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--access", help="q.txt of an access run")
+    parser.add_argument("--expectations", default="benches/stim/access.json", help="read list of the access run")
     parser.add_argument("--butterfly", help="butterfly.txt of a hold SNM run")
     parser.add_argument("--folder", default="doc/plots")
     args = parser.parse_args()
     os.makedirs(args.folder, exist_ok=True)
     if args.access:
-        access_plot(args.access, os.path.join(args.folder, "access.png"), (670.0, 880.0))
+        access_plot(args.access, os.path.join(args.folder, "access.png"), args.expectations)
     if args.butterfly:
         butterfly_plot(args.butterfly, os.path.join(args.folder, "butterfly.png"))
 

@@ -25,28 +25,32 @@ Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device mo
 
 ## Results
 
-Every figure below is from the transistor schematics; nothing is drawn or extracted yet, and no figure comes from the model unless the row says so. The runs are those of the first full `signoff run signoff/sacram.toml -j 5` on this machine (named by bench and corner), except where a row names another run. The CI run on a clean clone repeated every row; its figures matched the first run's wherever the benches had not changed (pattern, address, supply, wake-up, retention, the sample rows and the goals were read and compared). Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier).
+Every figure below is from the CI run on a clean clone (`bash .ci/run`, empty HOME, `signoff run -j 6`), unless a row names another run. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier). Both configurations ended in `SIGNOFF PASS`.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
-| Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | | pattern, schematic |
-| Address walk, every word distinct from its one-bit neighbours (`address_tt`) | 0 of 256 bits wrong | 0 | tt | address, schematic |
-| Read access at 1.0 V (`access_time`) | 20 ns | 11.41 ns (7.07 to 11.41) | ss_cold | access, schematic, 0.2 ns time step, CI run on a clean clone |
-| Read access at 1.0 V, fs, 0 C (crossing) | 20 ns | 11.00 ns | | access, schematic, doc/crossings.md |
-| Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic |
-| Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 150.3 mV (206.5 mean, 14.0 sigma) | fs_hot | write_margin, schematic |
-| Half-select droop, every seed (`half_select_droop`) | 50 mV | 17.7 mV | sf_cold | half_select, schematic |
-| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.001 uA | ff_hot | retention, schematic |
-| Cells flipped in retention (`retention_data`) | 0 | 0 of 256 | ff_hot | retention, schematic |
-| Wake-up, `pd` falling to first correct read, 25 MHz (`wakeup_time`) | 200 ns | 172.4 ns | ss_cold | wakeup, schematic |
-| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 14.0 uA | tt | supply, schematic |
-| Model against transistors, access at 1.0 V (`model_access`) | 15% | 2.6 to 4.2% | sf_cold | model, model against schematic, CI run on a clean clone |
-| Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures of 2222 checks, 0 unknown outputs | | seq_rtl, RTL in Icarus |
+| Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | | pattern, extracted tile |
+| Address walk (`address_tt`) | 0 of 256 bits wrong | 0 | tt | address, extracted tile |
+| Read access at 1.0 V (`access_time`) | 20 ns | 11.79 ns (7.33 to 11.79) | ss_cold | access, extracted tile, 0.2 ns time step |
+| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 430.0 mV (430.0 to 749.1) | fs_hot | read_margin, extracted tile; 460.8 mV at fs, 1.0 V, 0 C (doc/crossings.md) |
+| Extra `q` transitions (`q_transitions`, `q_transitions_pattern`, project) | 0 | 0 at all five corners | | access and pattern, extracted tile |
+| Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic cell |
+| Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 145.4 mV (204.6 mean, 14.8 sigma) | fs_hot | write_margin, extracted tile |
+| Write margin of the tile alone, nominal (`tile_write_margin`) | at least 100 mV | 212.4 mV | fs_hot | write_margin in `signoff/sacram_tile.toml`, extracted tile |
+| Half-select droop, every seed (`half_select_droop`) | 50 mV | 18.0 mV | sf_cold | half_select, schematic row |
+| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.001 uA | ff_hot | retention, extracted tile |
+| Cells flipped in retention (`retention_data`) | 0 | 0 of 256 | ff_hot | retention, extracted tile |
+| Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 171.5 ns | ss_cold | wakeup, extracted tile |
+| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 17.2 uA | tt | supply, extracted tile |
+| Model against transistors, access at 1.0 V (`model_access`) | 15% | 2.6 to 3.2% | ff_hot | model against the access deck, extracted tile |
+| Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures, 0 unknown outputs | | seq_rtl, RTL in Icarus |
 | Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`) | 0, 0, at least 0, at least 0 | 0, 0, 20.03 ns, 0.23 ns | | seq_flow, routed netlist |
-| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 40 of 288 bits wrong (unmet) | ss_cold | pattern, schematic |
-| Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 8.1 mV | tt | sense_offset, schematic |
+| Tile DRC, LVS, extraction | 0 errors, match | 0 errors in both decks, match, 612.1 um2 | | `signoff/sacram_tile.toml` |
+| Sense-amplifier offset mean (`sense_offset_mean`, project) | within 5 mV | -0.21 mV | tt | sense_offset, extracted tile |
+| Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 7.67 mV | tt | sense_offset, extracted tile |
+| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 61 of 288 bits wrong (unmet) | ss_cold | pattern, extracted tile |
 
-The first full run used a 2 ns time-step limit in the access deck, which interpolated the `q` edges coarsely and read 8.96 ns at tt (12.29 ns at ss_cold). The deck now limits the step to 0.2 ns, which gives 8.58 ns at tt; a 0.1 ns limit gave 8.46 ns in a run made by hand, so the figures still read about 1.4% long. The specification holds the access time, the write margin and the sense offset on the extracted tile, which does not exist yet, so those rows stand on the pending list until it does.
+The hold SNM bench holds one cell and the half-select bench one row of cells, which lie outside the tile, so they run on schematics. The write bitlines in retention stay within 2 mV of `vdd` (bench `wbl_retention`), so the retention figure is the settled one.
 
 ## Pins
 
@@ -85,20 +89,24 @@ The test command is `make check`. It builds the synthesized sequencer, the typed
 
 ## Cost
 
-Each whole-macro run is one ngspice process on one thread with about 4,900 devices. The peak resident memory, read by `/usr/bin/time -v` around `signoff sim`, was 3.18 to 3.20 GB for every whole-macro bench, under the 3.3 GB that the plan allows. The times are CPU minutes of one run. Rows marked "full run" are the wall time of that run inside the first full `signoff run -j 5` (five runs on eight cores, so close to CPU time); the others are the user time of a lone `signoff sim`.
+Each whole-macro run is one ngspice process on one thread with about 4,900 devices and the extracted tile. Its peak resident memory was 3.17 to 3.18 GB (read with `/usr/bin/time` around `signoff sim` and from the process list during the CI run), which is why CI runs six at a time on eight cores and 23 GB.
 
-| Bench | tt | ss_cold | Other corners | minutes set |
-|---|---|---|---|---|
-| pattern | 22.3 (full run) | 20.5 (full run), 16.9 at 0.9 V | 22.9 ff_hot, 23.7 sf_cold, 20.9 fs_hot (full run) | 60 |
-| access, 2 ns step | 2.4 (full run and lone) | 2.5 (full run) | 2.3 to 2.7 (full run) | |
-| access, 0.2 ns step | 5.4 (lone) | not measured | not measured | 20 |
-| address | about 20 (full run, from the process list) | not measured, runs at tt only | | 50 |
-| supply | 3.6 (lone), 3.4 (full run) | not measured, runs at tt only | | 15 |
-| wakeup | not measured, runs at ss_cold only | 3.7 (lone), 3.3 (full run) | | 15 |
-| retention | not measured, runs at ff_hot only | not measured | 12.3 ff_hot (lone, with other runs on the machine), 9.2 (full run) | 30 |
-| model, with the 2 ns access deck | 3.2 to 3.7 a corner (lone) | | | 20 |
+| Bench | Runs | Wall minutes a run in the CI run | minutes set |
+|---|---|---|---|
+| pattern | 5 corners and 0.9 V at ss_cold | 21.9 to 25.3; 17.1 at 0.9 V | 60 |
+| address | tt | 19.2 | 50 |
+| access, 0.2 ns step | 5 corners | 4.7 to 5.8 | 20 |
+| model, with its own access run | 5 corners | 4.9 to 5.4 | 20 |
+| read_margin | 5 corners | 4.2 to 5.1 | 15 |
+| retention | ff_hot | 7.7 | 30 |
+| supply, wakeup | tt, ss_cold | 3.6, 3.5 | 15 |
+| write_margin | 1000 samples | 4.0 s a sample, 67 minutes in all | |
+| half_select | 1000 samples | 2.3 s a sample, 39 minutes in all | |
+| hold_snm | 1000 samples | 0.9 s a sample, 15 minutes in all | |
+| sense_offset | 100 samples | 7.8 s a sample, 13 minutes in all | |
+| `signoff/sacram_tile.toml` | DRC, LVS, extraction, 5 corners, the layout fault | 11 s of checks | |
 
-The first full run took 84 minutes of wall time for its spec check with `-j 5`, which includes about 3,100 small sample runs of 1 to 9 s each. The model bench and the finer access step add about 50 CPU minutes, so CI runs with `-j 6`. The whole CI (`bash .ci/run` on a clean clone with an empty HOME, `-j 6`) took 88 minutes of wall time (5,257 s), of which the spec check took 5,245 s, and ended in `SIGNOFF PASS` with the open items below it.
+The times are read from the run folders of the CI run (last file written against the first), so they are wall time with six runs on eight cores. The half-select deck no longer holds the row decoder (5.3 s a nominal run before, 2.8 s after, droop 12.61 against 12.70 mV at tt), and the access stimulus wakes the macro in six cycles instead of ten. The whole CI on a clean clone with an empty HOME took 4,445 s (74.1 minutes), of which the models configuration's spec check took 4,428 s, and ended rc=0 with `SIGNOFF PASS` on both configurations.
 
 We checked `.option klu bypass=1` on the access bench at tt and 1.1 V against KLU alone, with two copies of the access deck that differ only in that option, each run once by `signoff sim`. Both read every bit right. The access time was 6.3949 ns with bypass and 6.3961 ns without, a difference of 1.2 ps, and bypass took 300 s of CPU time against 403 s.
 

@@ -29,12 +29,17 @@ The bench prints every term as `name = number`. `replica_check_ns` is the real r
 
 ## Results
 
-With the drawn tile, the dummy read row on `rrwl`, the rail latches for `q` and the wire loads of the drawn pitch, `signoff sim signoff/sacram.toml model --corner CORNER` gave these figures (nominal seed, 1.0 V, the access deck at its 0.2 ns step and the tile extracted):
+With the drawn tile, the dummy read row on `rrwl`, the rail latches for `q` and the wire loads of the drawn pitch, the model bench of the CI run on a clean clone gave these figures (nominal seed, 1.0 V, the access deck at its 0.2 ns step and the tile extracted):
 
-| Corner | t_wordline (ns) | C_rep (fF) | t_replica (ns) | t_inverter (ns) | I_cell (uA) | t_sense (ns) | model (ns) | transistors (ns) | error (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.544 | 34.3 | 0.155 | 0.218 | 10.43 | 4.723 | 8.639 | 8.884 | 2.76 |
-| ss_cold | 4.648 | 34.6 | 0.241 | 0.355 | 7.39 | 6.240 | 11.483 | 11.793 | 2.63 |
+| Corner | t_wordline (ns) | C_rep (fF) | t_replica (ns) | t_inverter (ns) | I_cell (uA) | split (mV) | t_sense (ns) | model (ns) | transistors (ns) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.544 | 34.3 | 0.155 | 0.218 | 10.43 | 47.1 | 4.723 | 8.639 | 8.884 | 2.76 |
+| ss_cold | 4.648 | 34.6 | 0.241 | 0.355 | 7.39 | 51.4 | 6.240 | 11.483 | 11.793 | 2.63 |
+| ff_hot | 2.969 | 35.3 | 0.105 | 0.136 | 13.82 | 41.2 | 3.883 | 7.094 | 7.330 | 3.23 |
+| sf_cold | 3.510 | 33.5 | 0.162 | 0.179 | 14.85 | 71.7 | 4.804 | 8.655 | 8.913 | 2.89 |
+| fs_hot | 4.244 | 36.8 | 0.109 | 0.241 | 7.12 | 21.0 | 5.782 | 10.376 | 10.653 | 2.61 |
+
+`split` is the model's split when the replica trips. The read-margin bench measures the split when `sae` rises, after the six gates that follow the replica, and finds 430 to 749 mV.
 
 Before the model's decks took the new wire loads, the model read 7.934 ns at tt against 8.884 ns (10.7%), because its wordline and sense runs still carried the first landing's estimates.
 
