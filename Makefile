@@ -15,8 +15,8 @@ all: $(GENERATED)
 build/sacram_seq.spice: rtl/sacram_seq.sv scripts/synth_seq.sh
 	bash scripts/synth_seq.sh
 
-spice/sacram_core.spice: scripts/gen_core.py
-	$(PYTHON) scripts/gen_core.py $@
+spice/sacram_core.spice: spice/sacram_core.py
+	$(PYTHON) spice/sacram_core.py $@
 
 layout: build/layout/sacram_tile.gds
 

@@ -114,12 +114,12 @@ We checked `.option klu bypass=1` on the access bench at tt and 1.1 V against KL
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block; `sacram.spice` is the top level |
+| spice/ | one subcircuit a block; `sacram.spice` is the top level; the core, the row decoder and the replica are typed by the Python scripts beside them |
 | layout/ | the tile's drawing, a klayout.db script (`make layout`) |
 | rtl/ | the wake-up sequencer |
 | benches/ | ngspice decks, and the generated stimulus in `benches/stim/` |
 | sacram_tools/ | measurements that the benches use (readback, access time, SNM, droop, flips) and the stimulus generator |
-| scripts/ | generators of typed netlists and stimulus, sequencer synthesis, flow and RTL bench |
+| scripts/ | stimulus generator, sequencer synthesis, flow and RTL bench, plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design notes, the design review and the failure log |
 | tests/ | unit tests, with their inputs in `tests/cases/` |
