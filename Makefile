@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG ?= signoff/sacram.toml
 BENCH ?= pattern
 CORNER ?= tt
-JOBS ?= 6
+JOBS ?= 7
 
 GENERATED = build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
 

@@ -153,7 +153,7 @@ let run = 0
 while run < 2
   alterparam pol = $&run
   reset
-  tran 10p 100n
+  tran 10p 100n 0 50p
   * The read cell must start where .ic put it
   meas tran q_start find v(xtile.xcell_r0c0_q) at=1n
   if abs(q_start - $&run * v(vdd)[0]) > 0.1 * v(vdd)[0]

@@ -31,7 +31,7 @@ creset0 reset0 vss 5f
 .control
 set num_threads=1
 save v(xtile.xcell_r0c0_q) v(xtile.xcell_r0c0_qb) v(wbl0) v(wblb0)
-tran 0.5n 2100n
+tran 0.5n 2100n 0 2n
 let state = v(xtile.xcell_r0c0_q) - v(xtile.xcell_r0c0_qb)
 meas tran flip0 find v(wbl0) when state=0 fall=1 td=30n
 meas tran flip1 find v(wblb0) when state=0 rise=1 td=1100n

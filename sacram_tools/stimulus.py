@@ -138,6 +138,10 @@ class Sequence:
 
 # SEQUENCES
 
+# Six cycles (240 ns) cover the slowest wake-up (172 ns at ss_cold)
+SHORT_WAKE = 6
+
+
 def wake(sequence, period_ns=40.0, cycles=10):
     """Reset into retention, release pd and wait until ready must be up."""
     sequence.idle(2, rst_n=0, pd=1, period_ns=period_ns)
@@ -151,7 +155,7 @@ def checkerboard(row, select):
 
 def pattern():
     sequence = Sequence("pattern")
-    wake(sequence)
+    wake(sequence, cycles=SHORT_WAKE)
     for address in range(WORDS):
         sequence.write(address, checkerboard(address >> 2, address & 3))
     for address in range(WORDS):
@@ -174,8 +178,7 @@ ACCESS_ORDER = [0, 4, 8, 12, 0]
 def access():
     # A fine time step, so the q edges that set the access time are resolved and not interpolated
     sequence = Sequence("access", step_ns=0.1, max_step_ns=0.2)
-    # Six cycles (240 ns) cover the slowest wake-up (172 ns at ss_cold), and the fine step makes each cycle costly
-    wake(sequence, cycles=6)
+    wake(sequence, cycles=SHORT_WAKE)
     for address, data in ACCESS_WORDS.items():
         sequence.write(address, data)
     for address in ACCESS_ORDER:
@@ -194,7 +197,7 @@ def address_data(address):
 
 def address_test():
     sequence = Sequence("address")
-    wake(sequence)
+    wake(sequence, cycles=SHORT_WAKE)
     for address in range(WORDS):
         sequence.write(address, address_data(address))
     for address in range(WORDS):

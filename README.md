@@ -74,7 +74,16 @@ An access is accepted on a rising edge where `ready` was 1 before it. Accesses p
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. There are two configurations. `signoff/sacram.toml` is of kind models and holds every row of the specification and of the project. The drawn tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) has its `layout` key there, so every bench that holds the tile simulates its capacitance-only extraction, and the rest of the array is schematic with wire loads estimated from the drawn pitch. `signoff/sacram_tile.toml` is of kind analog and signs off the tile alone: DRC in KLayout's deck and Magic's, LVS, extraction and the locked row `tile_write_margin`, with the planted layout fault. Every item still open stands in `signoff/pending` with its reason, and CI prints that list after the run. The planted faults of the circuits and of the sequencer are not built yet, and no release is cut while any line of that list stands.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. There are two configurations. `signoff/sacram.toml` is of kind models and holds every row of the specification and of the project. The drawn tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) has its `layout` key there, so every bench that holds the tile simulates its capacitance-only extraction, and the rest of the array is schematic with wire loads estimated from the drawn pitch. `signoff/sacram_tile.toml` is of kind analog and signs off the tile alone: DRC in KLayout's deck and Magic's, LVS, extraction and the locked row `tile_write_margin`, with the planted layout fault. Every item still open stands in `signoff/pending` with its reason, and CI prints that list after the run. No release is cut while any line of that list stands.
+
+Four planted faults check that the sign-off can see a slip. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each is aimed at a row of one short run, because a fault reruns its row at every corner that the row names.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `replica_load_on_vss` | the replica's dummy sense input has its source on vss, so it conducts whenever the replica bitline is high, and its inverted gate adds to the replica bitline (the model's replica capacitance and access time move with it) | `supply_current` at tt |
+| `sense_inputs_swapped` | the sense amplifier's subcircuit lists `rblb` before `rbl`, so the fifteen schematic columns read inverted | `supply_reads` at tt |
+| `seq_skips_down` | the sequencer goes from ACTIVE straight to RET, losing the DOWN cycle | `seq_bench` (Icarus) |
+| `pair_crossed_drains` | the sense amplifier's input-pair halves are strapped to the wrong drains in the drawing | LVS in `signoff/sacram_tile.toml` |
 
 ## Running
 
@@ -85,11 +94,11 @@ bash .ci/run                          # installs pytest, then runs the test comm
 make sim BENCH=pattern CORNER=tt      # the checkerboard on the whole macro at the typical corner
 ```
 
-The test command is `make check`. It builds the synthesized sequencer, the typed netlists and the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run -j 6` on each configuration in `signoff/`, and prints `signoff/pending`.
+The test command is `make check`. It builds the synthesized sequencer, the typed netlists and the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run -j 7` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Cost
 
-Each whole-macro run is one ngspice process on one thread with about 4,900 devices and the extracted tile. Its peak resident memory was 3.17 to 3.18 GB (read with `/usr/bin/time` around `signoff sim` and from the process list during the CI run), which is why CI runs six at a time on eight cores and 23 GB.
+Each whole-macro run is one ngspice process on one thread with about 4,900 devices and the extracted tile. Its peak resident memory was 3.17 to 3.18 GB, or 3.03 GiB (read with `/usr/bin/time` around `signoff sim` and from the process list during the CI run). Seven such runs take 21.2 GiB of the machine's 23.5 GiB, so CI runs seven at a time on the eight cores, and nothing else may run beside it.
 
 | Bench | Runs | Wall minutes a run in the CI run | minutes set |
 |---|---|---|---|
