@@ -9,15 +9,12 @@ def replica_delay_ns(capacitance_ff, swing_v, current_ua):
     return capacitance_ff * swing_v / current_ua  # fF * V / uA = ns
 
 
-def bitline_split_v(swing_v, cell_ua, replica_ua):
-    """Split of a real bitline when the replica trips.
-
-    The replica carries a real bitline's load, so one cell moves its column by the replica's swing
-    scaled by the ratio of the two currents.
-    """
-    if replica_ua <= 0 or cell_ua < 0:
-        raise ValueError(f"replica current must be positive, got {replica_ua} uA")
-    return swing_v * cell_ua / replica_ua
+def bitline_split_v(cell_ua, bitline_ff, delay_ns):
+    """Split of the read bitline after delay_ns of one cell's current into the column."""
+    if bitline_ff <= 0 or cell_ua < 0 or delay_ns < 0:
+        raise ValueError(f"split needs a positive bitline capacitance and a current and delay of "
+                         f"at least zero, got {bitline_ff} fF, {cell_ua} uA, {delay_ns} ns")
+    return cell_ua * delay_ns / bitline_ff  # uA * ns / fF = V
 
 
 def access_ns(stages):

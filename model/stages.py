@@ -13,7 +13,7 @@ SENSE_EDGES_NS = (30.0, 60.0, 90.0)
 SENSE_WORDS = (0b0101, 0b1010, 0b0101)
 SAE_WIDTH_NS = 3.0
 BITLINE_BACK_NS = 20.0
-TEST_SINK_UA = 10.0   # replica_cap.sp
+TEST_SINK_UA = 10.0   # replica_cap.sp and bitline_cap.sp
 TOP_MARGIN_V = 0.02
 
 
@@ -46,8 +46,10 @@ def wordline(bench):
     rrwl = first_crossing(waves, "rrwl", half, True, clock, clock + 15.0)
     # The replica current is taken with rrwl at vdd, so its discharge is timed from rrwl at 90%.
     rrwl_on = first_crossing(waves, "rrwl", 0.9 * bench.vdd, True, rrwl, rrwl + 5.0)
-    sae_rep = first_crossing(waves, "sae_rep", half, True, rrwl, rrwl + 15.0)
-    sae_low = first_crossing(waves, "sae_rep", 0.1 * bench.vdd, True, rrwl, sae_rep)
+    # sae_rep is searched from the clock edge, so a replica that fires before rrwl is up gives a
+    # negative replica_check_ns instead of a missed crossing.
+    sae_rep = first_crossing(waves, "sae_rep", half, True, clock, clock + 30.0)
+    sae_low = first_crossing(waves, "sae_rep", 0.1 * bench.vdd, True, clock, sae_rep)
     sae_high = first_crossing(waves, "sae_rep", 0.9 * bench.vdd, True, sae_rep, sae_rep + 5.0)
     return {
         "wordline_ns": rrwl_on - clock,
@@ -91,13 +93,29 @@ def replica(bench):
     }
 
 
+# READ BITLINE ON THE EXTRACTED TILE
+
 def cell_current(bench):
     figures = bench.run_file("cell_current")
-    if "cell_ua" not in figures:
-        raise RunError("cell_current printed no cell_ua")
+    missing = [name for name in ("cell_ua", "cell_q_v", "cell_qb_v") if name not in figures]
+    if missing:
+        raise RunError(f"cell_current printed no {', '.join(missing)}")
+    if figures["cell_q_v"] > 0.1 * bench.vdd or figures["cell_qb_v"] < 0.9 * bench.vdd:
+        raise RunError(f"tile cell r0c0 does not hold 0 (q {figures['cell_q_v']:.3f} V, "
+                       f"qb {figures['cell_qb_v']:.3f} V)")
     if figures["cell_ua"] <= 0:
         raise RunError(f"cell read current {figures['cell_ua']} uA is not positive")
     return {"cell_ua": figures["cell_ua"]}
+
+
+def bitline(bench, trip):
+    """Column 0 read bitline, discharged by 10 uA from vdd - 20 mV to the replica trip point."""
+    bench.run_file("bitline_cap", outputs=["bitline_cap.txt"])
+    waves = read_waves(bench, "bitline_cap.txt")
+    top = bench.vdd - TOP_MARGIN_V
+    start = first_crossing(waves, "rbl0", top, False, 2.2, 12.0)
+    stop = first_crossing(waves, "rbl0", trip, False, start, 12.0)
+    return {"bitline_ff": TEST_SINK_UA * (stop - start) / (top - trip)}
 
 
 # SAE_REP TO Q
@@ -197,9 +215,10 @@ def model_stages(bench):
     figures.update(wordline(bench))
     figures.update(replica(bench))
     figures.update(cell_current(bench))
-    figures["split_mv"] = 1e3 * bitline_split_v(figures["replica_swing_v"], figures["cell_ua"],
-                                                figures["replica_ua"])
+    figures.update(bitline(bench, figures["replica_trip_v"]))
+    figures["split_mv"] = 1e3 * bitline_split_v(figures["cell_ua"], figures["bitline_ff"],
+                                                figures["replica_ns"])
     sae_delay = figures["wordline_ns"] + figures["replica_ns"] + figures["inverter_ns"]
-    slope = figures["cell_ua"] / figures["replica_ff"]  # uA / fF = V/ns
+    slope = figures["cell_ua"] / figures["bitline_ff"]  # uA / fF = V/ns
     figures.update(sense(bench, figures["wordline_ns"], sae_delay, slope, figures["sae_rise_ns"]))
     return figures

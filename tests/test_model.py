@@ -43,9 +43,18 @@ def test_replica_delay_refuses_nonphysical_inputs():
         equations.replica_delay_ns(30.0, 0.3, 0.0)
 
 
-def test_bitline_split_scales_with_current_ratio():
-    assert equations.bitline_split_v(0.3, 10.0, 60.0) == pytest.approx(0.05)
-    assert equations.bitline_split_v(0.3, 20.0, 60.0) == pytest.approx(0.10)
+def test_bitline_split_is_cell_current_over_bitline_capacitance():
+    # 10 uA into 50 fF for 0.25 ns is 50 mV
+    assert equations.bitline_split_v(10.0, 50.0, 0.25) == pytest.approx(0.05)
+    assert equations.bitline_split_v(10.0, 25.0, 0.25) == pytest.approx(0.10)
+    assert equations.bitline_split_v(20.0, 50.0, 0.25) == pytest.approx(0.10)
+
+
+def test_bitline_split_refuses_nonphysical_inputs():
+    with pytest.raises(ValueError):
+        equations.bitline_split_v(10.0, 0.0, 0.25)
+    with pytest.raises(ValueError):
+        equations.bitline_split_v(10.0, 50.0, -0.1)
 
 
 def test_access_is_the_sum_of_stages():
@@ -87,6 +96,38 @@ def test_wordline_stage_from_known_edges(tmp_path):
     assert figures["sae_rise_ns"] == pytest.approx(0.12, abs=1e-3)
 
 
+def ramp(time_ns, start_ns, rise_ns):
+    return min(max((time_ns - start_ns) / rise_ns, 0.0), 1.0)
+
+
+def write_wordline(path, sae_start_ns):
+    """clk rises at 40 ns, rrwl 43.0 to 43.3 ns, rwl0 43.1 to 43.4 ns, sae_rep over 0.2 ns."""
+    lines = [" time v(clk) v(rrwl) v(rwl0) v(sae_rep)"]
+    for step in range(1041):
+        now = step * 0.05
+        values = (ramp(now, 40.0, 0.15), ramp(now, 43.0, 0.3), ramp(now, 43.1, 0.3),
+                  ramp(now, sae_start_ns, 0.2))
+        lines.append(f" {now * 1e-9:.8e} " + " ".join(f"{value:.4f}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_early_replica_gives_a_negative_check(tmp_path):
+    # rrwl reaches 90% at 43.27 ns and sae_rep crosses 50% at 42.9 ns, before rrwl is even at 50%
+    write_wordline(tmp_path / "early.txt", 42.8)
+    bench = FakeBench(tmp_path, {"wordline.txt": str(tmp_path / "early.txt")})
+    figures = stages.wordline(bench)
+    assert figures["wordline_ns"] == pytest.approx(3.195, abs=1e-3)
+    assert figures["replica_check_ns"] == pytest.approx(-0.37, abs=1e-3)
+    assert figures["sae_rise_ns"] == pytest.approx(0.16, abs=1e-3)
+
+
+def test_replica_that_never_fires_fails(tmp_path):
+    write_wordline(tmp_path / "late.txt", 60.0)
+    bench = FakeBench(tmp_path, {"wordline.txt": str(tmp_path / "late.txt")})
+    with pytest.raises(RunError):
+        stages.wordline(bench)
+
+
 def test_garbled_wordline_output_fails(tmp_path):
     bench = FakeBench(tmp_path, {"wordline.txt": "model_wordline_garbled.txt"})
     with pytest.raises(RunError):
@@ -122,6 +163,43 @@ def test_replica_trip_outside_the_supply_fails(tmp_path):
                       {"replica_dc": {"replica_trip_v": -1.0, "replica_ua": 60.0}})
     with pytest.raises(RunError):
         stages.replica(bench)
+
+
+def write_bitline(path, slope_v_ns):
+    lines = [" time v(rbl0) v(rblb0)"]
+    for step in range(1201):
+        now = step * 0.01
+        level = 1.0 if now < 2.2 else 1.0 - slope_v_ns * (now - 2.2)
+        lines.append(f" {now * 1e-9:.8e} {level:.5f} 1.00000")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_bitline_capacitance_from_known_slope(tmp_path):
+    # 10 uA at 0.25 V/ns is 40 fF; at 0.5 V/ns it is 20 fF
+    write_bitline(tmp_path / "slow.txt", 0.25)
+    figures = stages.bitline(FakeBench(tmp_path, {"bitline_cap.txt": str(tmp_path / "slow.txt")}), 0.7)
+    assert figures["bitline_ff"] == pytest.approx(40.0, rel=1e-3)
+    write_bitline(tmp_path / "fast.txt", 0.5)
+    figures = stages.bitline(FakeBench(tmp_path, {"bitline_cap.txt": str(tmp_path / "fast.txt")}), 0.7)
+    assert figures["bitline_ff"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_bitline_that_never_reaches_the_trip_point_fails(tmp_path):
+    write_bitline(tmp_path / "flat.txt", 0.01)
+    with pytest.raises(RunError):
+        stages.bitline(FakeBench(tmp_path, {"bitline_cap.txt": str(tmp_path / "flat.txt")}), 0.7)
+    with pytest.raises(RunError):
+        stages.bitline(FakeBench(tmp_path), 0.7)
+
+
+def test_cell_current_needs_the_cell_to_hold_zero(tmp_path):
+    held = {"cell_ua": 10.4, "cell_q_v": 0.0, "cell_qb_v": 1.0}
+    assert stages.cell_current(FakeBench(tmp_path, figures={"cell_current": held})) == {"cell_ua": 10.4}
+    flipped = dict(held, cell_q_v=1.0, cell_qb_v=0.0)
+    with pytest.raises(RunError):
+        stages.cell_current(FakeBench(tmp_path, figures={"cell_current": flipped}))
+    with pytest.raises(RunError):
+        stages.cell_current(FakeBench(tmp_path, figures={"cell_current": {"cell_ua": 10.4}}))
 
 
 def test_deck_with_an_unfilled_value_is_refused(tmp_path):
