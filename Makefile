@@ -5,10 +5,11 @@ CONFIG ?= signoff/sacram.toml
 BENCH ?= pattern
 CORNER ?= tt
 JOBS ?= 6
+MARGIN_JOBS ?= 2
 
 GENERATED = build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
 
-.PHONY: all sim test check stimulus failure layout clean
+.PHONY: all sim test check stimulus failure margins layout clean
 
 all: $(GENERATED)
 
@@ -35,6 +36,13 @@ test:
 # Bit-failure probability against supply, from the margins in model/margins.csv
 failure:
 	$(PYTHON) -m model.failure model/margins.csv
+
+doc/plots/failure.png: model/margins.csv model/failure.py scripts/plots.py
+	$(PYTHON) scripts/plots.py --failure model/margins.csv
+
+# Margin statistics for the failure model: sample runs of four benches, about 40 minutes with two jobs
+margins:
+	$(PYTHON) -m model.margins -j $(MARGIN_JOBS)
 
 # Every configuration, then what is still open
 check: all test

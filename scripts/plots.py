@@ -56,11 +56,30 @@ def butterfly_plot(table, output):
     figure.savefig(output, dpi=90)
 
 
+def failure_plot(table, output):
+    from model import failure
+
+    points = failure.sweep(failure.load_table(table), failure.supplies_between(0.6, 1.2, 0.01))
+    floor = 1e-30
+    supply = [row["supply_v"] for row in points]
+    figure, axis = plt.subplots(figsize=(5.0, 3.4))
+    for key, label in (("cell_p", "bit (p_cell)"), ("array_p", "256 bits (p_array)")):
+        axis.semilogy(supply, [max(row[key], floor) for row in points], label=label)
+    axis.set_ylim(floor, 2.0)
+    axis.set_xlabel("supply (V)")
+    axis.set_ylabel("failure probability")
+    axis.grid(True, which="major", linewidth=0.4)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--access", help="q.txt of an access run")
     parser.add_argument("--expectations", default="benches/stim/access.json", help="read list of the access run")
     parser.add_argument("--butterfly", help="butterfly.txt of a hold SNM run")
+    parser.add_argument("--failure", help="margin table of the failure model")
     parser.add_argument("--folder", default="doc/plots")
     args = parser.parse_args()
     os.makedirs(args.folder, exist_ok=True)
@@ -68,6 +87,8 @@ def main():
         access_plot(args.access, os.path.join(args.folder, "access.png"), args.expectations)
     if args.butterfly:
         butterfly_plot(args.butterfly, os.path.join(args.folder, "butterfly.png"))
+    if args.failure:
+        failure_plot(args.failure, os.path.join(args.folder, "failure.png"))
 
 
 if __name__ == "__main__":

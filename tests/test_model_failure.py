@@ -34,20 +34,45 @@ def test_interpolation_and_extension():
     assert failure.interpolate([(0.7, 160.0)], 1.1) == 160.0
 
 
+def test_read_failure_is_the_offset_beating_the_split():
+    # split 60 mV against an offset of 10 mV mean and 10 mV sigma: 5 sigma
+    assert failure.read_probability(60.0, 10.0, 10.0) == pytest.approx(2.8665e-7, rel=1e-3)
+    # the sign of the mean does not help
+    assert failure.read_probability(60.0, -10.0, 10.0) == pytest.approx(2.8665e-7, rel=1e-3)
+    # 40 mV against 10 mV sigma, no mean: 4 sigma
+    assert failure.read_probability(40.0, 0.0, 10.0) == pytest.approx(3.1671e-5, rel=1e-3)
+    assert failure.read_probability(10.0, 10.0, 10.0) == pytest.approx(0.5)
+
+
 def test_sweep_from_table():
     table = failure.load_table(os.path.join(CASES, "model_margins.csv"))
-    rows = failure.sweep(table, [0.6, 1.0])
-    low, high = rows
+    rows = failure.sweep(table, [0.6, 0.8, 1.0])
+    low, middle, high = rows
     # hold at 0.6 V: 100 mV over 20 mV is 5 sigma; write at 0.6 V: 50 mV over 30 mV
-    assert low["hold_snm_p"] == pytest.approx(2.8665e-7, rel=1e-3)
+    assert low["hold_p"] == pytest.approx(2.8665e-7, rel=1e-3)
     assert low["write_margin_mv"] == pytest.approx(50.0)
-    assert low["cell_p"] > low["write_margin_p"] > high["write_margin_p"]
-    assert high["array_p"] < low["array_p"]
+    # read at 0.8 V: (60 - 10) / 10 is 5 sigma; at 1.0 V, 9 sigma; at 0.6 V the split is 20 mV
+    assert middle["read_p"] == pytest.approx(2.8665e-7, rel=1e-3)
+    assert high["read_p"] == pytest.approx(1.1286e-19, rel=1e-3)
+    assert low["read_split_mv"] == pytest.approx(20.0)
+    assert low["read_p"] == pytest.approx(0.158655, rel=1e-4)
+    # the cell fails if any of the three fails
+    hold, write, read = middle["hold_p"], middle["write_p"], middle["read_p"]
+    assert middle["cell_p"] == pytest.approx(1 - (1 - hold) * (1 - write) * (1 - read), rel=1e-9)
+    assert middle["cell_p"] > read
+    assert high["array_p"] < middle["array_p"] < low["array_p"]
 
 
 def test_garbled_or_missing_table_fails():
-    with pytest.raises(failure.TableError):
-        failure.load_table(os.path.join(CASES, "model_margins_garbled.csv"))
-    with pytest.raises(failure.TableError):
-        failure.load_table(os.path.join(CASES, "no_such_table.csv"))
+    for name in ("model_margins_garbled.csv", "model_margins_no_read.csv", "model_margins_read_sigma.csv",
+                 "no_such_table.csv"):
+        with pytest.raises(failure.TableError):
+            failure.load_table(os.path.join(CASES, name))
     assert failure.main([os.path.join(CASES, "model_margins_garbled.csv")]) == 2
+
+
+def test_table_with_old_columns_fails(tmp_path):
+    old = tmp_path / "old.csv"
+    old.write_text("margin,supply_v,mean_mv,sigma_mv\nhold_snm,0.7,158,3.4\n")
+    with pytest.raises(failure.TableError):
+        failure.load_table(str(old))
