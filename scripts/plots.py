@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+from model import failure  # noqa: E402
 from sacram_tools.waves import Waves  # noqa: E402
 
 
@@ -56,15 +57,20 @@ def butterfly_plot(table, output):
     figure.savefig(output, dpi=90)
 
 
-def failure_plot(table, output):
-    from model import failure
-
-    points = failure.sweep(failure.load_table(table), failure.supplies_between(0.6, 1.2, 0.01))
+def failure_plot(path, output):
+    table = failure.load_table(path)
+    points = failure.sweep(table, failure.supplies_between(0.6, 1.2, 0.01))
     floor = 1e-30
     supply = [row["supply_v"] for row in points]
     figure, axis = plt.subplots(figsize=(5.0, 3.4))
+    # Write margin and read split are measured from 0.8 V up; below that both are extended
+    lowest = min(point[0] for point in table["write_margin"])
+    axis.axvspan(supply[0], lowest, color="0.9")
+    axis.text(supply[0] + 0.01, 1e-28, "extended", fontsize=7, color="0.4")
     for key, label in (("cell_p", "bit (p_cell)"), ("array_p", "256 bits (p_array)")):
-        axis.semilogy(supply, [max(row[key], floor) for row in points], label=label)
+        # Points under the floor are left out, so the curve leaves the plot instead of resting on it
+        axis.semilogy(supply, [row[key] if row[key] >= floor else float("nan") for row in points], label=label)
+    axis.set_xlim(supply[0], supply[-1])
     axis.set_ylim(floor, 2.0)
     axis.set_xlabel("supply (V)")
     axis.set_ylabel("failure probability")
