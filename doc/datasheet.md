@@ -50,9 +50,9 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 
 Half-select droop is printed at its worst corner only (sf_cold, seed 121; 7.0 mV at the least). The supply current rose from 14.0 uA in the first landing to 17.2 uA, with the wire loads of the drawn pitch and the dummy read row on `rrwl`.
 
-The supply current corresponds to about 1.9 pJ for each cycle of the 10 MHz run.
+The supply current corresponds to about 1.9 pJ for each cycle of the 10 MHz run. After the control changes for 0.9 V (commit f3f33ba) the supply bench read 17.45 uA at tt (`signoff sim signoff/sacram.toml supply --corner tt`), against 17.2 uA in the last CI run. The supply bench was not rerun on the commit before the change, so how much of the difference the change makes is not known. The table keeps the CI figure until CI runs again.
 
-The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal. It read 61 of 288 bits wrong there in the CI run (40 in the first landing, with the schematic tile), so 0.9 V is not a supported supply.
+The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal. It read 61 of 288 bits wrong there in the last CI run (40 in the first landing, with the schematic tile). Two changes in the control fixed it: the write delay line now ends its clear two stages after the flip-flop drops, and `ready` reaches the accept decode through a low-threshold buffer. With them the checkerboard read 0 of 288 bits wrong at 0.9 V, ss_cold (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit f3f33ba, extracted tile), with no extra `q` transitions. No other bench has run at 0.9 V, so 0.9 V is still not a supported supply.
 
 During a read each `q` moves only once the addressed sense amplifier has decided, and a bit whose old and new values agree does not move. The `q_transitions` rows count every other transition in the access run and the checkerboard.
 

@@ -78,3 +78,31 @@ The first drawn periphery of column 0 was channel-routed under and beside the tw
 ## Systematic offset of the drawn sense amplifier
 
 On the first drawn tile the sense-offset deck gave 44.5 mV of offset at tt with no mismatch, against 0.02 mV on the schematic. The set rail ran beside dn (1.9 fF), and dp and dn, outn and outp and the tail coupled unequally to their neighbours. The pitch-matched drawing brought it to -3.3 mV at tt, still unequal on the tail, the supplies and the output straps. The amplifier is now drawn as two mirror images about the column's centre line, with the input pair as a cross-quad of the two ABBA islands. A first mirrored version gave -5.4 mV because the rbl crossing ran beside dn's, and the output crossovers picked up the sae and vdd rails above and below them unequally. With the crossings reordered and vss shields above and below the output crossovers, the nominal offset is -0.07 mV at tt, +0.02 mV at ss_cold and +0.17 mV at fs_hot (`signoff sim signoff/sacram.toml sense_offset --samples 0`).
+
+## Writes lost at 0.9 V, ss_cold
+
+The checkerboard at 0.9 V, ss_cold (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, extracted tile) read 61 of 288 bits wrong at commit 3525f44, with 42 extra `q` transitions. We ran a copy of the bench that saved every cell, wordline, select, bitline and rail. The reads were sound: `sae` rose 14 ns after the edge, and every word whose cells held data was read right, with `q` settled about 4 ns before the window closed. The wrong words had never been written. 19 of the 72 writes raised no wordline (words 0, 3, 9, 12, 16, 19, 23, 27, 31, 36, 40, 43, 47, 51, 55, 59 and 63, and words 2 and 61 of the inverse), and the write of word 35 started 18.6 ns late. The cells of a lost word stayed near 0.37 V, where they had powered up, so its sense amplifiers fired late or not at all and `q` kept the previous read.
+
+Two causes in the control were found and fixed in turn.
+
+### Write clear held over the next edge
+
+The write flip-flop is cleared by the end of the write delay line, and the clear lasted until the fall of `wr_go` had run back through all seven long-channel stages. At 0.9 V ss_cold each pass took about 17 ns. In the periphery bench the clear ended 38.0 ns after the edge, and in the macro it ran past the next edge, so the write sampled there was lost. The write after a lost one found the line idle again, which is why the misses alternated.
+
+The sixth stage now has an n-device to `vss` gated by `wdl1`, and the seventh a p-device to `vdd` gated by `wdl2`. Each is off before its stage switches forward, so the forward pulse keeps its chain, and `wr_end` now falls two stages after `wr_go` instead of seven. The fourth tap, which holds `cws`, still returns through the chain, so `cws` still falls after the write precharge has started.
+
+- Periphery bench at 0.9 V ss_cold, with the clear measured in a debug copy: the clear ended 29.2 ns after the edge. The write pulse grew from 14.7 to 16.6 ns because of the added gate load on the first two taps.
+- Periphery bench at 1.2 V ff_hot: write pulse 3.97 ns, no second `wr_go` pulse once the clear ended, 0 of 320 errors.
+- Checkerboard at 0.9 V ss_cold (commit 0b5900f): 4 of 288 bits wrong and no extra `q` transitions. Only word 0 was wrong.
+
+### First access after wake-up missed
+
+Word 0 is the first write after wake-up. The synthesized sequencer's flip-flops are library cells with standard-threshold p-devices, which barely conduct at 0.9 V ss_cold. `ready` crossed 50% 26.5 ns after its edge and took about 40 ns to rise, so it stood at 0.75 V at the first write's edge although it had crossed 50% 13.5 ns before. The accept decode is a NAND with two stacked minimum n-devices, and it pulled `wq_n` low 2.7 ns after that edge. The flip-flop's master took the request one phase late, and the write of word 0 was lost.
+
+`ready` now reaches the decode through two inverters in the control. The first has a strong n-device and a weak p-device, so it switches well below mid-supply. It also takes the four decode gates off `ready`, which then crosses 50% 4.6 ns earlier. In a short debug deck (wake-up, four writes, four reads) at 0.9 V ss_cold, `wr_req` settled 4.6 ns before the first write's edge and all 16 bits read right.
+
+- Checkerboard at 0.9 V ss_cold (commit f3f33ba): 0 of 288 bits wrong, no extra `q` transitions. The row is met.
+- Checks of the same commit, each one `signoff sim signoff/sacram.toml BENCH --corner CORNER`: the checkerboard at tt read 0 of 288 wrong at 1.1 V and at 0.9 V, the access time at ss_cold is 11.79 ns with no extra transitions, the supply current at tt is 17.45 uA with 0 read errors (17.2 uA in the last CI run), the read margin at fs_hot is 429.9 mV, and the wake-up at ss_cold is 171.5 ns. The periphery bench read 0 of 320 errors at every corner at 1.0 V, at 1.1 V tt and at 1.2 V ff_hot.
+- The accept decode's setup at 0.9 V ss_cold is 4.6 ns, which is thin. We did not widen its stacks.
+
+The sequencer itself is still slow there. `pre_en` and `ready` rose on the same edge, where the state table has them a cycle apart, so the precharge had no cycle of its own before the first access. The checkerboard does not see this, but any further loss of supply or speed will, and only faster library cells for the sequencer, or the sequencer in the control's own devices, would remove it.

@@ -4,11 +4,11 @@ The periphery is three hand-sized blocks on `vdd`: the control (`sacram_ctrl`), 
 
 ## Read
 
-The edge loads the read flip-flop with `!cen & wen & ready`, decoded ahead of the edge. Its output turns the read precharge off, and `rden` rises only once `pre_n` itself is high. The row decoder raises `rwl` of the addressed row and `rrwl`, through a driver that is a copy of a row's with its select input tied high. When the replica raises `sae_rep`, an SR latch opens the sense window. The window clears the read flip-flop, which drops `rden`, and raises `sae` of the registered column. Each sense amplifier of that column raises one of its two rails once it has decided, `set` for a 1 and `reset` for a 0. For every bit, a NAND-NAND mux on each rail passes the addressed column's `set[4b+c]` and `reset[4b+c]` to an SR latch of cross-coupled NOR gates, which drives `q`. Both rails are low while `sae` is low, so `q` holds through writes and idle cycles and moves only once a rail has fired. A delay line of seven long-channel inverters closes the window, and `pre_n` returns low after that. The replica then precharges and `sae_rep` falls. No step waits for the clock's low phase.
+The edge loads the read flip-flop with `!cen & wen & ready`, decoded ahead of the edge. `ready` reaches both decodes through a buffer whose first inverter switches well below mid-supply, because the sequencer's library flip-flop raises it slowly at low supply (about 40 ns at 0.9 V ss_cold). Its output turns the read precharge off, and `rden` rises only once `pre_n` itself is high. The row decoder raises `rwl` of the addressed row and `rrwl`, through a driver that is a copy of a row's with its select input tied high. When the replica raises `sae_rep`, an SR latch opens the sense window. The window clears the read flip-flop, which drops `rden`, and raises `sae` of the registered column. Each sense amplifier of that column raises one of its two rails once it has decided, `set` for a 1 and `reset` for a 0. For every bit, a NAND-NAND mux on each rail passes the addressed column's `set[4b+c]` and `reset[4b+c]` to an SR latch of cross-coupled NOR gates, which drives `q`. Both rails are low while `sae` is low, so `q` holds through writes and idle cycles and moves only once a rail has fired. A delay line of seven long-channel inverters closes the window, and `pre_n` returns low after that. The replica then precharges and `sae_rep` falls. No step waits for the clock's low phase.
 
 ## Write
 
-The write flip-flop takes `!cen & !wen & ready`. It turns the write precharge off and raises `cws` of the registered column at once. `wren` and `wdrv` wait for `wpre_n` to be high. A line of seven long-channel inverters (L = 0.9 um) times the pulse. Its last tap clears the flip-flop, which drops `wren` and `wdrv`. The second tap holds `wpre_n` high a little longer, and the fourth holds `cws` until the write bitlines have been precharged. The driver has no pull-up of its own, so a released driver leaves the bitlines to the precharge.
+The write flip-flop takes `!cen & !wen & ready`. It turns the write precharge off and raises `cws` of the registered column at once. `wren` and `wdrv` wait for `wpre_n` to be high. A line of seven long-channel inverters (L = 0.9 um) times the pulse. Its last tap clears the flip-flop, which drops `wren` and `wdrv`. The last two stages are reset from the first two taps, so the clear ends two stages after the flip-flop drops. At 0.9 V ss_cold that is 29.2 ns after the edge, where the full return took 38.0 ns and in the whole macro ran past the next edge. The second tap holds `wpre_n` high a little longer, and the fourth holds `cws` until the write bitlines have been precharged. The driver has no pull-up of its own, so a released driver leaves the bitlines to the precharge.
 
 ## Precharge enable
 
@@ -20,13 +20,13 @@ While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no ac
 
 | Corner | vdd (V) | clk to rwl (ns) | clk to rden end (ns) | sae to q (ns) | q to sae fall (ns) | clk to q (ns) | write pulse (ns) | cws after wwl (ns) | errors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.0 | 3.26 | 6.97 | 2.35 | 2.26 | 9.10 | 6.61 | 4.34 | 0 of 320 |
-| sf_cold | 1.0 | 3.25 | 6.83 | 2.35 | 2.83 | 9.02 | 9.00 | 5.62 | 0 of 320 |
-| fs_hot | 1.0 | 3.92 | 8.06 | 2.83 | 2.50 | 10.51 | 6.58 | 4.45 | 0 of 320 |
-| ss_cold | 1.0 | 4.35 | 9.39 | 3.11 | 3.22 | 12.33 | 9.50 | 5.96 | 0 of 320 |
-| ff_hot | 1.0 | 2.70 | 5.64 | 1.89 | 1.86 | 7.27 | 5.23 | 3.52 | 0 of 320 |
-| tt | 1.1 | 2.44 | 5.20 | 1.76 | 1.76 | 6.77 | 5.21 | 3.39 | 0 of 320 |
+| tt | 1.0 | 3.26 | 6.97 | 2.35 | 2.26 | 9.10 | 7.16 | 4.62 | 0 of 320 |
+| sf_cold | 1.0 | 3.25 | 6.83 | 2.35 | 2.83 | 9.02 | 9.79 | 5.98 | 0 of 320 |
+| fs_hot | 1.0 | 3.92 | 8.06 | 2.83 | 2.50 | 10.51 | 7.05 | 4.75 | 0 of 320 |
+| ss_cold | 1.0 | 4.35 | 9.39 | 3.11 | 3.22 | 12.33 | 10.31 | 6.32 | 0 of 320 |
+| ff_hot | 1.0 | 2.70 | 5.64 | 1.89 | 1.86 | 7.27 | 5.65 | 3.77 | 0 of 320 |
+| tt | 1.1 | 2.44 | 5.20 | 1.76 | 1.76 | 6.77 | 5.65 | 3.60 | 0 of 320 |
 
 The `sae` to `q` figure covers the sense amplifier at a 100 mV split, the mux, the `q` latch and the driver. Clock to `q` includes the stand-in replica, which takes about 3.5 ns from `rrwl` to `sae_rep` at 1.0 V sf_cold. It is not the macro's access time.
 
-These are schematic runs at the nominal seed. No mismatch samples and no extracted netlists have been run.
+The table is from `signoff sim signoff/sacram.toml periph --corner CORNER --at vdd=VDD` at commit f3f33ba. The write pulses are 6 to 9% longer than before the write line's fast return, because of the gate load it adds on the first two taps, and the read figures did not move. At 1.2 V ff_hot the write pulse is 3.97 ns. A copy of the bench that also measures the write clear reads 0 of 320 errors at 0.9 V ss_cold, with a write pulse of 16.6 ns, clk to q of 21.6 ns and the clear ending 29.2 ns after the edge. These are schematic runs at the nominal seed. No mismatch samples and no extracted netlists have been run.
