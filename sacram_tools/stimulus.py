@@ -155,7 +155,8 @@ def checkerboard(row, select):
 
 def pattern():
     sequence = Sequence("pattern")
-    wake(sequence, cycles=SHORT_WAKE)
+    # The full ten cycles: at 0.9 V, ss_cold the sequencer needs more than six
+    wake(sequence)
     for address in range(WORDS):
         sequence.write(address, checkerboard(address >> 2, address & 3))
     for address in range(WORDS):

@@ -106,3 +106,7 @@ Word 0 is the first write after wake-up. The synthesized sequencer's flip-flops 
 - The accept decode's setup at 0.9 V ss_cold is 4.6 ns, which is thin. We did not widen its stacks.
 
 The sequencer itself is still slow there. `pre_en` and `ready` rose on the same edge, where the state table has them a cycle apart, so the precharge had no cycle of its own before the first access. The checkerboard does not see this, but any further loss of supply or speed will, and only faster library cells for the sequencer, or the sequencer in the control's own devices, would remove it.
+
+### Six-cycle wake-up too short at 0.9 V
+
+To save simulation time the checkerboard was given the access bench's six-cycle wake-up. With both control fixes in place, the checkerboard at 0.9 V, ss_cold then read 8 of 288 bits wrong (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit 5c0ba84 plus the six-cycle stimulus), because the slow sequencer had not raised `ready` before the first writes. The checkerboard keeps the ten-cycle wake-up, and only the address walk, which runs at tt, uses six.
