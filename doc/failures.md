@@ -109,4 +109,4 @@ The sequencer itself is still slow there. `pre_en` and `ready` rose on the same 
 
 ### Six-cycle wake-up too short at 0.9 V
 
-To save simulation time the checkerboard was given the access bench's six-cycle wake-up. With both control fixes in place, the checkerboard at 0.9 V, ss_cold then read 8 of 288 bits wrong (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit 5c0ba84 plus the six-cycle stimulus), because the slow sequencer had not raised `ready` before the first writes. The checkerboard keeps the ten-cycle wake-up, and only the address walk, which runs at tt, uses six.
+To save simulation time the checkerboard was given the access bench's six-cycle wake-up. With both control fixes in place, the checkerboard at 0.9 V, ss_cold then read 8 of 288 bits wrong (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit 1fa117b), because the slow sequencer had not raised `ready` before the first writes. The checkerboard keeps the ten-cycle wake-up, and only the address walk, which runs at tt, uses six.
