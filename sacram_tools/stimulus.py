@@ -271,6 +271,52 @@ def retention():
     return sequence
 
 
+ENERGY_WORDS = (0, 21)    # row 0 column 0 and row 5 column 1
+ENERGY_CYCLES = 8
+
+
+def energy():
+    """Windows of idle cycles, writes and reads at 25 MHz, each over whole cycles.
+
+    Every measured write flips all four bits of its word and every measured read flips all four
+    bits of q, so both are the costly case.
+    """
+    sequence = Sequence("energy", step_ns=0.1, max_step_ns=0.5)
+    first, second = ENERGY_WORDS
+    wake(sequence, cycles=6)
+    sequence.write(first, 0b0000)
+    sequence.write(second, 0b1111)
+    windows = {}
+
+    def window(name, start):
+        times = sequence.edges()
+        windows[name] = {"from_ns": times[start], "to_ns": times[-1] + sequence.cycles[-1].period_ns,
+                         "cycles": len(times) - start}
+
+    start = len(sequence.cycles)
+    sequence.idle(ENERGY_CYCLES)
+    window("idle", start)
+
+    start = len(sequence.cycles)
+    stored = {first: 0b0000, second: 0b1111}
+    for index in range(ENERGY_CYCLES):
+        address = ENERGY_WORDS[index % 2]
+        stored[address] ^= 0b1111
+        sequence.write(address, stored[address])
+    window("write", start)
+
+    # One read ahead of the window, so the first measured read flips q as well
+    sequence.read(second, stored[second], tag="energy")
+    start = len(sequence.cycles)
+    for index in range(ENERGY_CYCLES):
+        address = ENERGY_WORDS[index % 2]
+        sequence.read(address, stored[address], tag="energy")
+    window("read", start)
+    sequence.idle()
+    sequence.extra["windows"] = windows
+    return sequence
+
+
 SEQUENCES = {
     "pattern": pattern,
     "access": access,
@@ -278,4 +324,5 @@ SEQUENCES = {
     "supply": supply,
     "wakeup": wakeup,
     "retention": retention,
+    "energy": energy,
 }
