@@ -89,9 +89,10 @@ class Sequence:
         points = [(0.0, 0)]
         edges = self.edges()
         if pin == "clk":
-            for edge, cycle in zip(edges, self.cycles):
-                points += [(edge, 0), (edge + EDGE_NS, 1),
-                           (edge + cycle.period_ns / 2, 1), (edge + cycle.period_ns / 2 + EDGE_NS, 0)]
+            # High for half of the time to the next edge, so that the period may change between cycles
+            gaps = [b - a for a, b in zip(edges, edges[1:])] + [self.cycles[-1].period_ns]
+            for edge, gap in zip(edges, gaps):
+                points += [(edge, 0), (edge + EDGE_NS, 1), (edge + gap / 2, 1), (edge + gap / 2 + EDGE_NS, 0)]
             return points
         level = self.levels(pin, self.cycles[0])
         points = [(0.0, level)]
@@ -317,6 +318,35 @@ def energy():
     return sequence
 
 
+CYCLE_PERIODS_NS = (30.0, 25.0, 22.0, 19.0)
+
+
+def back_to_back(period_ns):
+    """Writes and reads at one period after a wake-up at 25 MHz.
+
+    The accesses go write to write, write to read of the same word, read to read and read to write.
+    """
+    def build():
+        sequence = Sequence(f"cycle_{period_ns:g}", step_ns=0.1, max_step_ns=0.5)
+        wake(sequence, cycles=6)
+        fast = {"period_ns": period_ns}
+        first, second, third = 0, 21, 42
+        sequence.write(first, 0b0101, **fast)
+        sequence.write(second, 0b1010, **fast)
+        sequence.read(first, 0b0101, tag="cycle", **fast)
+        sequence.read(second, 0b1010, tag="cycle", **fast)
+        sequence.write(first, 0b1010, **fast)
+        sequence.read(first, 0b1010, tag="cycle", **fast)
+        sequence.write(second, 0b0101, **fast)
+        sequence.write(third, 0b0011, **fast)
+        sequence.read(second, 0b0101, tag="cycle", **fast)
+        sequence.read(third, 0b0011, tag="cycle", **fast)
+        sequence.read(first, 0b1010, tag="cycle", **fast)
+        sequence.idle(**fast)
+        return sequence
+    return build
+
+
 SEQUENCES = {
     "pattern": pattern,
     "access": access,
@@ -326,3 +356,6 @@ SEQUENCES = {
     "retention": retention,
     "energy": energy,
 }
+for _period in CYCLE_PERIODS_NS:
+    SEQUENCES[f"cycle_{_period:g}"] = back_to_back(_period)
+

@@ -1,0 +1,77 @@
+import os
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from sacram_tools import setup_hold
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASE = os.path.join(os.path.dirname(__file__), "cases", "setup_hold_log.txt")
+
+
+def case_lines():
+    with open(CASE) as handle:
+        return handle.readlines()
+
+
+def test_worst_of_each_pin():
+    worst = setup_hold.worst_by_pin(*setup_hold.parse(case_lines()))
+    assert worst[("setup", "a")] == pytest.approx(351.5625e-12, abs=1e-15)
+    assert worst[("hold", "a")] == pytest.approx(-125e-12, abs=1e-15)
+    assert worst[("setup", "cen")] == pytest.approx(617.1875e-12, abs=1e-15)
+    assert ("hold", "cen") not in worst
+
+
+def test_main_prints_worst(capsys):
+    assert setup_hold.main(["--log", CASE]) == 0
+    out = capsys.readouterr().out
+    assert "setup_a_worst_ps = 351.6" in out
+    assert "hold_a_worst_ps = -125.0" in out
+
+
+def test_missing_step_fails():
+    lines = [line for line in case_lines() if "3.59375E-10" not in line]
+    with pytest.raises(setup_hold.SearchError):
+        setup_hold.worst_by_pin(*setup_hold.parse(lines))
+
+
+def test_step_off_the_middle_fails():
+    lines = [line.replace("3.59375E-10", "3.69375E-10") for line in case_lines()]
+    with pytest.raises(setup_hold.SearchError):
+        setup_hold.worst_by_pin(*setup_hold.parse(lines))
+
+
+def test_passing_failing_end_fails():
+    lines = [line.replace("step setup_a5_1 fail -1E-09 0", "step setup_a5_1 fail -1E-09 1") for line in case_lines()]
+    with pytest.raises(setup_hold.SearchError, match="failing end"):
+        setup_hold.worst_by_pin(*setup_hold.parse(lines))
+
+
+def test_figure_that_disagrees_fails():
+    lines = [line.replace("setup_a5_1_ps = 203.125", "setup_a5_1_ps = 406.25") for line in case_lines()]
+    with pytest.raises(setup_hold.SearchError, match="printed"):
+        setup_hold.worst_by_pin(*setup_hold.parse(lines))
+
+
+def test_empty_or_missing_log_fails(tmp_path):
+    empty = tmp_path / "run.log"
+    empty.write_text("Note: nothing here\n")
+    assert setup_hold.main(["--log", str(empty)]) == 2
+    assert setup_hold.main(["--log", str(tmp_path / "absent.log")]) == 2
+
+
+def test_committed_deck_is_current(tmp_path):
+    made = tmp_path / "setup_hold.sp"
+    subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "gen_setup_hold.py"), str(made)], check=True)
+    with open(os.path.join(ROOT, "benches", "setup_hold.sp")) as handle:
+        assert made.read_text() == handle.read()
+
+
+def test_may_fail_lists_every_expected_measure():
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import gen_setup_hold
+    with open(os.path.join(ROOT, "benches", "characterize.toml"), "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    assert sorted(benches["setup_hold"]["may_fail"]) == sorted(gen_setup_hold.may_fail())
