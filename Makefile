@@ -8,7 +8,7 @@ JOBS ?= 6
 
 GENERATED = build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
 
-.PHONY: all sim test check stimulus failure layout clean
+.PHONY: all sim test check stimulus failure layout clean characterize
 
 all: $(GENERATED)
 
@@ -35,6 +35,16 @@ test:
 # Bit-failure probability against supply, from the margins in model/margins.csv
 failure:
 	$(PYTHON) -m model.failure model/margins.csv
+
+# Datasheet benches that no row uses, so CI does not run them. The energy and cycle runs hold the
+# whole macro at 3.2 GB each, so run at most two of these at once (make -j2).
+CHARACTERIZE = setup_hold.ss_cold setup_hold.ff_hot setup_hold_pd.ss_cold setup_hold_pd.ff_hot energy.tt \
+	cycle_30.ss_cold cycle_25.ss_cold cycle_22.ss_cold cycle_19.ss_cold
+
+characterize: $(addprefix characterize-,$(CHARACTERIZE))
+
+characterize-%: all
+	$(SIGNOFF) sim benches/characterize.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/characterize/$*
 
 # Every configuration, then what is still open
 check: all test

@@ -3,6 +3,7 @@
 
 import os
 import sys
+from collections import namedtuple
 
 EDGE_NS = 10.0          # edge under test; the first edge at 1 ns sets every register
 STOP_NS = 14.0
@@ -30,15 +31,16 @@ PULSES = ["rd_go", "wr_go"]
 
 
 class Search:
-    def __init__(self, index, pin, kind, level, output=None, pulse=None, other=None):
+    def __init__(self, index, pin, kind, level, output=None, pulse=None, other=None, target=None, label=None):
         self.index = index
         self.pin = pin
         self.kind = kind
         self.level = level
-        self.output = output    # register output that must take the level
+        self.output = output    # register output that must move to `target`
+        self.target = level if target is None else target
         self.pulse = pulse      # accept searches: pulse that must start, None for no access
         self.other = other      # accept searches: level of the other pin
-        self.name = f"{kind}_{pin}_{level}"
+        self.name = f"{kind}_{label or pin}_{level}"
 
     @property
     def wants(self):
@@ -159,27 +161,31 @@ def park(pin, level):
             f"alterparam ts_{pin}={EARLY_NS}n", f"alterparam th_{pin}={EARLY_NS}n"]
 
 
-def evaluate(search, check_delay):
+Timing = namedtuple("Timing", "edge_ns stop_ns clock_rise")
+CONTROL_TIMING = Timing(EDGE_NS, STOP_NS, 2)
+
+
+def evaluate(search, check_delay, timing=CONTROL_TIMING):
     """Lines that leave pass_K (1 or 0) and delay_K for one search in the run just made."""
     k = search.index
-    edge = f"{EDGE_NS}n"
-    stop = f"{STOP_NS}n"
+    edge = f"{timing.edge_ns}n"
+    stop = f"{timing.stop_ns}n"
     lines = [f"* {search.name}", f"let pass_{k} = 1", f"let delay_{k} = -1"]
     if search.output:
         node = f"v({search.output})"
-        sense = "rise" if search.level else "fall"
-        near, keep = ("vnear1", "vkeep1") if search.level else ("vnear0", "vkeep0")
+        sense = "rise" if search.target else "fall"
+        near, keep = ("vnear1", "vkeep1") if search.target else ("vnear0", "vkeep0")
         lines += [f"let t50_{k} = -1", f"let tnear_{k} = -1", f"let keep_{k} = -1",
                   f"meas tran t50_{k} when {node}=$&vmid {sense}=1 td={edge}",
                   f"meas tran tnear_{k} when {node}=$&{near} {sense}=1 td={edge}",
-                  f"if tnear_{k} > 0 & tnear_{k} < {STOP_NS - 0.05}e-9",
-                  f"  meas tran keep_{k} {'min' if search.level else 'max'} {node} from=$&tnear_{k} to={stop}",
+                  f"if tnear_{k} > 0 & tnear_{k} < {timing.stop_ns - 0.05}e-9",
+                  f"  meas tran keep_{k} {'min' if search.target else 'max'} {node} from=$&tnear_{k} to={stop}",
                   "end",
                   f"if t50_{k} < 0 | tnear_{k} < 0 | keep_{k} < 0",
                   f"  let pass_{k} = 0",
                   "else",
                   f"  let delay_{k} = t50_{k} - tclk"]
-        if search.level:
+        if search.target:
             lines += [f"  if keep_{k} < {keep}", f"    let pass_{k} = 0", "  end"]
         else:
             lines += [f"  if keep_{k} > {keep}", f"    let pass_{k} = 0", "  end"]
@@ -207,7 +213,7 @@ def evaluate(search, check_delay):
     return lines
 
 
-def run(group, phase):
+def run(group, phase, timing=CONTROL_TIMING):
     """One transient for a group of searches that share it, and the bookkeeping of each."""
     lines = ["setplot const"]
     for search in group:
@@ -219,7 +225,7 @@ def run(group, phase):
         else:
             lines.append(f"let p_{k} = (lo[{k}] + hi[{k}])/2")
         lines += set_levels(search, f"$&p_{k}")
-    lines += ["reset", f"tran 2p {STOP_NS}n 0 10p",
+    lines += ["reset", f"tran 2p {timing.stop_ns}n 0 10p",
               "let vdd_run = v(vdd)[0]",
               "let vmid = 0.5*vdd_run",
               "let vnear1 = 0.9*vdd_run",
@@ -228,10 +234,10 @@ def run(group, phase):
               "let vkeep0 = 0.2*vdd_run",
               "let vquiet = 0.2*vdd_run",
               "let tclk = -1",
-              f"meas tran tclk when v(clk)=$&vmid rise=2"]
+              f"meas tran tclk when v(clk)=$&vmid rise={timing.clock_rise}"]
     for search in group:
         k = search.index
-        lines += evaluate(search, phase != "pass")
+        lines += evaluate(search, phase != "pass", timing)
         if phase == "pass":
             lines += [f"let ref[{k}] = delay_{k}", f"if pass_{k} = 0", f"  let ok[{k}] = 0",
                       f"  echo \"fail: {search.name} fails at its passing end\"", "end"]
@@ -245,13 +251,13 @@ def run(group, phase):
     return lines
 
 
-def search_block(group, others):
+def search_block(group, others, timing=CONTROL_TIMING):
     lines = []
     for pin, level in others:
         lines += park(pin, level)
-    lines += run(group, "pass")
-    lines += run(group, "fail")
-    lines += [f"repeat {STEPS}"] + ["  " + line for line in run(group, "step")] + ["end"]
+    lines += run(group, "pass", timing)
+    lines += run(group, "fail", timing)
+    lines += [f"repeat {STEPS}"] + ["  " + line for line in run(group, "step", timing)] + ["end"]
     return lines
 
 
@@ -279,7 +285,11 @@ def control():
             lines += park(register.pin, 0)
         lines += search_block([search], [(other, search.other)])
         lines += park(search.pin, 1)
-    lines += ["", "* FIGURES", "setplot const", "let errors = 0"]
+    return lines + figures(found)
+
+
+def figures(found):
+    lines = ["", "* FIGURES", "setplot const", "let errors = 0"]
     for search in found:
         k = search.index
         lines += [f"if ok[{k}] = 1",
@@ -292,10 +302,77 @@ def control():
     return lines
 
 
-def may_fail():
+# SEQUENCER DECK
+# pd reaches the sequencer's state registers through its next-state gates. Instances 0 and 1 reach
+# ACTIVE with pd low and must leave it when pd rises; instances 2 and 3 wait in RET with pd high and
+# must wake when pd falls. The sixth rising edge is the edge under test.
+
+PD_TIMING = Timing(105.0, 110.0, 6)
+PD_CASES = [("pd0", "setup", 1, "ready0", 0), ("pd1", "hold", 1, "ready1", 0),
+            ("pd2", "setup", 0, "arr_on2", 1), ("pd3", "hold", 0, "arr_on3", 1)]
+
+
+def pd_searches():
+    return [Search(i, pin, kind, level, output=output, target=target, label="pd")
+            for i, (pin, kind, level, output, target) in enumerate(PD_CASES)]
+
+
+def pd_netlist():
+    lines = ["sacram pd setup and hold to clk, sequencer with its loads",
+             "* Generated by scripts/gen_setup_hold.py; edit the generator, not this file.",
+             ".include $ROOT/build/sacram_seq.spice",
+             "",
+             f".param rin=1k tedge=150p edge={PD_TIMING.edge_ns}n",
+             ".param " + " ".join(f"ts_{pin}={EARLY_NS}n th_{pin}={EARLY_NS}n" for pin, *_ in PD_CASES),
+             ".param " + " ".join(f"old_{pin}={1 - level} new_{pin}={1 - level}" for pin, _, level, *_ in PD_CASES),
+             "",
+             "* SUPPLY",
+             "vdd vdd 0 {vdd}",
+             "vss vss 0 0",
+             "",
+             "* CLOCK AND RESET",
+             "* Rising edges at 5 ns and every 20 ns after. rst_n is released at 2 ns.",
+             "vclk clk_s 0 pulse(0 {vdd} 5n {tedge} {tedge} 9.85n 20n)",
+             "rclk clk_s clk {rin}",
+             "vrst rst_s 0 pwl(0 0 2n 0 {2n+tedge} {vdd})",
+             "rrst rst_s rst_n {rin}",
+             "",
+             "* PD, ONE A SEQUENCER"]
+    for pin, *_ in PD_CASES:
+        old, new = f"{{old_{pin}*vdd}}", f"{{new_{pin}*vdd}}"
+        lines.append(f"v{pin} {pin}_s 0 pwl(0 {old} {{edge-ts_{pin}}} {old} {{edge-ts_{pin}+tedge}} {new} "
+                     f"{{edge+th_{pin}}} {new} {{edge+th_{pin}+tedge}} {old})")
+        lines.append(f"r{pin} {pin}_s {pin} {{rin}}")
+    lines += ["", "* SEQUENCERS AND LOADS", "* Each output carries 10 fF for the gates and wire that it drives."]
+    for index, (pin, *_) in enumerate(PD_CASES):
+        lines.append(f"xseq{index} clk rst_n {pin} vss vss arr_on{index} pre_en{index} ready{index} vdd vss sacram_seq")
+        lines += [f"c{name}{index} {name}{index} 0 10f" for name in ("arr_on", "pre_en", "ready")]
+    outputs = " ".join(f"v({output})" for _, _, _, output, _ in PD_CASES)
+    lines += ["", f".save v(clk) v(vdd) {outputs}", ""]
+    return lines
+
+
+def pd_control():
+    found = pd_searches()
+    count = len(found)
+    lines = [".control",
+             "set num_threads=1",
+             "",
+             "* SEARCH STATE",
+             f"let lo = vector({count})*0 + {LATE_NS}e-9",
+             f"let hi = vector({count})*0 + {EARLY_NS}e-9",
+             f"let ref = vector({count})*0",
+             f"let ok = vector({count})*0 + 1",
+             "",
+             "* ALL FOUR AT ONCE"]
+    lines += search_block(found, [], PD_TIMING)
+    return lines + figures(found)
+
+
+def may_fail(found=None):
     """Measures that a search expects to fail, for the bench's may_fail list."""
     names = []
-    for search in searches():
+    for search in found or searches():
         if search.output:
             names += [f"t50_{search.index}", f"tnear_{search.index}"]
         elif search.pulse:
@@ -304,10 +381,12 @@ def may_fail():
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "benches/setup_hold.sp"
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    with open(path, "w") as handle:
+    folder = sys.argv[1] if len(sys.argv) > 1 else "benches"
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "setup_hold.sp"), "w") as handle:
         handle.write("\n".join(netlist() + control()) + "\n")
+    with open(os.path.join(folder, "setup_hold_pd.sp"), "w") as handle:
+        handle.write("\n".join(pd_netlist() + pd_control()) + "\n")
 
 
 if __name__ == "__main__":

@@ -2,8 +2,11 @@
 """Draws the datasheet's curves from the run folders that signoff leaves under build/signoff."""
 
 import argparse
+import glob
 import json
 import os
+import re
+import statistics
 import sys
 
 import matplotlib
@@ -56,11 +59,45 @@ def butterfly_plot(table, output):
     figure.savefig(output, dpi=90)
 
 
+MARGIN = re.compile(r"^margin_mv = (\S+)\s*$", re.MULTILINE)
+
+
+def write_margins(folders):
+    """margin_mv of every sample folder, which must each print it exactly once."""
+    margins = []
+    for folder in folders:
+        with open(os.path.join(folder, "run.log")) as handle:
+            found = MARGIN.findall(handle.read())
+        if len(found) != 1:
+            raise ValueError(f"{folder}: {len(found)} margin_mv lines")
+        margins.append(float(found[0]))
+    if not margins:
+        raise ValueError("no write-margin samples")
+    return margins
+
+
+def margin_plot(margins, output, title, limit_mv=100.0):
+    mean, sigma = statistics.mean(margins), statistics.stdev(margins)
+    figure, axis = plt.subplots(figsize=(5.6, 3.4))
+    axis.hist(margins, bins=20, color="0.6", edgecolor="0.2")
+    for value, style, label in ((mean, "-", f"mean {mean:.1f} mV"),
+                                (mean - 4 * sigma, "--", f"mean - 4 sigma {mean - 4 * sigma:.1f} mV"),
+                                (limit_mv, ":", f"limit {limit_mv:.0f} mV")):
+        axis.axvline(value, color="k", linestyle=style, linewidth=1, label=label)
+    axis.set_xlabel("write margin (mV)")
+    axis.set_ylabel("seeds")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--access", help="q.txt of an access run")
     parser.add_argument("--expectations", default="benches/stim/access.json", help="read list of the access run")
     parser.add_argument("--butterfly", help="butterfly.txt of a hold SNM run")
+    parser.add_argument("--write-margin", help="glob of the write-margin sample folders of one corner")
     parser.add_argument("--folder", default="doc/plots")
     args = parser.parse_args()
     os.makedirs(args.folder, exist_ok=True)
@@ -68,6 +105,12 @@ def main():
         access_plot(args.access, os.path.join(args.folder, "access.png"), args.expectations)
     if args.butterfly:
         butterfly_plot(args.butterfly, os.path.join(args.folder, "butterfly.png"))
+    if args.write_margin:
+        folders = sorted(glob.glob(args.write_margin))
+        margins = write_margins(folders)
+        runs = sorted({os.path.basename(folder).split("_sample_")[0] for folder in folders})
+        margin_plot(margins, os.path.join(args.folder, "write_margin.png"),
+                    f"Write margin, {len(margins)} seeds, {', '.join(runs)}")
 
 
 if __name__ == "__main__":

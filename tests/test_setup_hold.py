@@ -62,11 +62,11 @@ def test_empty_or_missing_log_fails(tmp_path):
     assert setup_hold.main(["--log", str(tmp_path / "absent.log")]) == 2
 
 
-def test_committed_deck_is_current(tmp_path):
-    made = tmp_path / "setup_hold.sp"
-    subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "gen_setup_hold.py"), str(made)], check=True)
-    with open(os.path.join(ROOT, "benches", "setup_hold.sp")) as handle:
-        assert made.read_text() == handle.read()
+@pytest.mark.parametrize("deck", ["setup_hold.sp", "setup_hold_pd.sp"])
+def test_committed_deck_is_current(tmp_path, deck):
+    subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "gen_setup_hold.py"), str(tmp_path)], check=True)
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
+        assert (tmp_path / deck).read_text() == handle.read()
 
 
 def test_may_fail_lists_every_expected_measure():
@@ -75,3 +75,4 @@ def test_may_fail_lists_every_expected_measure():
     with open(os.path.join(ROOT, "benches", "characterize.toml"), "rb") as handle:
         benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
     assert sorted(benches["setup_hold"]["may_fail"]) == sorted(gen_setup_hold.may_fail())
+    assert sorted(benches["setup_hold_pd"]["may_fail"]) == sorted(gen_setup_hold.may_fail(gen_setup_hold.pd_searches()))
