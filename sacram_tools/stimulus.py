@@ -318,7 +318,7 @@ def energy():
     return sequence
 
 
-CYCLE_PERIODS_NS = (30.0, 25.0, 22.0, 19.0)
+CYCLE_PERIODS_NS = (30.0, 25.0, 23.0, 22.0, 19.0)
 
 
 def back_to_back(period_ns):

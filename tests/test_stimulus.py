@@ -75,3 +75,49 @@ def test_retention_probes_follow_the_tile():
     text = sequence.spice("test")
     assert "xtile.xcell_r0c0_q)" in text and "xtile.xcell_r0c0.q" not in text
     assert "xcell_r2c1_q)={1*vret} v(xdut.xcore.xtile.xcell_r2c1_qb)={0*vret}" in text
+
+
+def test_energy_windows_are_whole_cycles_of_one_kind():
+    sequence = stimulus.energy()
+    edges = sequence.edges()
+    for name, window in sequence.extra["windows"].items():
+        inside = [c for e, c in zip(edges, sequence.cycles) if window["from_ns"] <= e < window["to_ns"]]
+        assert len(inside) == window["cycles"] == stimulus.ENERGY_CYCLES
+        assert window["to_ns"] - window["from_ns"] == pytest.approx(40.0 * window["cycles"])
+        kinds = {(c.cen, c.wen) for c in inside}
+        assert kinds == {"idle": {(1, 1)}, "write": {(0, 0)}, "read": {(0, 1)}}[name]
+
+
+def test_energy_writes_and_reads_flip_every_bit():
+    sequence = stimulus.energy()
+    stored = {}
+    last_read = None
+    window = sequence.extra["windows"]
+    for edge, cycle in zip(sequence.edges(), sequence.cycles):
+        if cycle.cen == 0 and cycle.wen == 0:
+            if window["write"]["from_ns"] <= edge < window["write"]["to_ns"]:
+                assert cycle.data ^ stored[cycle.address] == 0b1111
+            stored[cycle.address] = cycle.data
+        elif cycle.cen == 0:
+            if window["read"]["from_ns"] <= edge < window["read"]["to_ns"]:
+                assert stored[cycle.address] ^ last_read == 0b1111
+            last_read = stored[cycle.address]
+
+
+def test_clock_high_for_half_the_gap_when_the_period_changes():
+    sequence = stimulus.Sequence("t")
+    sequence.idle(period_ns=40.0)
+    sequence.idle(2, period_ns=20.0)
+    points = sequence.waveform("clk")
+    assert points[1:5] == [(40.0, 0), (40.0 + stimulus.EDGE_NS, 1), (50.0, 1), (50.0 + stimulus.EDGE_NS, 0)]
+    assert all(b[0] >= a[0] for a, b in zip(points, points[1:]))
+
+
+def test_back_to_back_runs_keep_their_period():
+    for period in stimulus.CYCLE_PERIODS_NS:
+        sequence = stimulus.back_to_back(period)()
+        edges = sequence.edges()
+        reads = sequence.reads()
+        assert len(reads) == 6
+        gaps = {round(b - a, 6) for a, b in zip(edges[-12:], edges[-11:])}
+        assert gaps == {period}
