@@ -5,8 +5,6 @@ import os
 import re
 import sys
 
-PASSING_END = 3e-9
-FAILING_END = -1e-9
 STEPS = 9
 
 STEP = re.compile(r"^step (\w+) (pass|fail|step) (\S+) (\S+) (\S+)\s*$")
@@ -43,14 +41,13 @@ def replay(name, steps):
     phases = [phase for phase, _, _, _ in steps]
     if phases != ["pass", "fail"] + ["step"] * STEPS:
         raise SearchError(f"{name}: expected the two ends and {STEPS} steps, got {len(steps)} lines")
-    (_, value, verdict, _), (_, far, far_verdict, _) = steps[:2]
-    if abs(value - PASSING_END) > 1e-15 or abs(far - FAILING_END) > 1e-15:
-        raise SearchError(f"{name}: the ends are {value} and {far} s")
+    (_, high, verdict, _), (_, low, far_verdict, _) = steps[:2]
+    if high <= low:
+        raise SearchError(f"{name}: the passing end {high} s lies before the failing end {low} s")
     if verdict != 1:
         raise SearchError(f"{name}: fails at its passing end")
     if far_verdict != 0:
         raise SearchError(f"{name}: passes at its failing end")
-    low, high = FAILING_END, PASSING_END
     for _, value, verdict, _ in steps[2:]:
         if abs(value - (low + high) / 2) > 5e-14:
             raise SearchError(f"{name}: step at {value} s is not the middle of {low} and {high} s")

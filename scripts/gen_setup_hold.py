@@ -143,16 +143,16 @@ def netlist():
 
 # CONTROL
 
-def set_levels(search, value):
+def set_levels(search, value, early_ns=EARLY_NS):
     """alterparam lines that put one search's pin in place, the searched side at `value`."""
     pin = search.pin
     new = search.level
     old = 1 - new
     lines = [f"alterparam old_{pin}={old}", f"alterparam new_{pin}={new}"]
     if search.kind == "setup":
-        lines += [f"alterparam ts_{pin}={value}", f"alterparam th_{pin}={EARLY_NS}n"]
+        lines += [f"alterparam ts_{pin}={value}", f"alterparam th_{pin}={early_ns}n"]
     else:
-        lines += [f"alterparam ts_{pin}={EARLY_NS}n", f"alterparam th_{pin}={value}"]
+        lines += [f"alterparam ts_{pin}={early_ns}n", f"alterparam th_{pin}={value}"]
     return lines
 
 
@@ -161,8 +161,8 @@ def park(pin, level):
             f"alterparam ts_{pin}={EARLY_NS}n", f"alterparam th_{pin}={EARLY_NS}n"]
 
 
-Timing = namedtuple("Timing", "edge_ns stop_ns clock_rise")
-CONTROL_TIMING = Timing(EDGE_NS, STOP_NS, 2)
+Timing = namedtuple("Timing", "edge_ns stop_ns clock_rise early_ns late_ns max_step")
+CONTROL_TIMING = Timing(EDGE_NS, STOP_NS, 2, EARLY_NS, LATE_NS, "10p")
 
 
 def evaluate(search, check_delay, timing=CONTROL_TIMING):
@@ -224,8 +224,8 @@ def run(group, phase, timing=CONTROL_TIMING):
             lines.append(f"let p_{k} = lo[{k}]")
         else:
             lines.append(f"let p_{k} = (lo[{k}] + hi[{k}])/2")
-        lines += set_levels(search, f"$&p_{k}")
-    lines += ["reset", f"tran 2p {timing.stop_ns}n 0 10p",
+        lines += set_levels(search, f"$&p_{k}", timing.early_ns)
+    lines += ["reset", f"tran 2p {timing.stop_ns}n 0 {timing.max_step}",
               "let vdd_run = v(vdd)[0]",
               "let vmid = 0.5*vdd_run",
               "let vnear1 = 0.9*vdd_run",
@@ -305,9 +305,11 @@ def figures(found):
 # SEQUENCER DECK
 # pd reaches the sequencer's state registers through its next-state gates. Instances 0 and 1 reach
 # ACTIVE with pd low and must leave it when pd rises; instances 2 and 3 wait in RET with pd high and
-# must wake when pd falls. The sixth rising edge is the edge under test.
+# must wake when pd falls. The eighth rising edge is the edge under test.
 
-PD_TIMING = Timing(105.0, 110.0, 6)
+# The sequencer's next-state gates are minimum kit cells, which take several nanoseconds at ss_cold
+# and 1.0 V, so the pd searches start 9 ns ahead. Its slow edges allow a 50 ps time step.
+PD_TIMING = Timing(145.0, 150.0, 8, 9.0, -1.0, "50p")
 PD_CASES = [("pd0", "setup", 1, "ready0", 0), ("pd1", "hold", 1, "ready1", 0),
             ("pd2", "setup", 0, "arr_on2", 1), ("pd3", "hold", 0, "arr_on3", 1)]
 
@@ -323,7 +325,8 @@ def pd_netlist():
              ".include $ROOT/build/sacram_seq.spice",
              "",
              f".param rin=1k tedge=150p edge={PD_TIMING.edge_ns}n",
-             ".param " + " ".join(f"ts_{pin}={EARLY_NS}n th_{pin}={EARLY_NS}n" for pin, *_ in PD_CASES),
+             ".param " + " ".join(f"ts_{pin}={PD_TIMING.early_ns}n th_{pin}={PD_TIMING.early_ns}n"
+                                  for pin, *_ in PD_CASES),
              ".param " + " ".join(f"old_{pin}={1 - level} new_{pin}={1 - level}" for pin, _, level, *_ in PD_CASES),
              "",
              "* SUPPLY",
@@ -359,8 +362,8 @@ def pd_control():
              "set num_threads=1",
              "",
              "* SEARCH STATE",
-             f"let lo = vector({count})*0 + {LATE_NS}e-9",
-             f"let hi = vector({count})*0 + {EARLY_NS}e-9",
+             f"let lo = vector({count})*0 + {PD_TIMING.late_ns}e-9",
+             f"let hi = vector({count})*0 + {PD_TIMING.early_ns}e-9",
              f"let ref = vector({count})*0",
              f"let ok = vector({count})*0 + 1",
              "",

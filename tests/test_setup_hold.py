@@ -76,3 +76,9 @@ def test_may_fail_lists_every_expected_measure():
         benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
     assert sorted(benches["setup_hold"]["may_fail"]) == sorted(gen_setup_hold.may_fail())
     assert sorted(benches["setup_hold_pd"]["may_fail"]) == sorted(gen_setup_hold.may_fail(gen_setup_hold.pd_searches()))
+
+
+def test_swapped_ends_fail():
+    lines = [line.replace("step hold_a3_1 pass 3E-09", "step hold_a3_1 pass -3E-09") for line in case_lines()]
+    with pytest.raises(setup_hold.SearchError, match="passing end"):
+        setup_hold.worst_by_pin(*setup_hold.parse(lines))

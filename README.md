@@ -83,6 +83,7 @@ On a fresh machine with the tools of this one (ngspice, Yosys, Icarus Verilog, O
 ```
 bash .ci/run                          # installs pytest, then runs the test command below
 make sim BENCH=pattern CORNER=tt      # the checkerboard on the whole macro at the typical corner
+make -j2 characterize                 # the datasheet's setup, hold, energy and cycle runs, not in CI
 ```
 
 The test command is `make check`. It builds the synthesized sequencer, the typed netlists and the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run -j 6` on each configuration in `signoff/`, and prints `signoff/pending`.

@@ -1,8 +1,11 @@
 # sacram datasheet
 
-sacram is a 64-word by 4-bit single-port SRAM macro for the always-on domain of a SKY130 microcontroller. It runs from a 1.0 to 1.2 V periphery supply, keeps its data at 0.7 V in retention, and wakes up by itself within a few clock cycles. Every figure below comes from ngspice runs of the transistor netlists with junction areas. The tile of rows 0 to 3 and columns 0 and 1, with column 0's precharge and sense amplifier, is drawn (below) and simulated as its capacitance-only extraction in every bench that holds it: the access time, the read margin, the write margin, the sense offset and every whole-macro run. The rest of the array and the periphery are schematics with wire loads estimated from the drawn cell pitch (6.4 by 6.5 um) and the tile's extracted 0.20 to 0.33 fF per um. The hold SNM and half-select rows simulate cells outside the tile, on their schematics.
+sacram is a 64-word by 4-bit single-port SRAM macro for the always-on domain of a SKY130 microcontroller. It runs from a 1.0 to 1.2 V periphery supply, keeps its data at 0.7 V in retention, and wakes up by itself within a few clock cycles. Every figure below comes from ngspice runs of the transistor netlists with junction areas, except where a row names the model. The tile of rows 0 to 3 and columns 0 and 1, with column 0's precharge and sense amplifier, is drawn (below) and simulated as its capacitance-only extraction in every bench that holds it: the access time, the read margin, the write margin, the sense offset and every whole-macro run. The rest of the array and the periphery are schematics with wire loads estimated from the drawn cell pitch (6.4 by 6.5 um) and the tile's extracted 0.20 to 0.33 fF per um. The hold SNM and half-select rows simulate cells outside the tile, on their schematics.
 
-The runs are named by their bench and corner. Unless a row says otherwise, they are the runs of the CI on a clean clone (`signoff run signoff/sacram.toml -j 6`, 0.2 ns time step in the access deck), and the sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
+Each figure names its run and netlist. Two sets of runs stand behind them:
+
+- CI: the CI run on a clean clone of commit 6183a9a (`signoff run signoff/sacram.toml -j 6`, 0.2 ns time step in the access deck), whose design equals this revision's. Sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
+- Characterization: `make characterize`, which runs the benches of `benches/characterize.toml` one corner at a time through `signoff sim benches/characterize.toml BENCH --corner CORNER`. The runs quoted here were made on commit COMMIT_SH for the setup and hold searches and the back-to-back runs, COMMIT_EN for the energy run and COMMIT_PD for the `pd` searches. No row of the specification uses these benches, so CI does not run them and they gate nothing.
 
 ## Operation
 
@@ -20,6 +23,56 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 
 `rst_n` is asserted asynchronously and released through two flip-flops. Reset puts the array in retention, so the macro starts in RET.
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | clock; inputs are sampled on the rising edge |
+| cen | in | chip enable, active low |
+| wen | in | write enable, active low; a read when high |
+| a[5:0] | in | word address: `a[5:2]` row, `a[1:0]` column select |
+| d[3:0] | in | write data |
+| q[3:0] | out | read data, held from one read to the next |
+| pd | in | power-down request, sampled on the rising edge; 1 puts the array in retention |
+| settle[1:0] | in | static; the sequencer waits `settle`+1 cycles after the header closes |
+| rst_n | in | reset, active low, asserted asynchronously and released through two flip-flops; puts the array in retention |
+| ready | out | 1 while accesses are accepted |
+| vdd | supply | periphery, and the array when active |
+| vret | supply | array in retention |
+| vss | ground | |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| `vdd` | 1.0 | 1.1 | 1.2 | V |
+| `vret` | | 0.7 | | V |
+| Temperature | 0 | 27 | 70 | C |
+| `clk` frequency | | | 25 | MHz |
+| Load on each `q` | | | 20 fF and one sky130_fd_sc_hd inv_1 gate | |
+
+Every bench drives the inputs through 1 kOhm with 150 ps edges. The five corners are listed below. The checkerboard fails at 0.9 V (see Characteristics), so `vdd` must not go below 1.0 V.
+
+## Timing
+
+TIMING_TABLE
+
+Setup is the latest change of an input before the rising edge of `clk` at which the macro still takes the new level. Hold is the earliest change back after the edge that leaves the sampled level undisturbed, and a negative hold means that the input may already change before the edge. Both are measured between the 50% points of the 150 ps source ramps of the input and of `clk`. The level counts as taken when the register output that it drives crosses 50% no more than 10% later than with the input settled 3 ns ahead, and then stays within 20% of its new rail to the end of the run. For `cen` and `wen` the outputs are the read and write flip-flops of the control (`rd_go`, `wr_go`). Where the sampled level starts no access (`cen` = 1), the case passes when neither flip-flop output rises above 20% of `vdd`. For `pd` the outputs are the sequencer's `ready`, which must fall when `pd` = 1 is sampled in ACTIVE, and `arr_on`, which must rise when `pd` = 0 is sampled in RET.
+
+Each case is a fixed bisection. The two ends, 3 ns before and 1 ns after the edge, are run first and must pass and fail, and nine steps follow, so the resolution is 7.8 ps. `sacram_tools/setup_hold.py` replays every search from the run's log and prints the worst case of each pin, which is the figure in the table. The four row-address registers (`a[5:2]`) are identical and take one case each (setup and hold, each with 1 and with 0 sampled), and so do the four data registers, so all eight cases share each run. The column-select registers (`a[1:0]`) are the same circuit and were not searched. `cen` and `wen` share the request gates, so their eight cases run one after another, each with the other pin held at the level that makes the case an access or a deselect.
+
+The `a`, `d`, `cen` and `wen` searches run on the control with its loads (`benches/setup_hold.sp`): the control, the row decoder, four write drivers, sixteen sense amplifiers on held bitlines, the replica stand-in and the wordline, column and bitline loads of the periphery bench. This measures the same registers as the whole macro, whose remaining parts hang off the register outputs and do not reach back to the inputs. The `pd` searches (`benches/setup_hold_pd.sp`) run four copies of the synthesized sequencer in the kit's transistor netlists, each with 10 fF on its outputs. Both decks are schematics and are written by `scripts/gen_setup_hold.py`.
+
+HOLD_NOTE
+
+The minimum cycle time comes from whole-macro runs of one short stimulus at decreasing periods, all at ss_cold and 1.0 V, which is the slowest corner for access. After a wake-up at 25 MHz, each run writes two words, reads them back to back, overwrites one and reads it in the next cycle, writes two words back to back, and reads three words in a row (six checked reads). CYCLE_NOTE
+
+## Power
+
+POWER_TABLE
+
+ENERGY_NOTE
+
 ## Corners
 
 | Corner | Process | vdd (V) | Temperature (C) |
@@ -34,6 +87,8 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 
 ## Characteristics
 
+Every figure in this table is from the CI run.
+
 | Parameter | Condition | tt | ss_cold | ff_hot | sf_cold | fs_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Read access, `clk` 50% to last `q` within 10% | 1.0 V, 20 fF and one gate on each `q` | 8.88 | 11.79 | 7.33 | 8.91 | 10.65 | ns | extracted tile |
@@ -47,10 +102,9 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 | Array retention current, into `vdda` through both switches | `vret` = 0.7 V | | | 0.001 | | | uA | extracted tile |
 | Wake-up, `pd` falling to first correct `q` | 25 MHz, `settle` = 0 | | 171.5 | | | | ns | extracted tile |
 | Sense-amplifier offset, mean (sigma) of 100 seeds | | -0.21 (7.67) | | | | | mV | extracted tile |
+| Model access time against the transistors | 1.0 V | | | 3.2 | | | % | model against the access deck, extracted tile |
 
-Half-select droop is printed at its worst corner only (sf_cold, seed 121; 7.0 mV at the least). The supply current rose from 14.0 uA in the first landing to 17.2 uA, with the wire loads of the drawn pitch and the dummy read row on `rrwl`.
-
-The supply current corresponds to about 1.9 pJ for each cycle of the 10 MHz run.
+Half-select droop is printed at its worst corner only (sf_cold, seed 121; 7.0 mV at the least). The supply current rose from 14.0 uA in the first landing to 17.2 uA, with the wire loads of the drawn pitch and the dummy read row on `rrwl`. The model's error is printed at its worst corner (2.6 to 3.2% over the five).
 
 The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal. It read 61 of 288 bits wrong there in the CI run (40 in the first landing, with the schematic tile), so 0.9 V is not a supported supply.
 
@@ -62,11 +116,19 @@ During a read each `q` moves only once the addressed sense amplifier has decided
 
 The access bench at tt and 1.0 V in the CI run, with the extracted tile. Words 0, 4, 8 and 12 hold 0101, 1010, 0011 and 1100 and are read in that order and then word 0 again, so every `q` rises and falls.
 
+![Write margin of 200 seeds at fs_hot, 1.0 V](plots/write_margin.png)
+
+The write margin of the 200 seeds at fs_hot and 1.0 V in the CI run, with the extracted tile. fs_hot is the corner that binds the write margin row. The mean is 204.6 mV and the sigma 14.8 mV, so the mean minus four sigma is 145.4 mV against the limit of 100 mV. The lowest seed read 161.9 mV.
+
+![Bit-failure probability against supply, from the model's margins](plots/failure.png)
+
+Bit-failure probability against supply, from the model's margins.
+
 ![Butterfly of one cell at 0.7 V, sf_cold](plots/butterfly.png)
 
-The hold butterfly of one cell at `vret` = 0.7 V and sf_cold, nominal devices, from the hold_snm bench. Each curve is one storage inverter swept with the other node forced, both from the same cell instance.
+The hold butterfly of one cell at `vret` = 0.7 V and sf_cold, nominal devices, from the hold_snm bench in the CI run, on the schematic cell. Each curve is one storage inverter swept with the other node forced, both from the same cell instance.
 
-Both pictures are drawn by `scripts/plots.py` from the run folders that signoff leaves under build/signoff.
+The access, write-margin and butterfly pictures are drawn by `scripts/plots.py` from the run folders that signoff leaves under build/signoff.
 
 ![The drawn tile](plots/tile.png)
 
