@@ -307,9 +307,10 @@ def figures(found):
 # ACTIVE with pd low and must leave it when pd rises; instances 2 and 3 wait in RET with pd high and
 # must wake when pd falls. The eighth rising edge is the edge under test.
 
-# The sequencer's next-state gates are minimum kit cells, which take several nanoseconds at ss_cold
-# and 1.0 V, so the pd searches start 9 ns ahead. Its slow edges allow a 50 ps time step.
-PD_TIMING = Timing(145.0, 150.0, 8, 9.0, -1.0, "50p")
+# The sequencer's kit cells take several nanoseconds a gate at ss_cold and 1.0 V, and up to 10 ns
+# from clock to output, so the pd searches start 9 ns ahead and judge the outputs up to 15 ns after
+# the edge. The slow edges allow a 50 ps time step.
+PD_TIMING = Timing(145.0, 160.0, 8, 9.0, -1.0, "50p")
 PD_CASES = [("pd0", "setup", 1, "ready0", 0), ("pd1", "hold", 1, "ready1", 0),
             ("pd2", "setup", 0, "arr_on2", 1), ("pd3", "hold", 0, "arr_on3", 1)]
 

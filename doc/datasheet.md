@@ -65,13 +65,25 @@ The `a`, `d`, `cen` and `wen` searches run on the control with its loads (`bench
 
 HOLD_NOTE
 
-The minimum cycle time comes from whole-macro runs of one short stimulus at decreasing periods, all at ss_cold and 1.0 V, which is the slowest corner for access. After a wake-up at 25 MHz, each run writes two words, reads them back to back, overwrites one and reads it in the next cycle, writes two words back to back, and reads three words in a row (six checked reads). CYCLE_NOTE
+The minimum cycle time comes from whole-macro runs of one short stimulus at decreasing periods, all at ss_cold and 1.0 V, which is the slowest corner for access. After a wake-up at 25 MHz, each run writes two words, reads them back to back, overwrites one and reads it in the next cycle, writes two words back to back, and reads three words in a row (six checked reads). The runs at 30 and 25 ns read all 24 bits right. At 23, 22 and 19 ns each read five bits wrong and showed five extra `q` transitions, all in the two reads that follow a read of another word (word 21 after word 0, and word 42 after word 21). The read of word 0 in the cycle after its write was right in every run. Back-to-back reads therefore set the cycle time, and we give 25 ns. Periods between 23 and 25 ns were not run, and we did not trace which internal node is late.
 
 ## Power
 
-POWER_TABLE
+| Parameter | Condition | Value | Unit | Run | Netlist |
+|---|---|---|---|---|---|
+| Read energy, above an idle cycle | tt, 1.1 V, 25 MHz, all four `q` change | 2.00 | pJ | energy, tt, commit 356e096 | extracted tile |
+| Write energy, above an idle cycle | tt, 1.1 V, 25 MHz, all four bits change | 1.40 | pJ | energy, tt, commit 356e096 | extracted tile |
+| Idle cycle, `cen` high, clock running | tt, 1.1 V, 25 MHz | 0.222 | pJ | energy, tt, commit 356e096 | extracted tile |
+| Read cycle, in all | tt, 1.1 V, 25 MHz | 2.23 | pJ | energy, tt, commit 356e096 | extracted tile |
+| Write cycle, in all | tt, 1.1 V, 25 MHz | 1.62 | pJ | energy, tt, commit 356e096 | extracted tile |
+| Active supply current, reads and writes alternating | tt, 1.1 V, 10 MHz | 17.2 | uA | CI, supply, tt | extracted tile |
+| Array retention current, into `vdda` through both switches | ff_hot, `vret` = 0.7 V | 0.001 | uA | CI, retention, ff_hot | extracted tile |
 
-ENERGY_NOTE
+The energy run (`benches/energy.sp`) holds the macro and the output loads of the access bench. After a wake-up and two writes that set words 0 and 21, it runs eight idle cycles, eight writes and eight reads at 25 MHz. Every write inverts all four bits of its word, and the reads alternate between the two words, which hold complementary data, so all four `q` change on every read. `sacram_tools/energy.py` integrates the current of the `vdd` source over the whole cycles of each window, by the trapezoid rule on the simulated points, and multiplies by `vdd`. The read and write energies are the cycle energies less that of an idle cycle, which holds the clock buffers and the leakage. They include the charge of the 20 fF on each `q`, but not the load gates, which run from a bench supply of their own. The run read all 36 checked bits right.
+
+By these figures, reads in every cycle at 25 MHz draw 50.6 uA and writes in every cycle 36.9 uA, at tt and 1.1 V (computed, not simulated). Reads and writes alternating at 10 MHz would take (2.00 + 1.40)/2 + 0.22 = 1.92 pJ a cycle, within 2% of the 1.90 pJ that the CI's supply current gives (17.2 uA at 1.1 V over 100 ns), although that run writes and reads other data.
+
+The retention figure counts the array alone. The leakage of the periphery from `vdd` during retention was not measured.
 
 ## Corners
 
