@@ -307,10 +307,11 @@ def figures(found):
 # ACTIVE with pd low and must leave it when pd rises; instances 2 and 3 wait in RET with pd high and
 # must wake when pd falls. The eighth rising edge is the edge under test.
 
-# The sequencer's kit cells take several nanoseconds a gate at ss_cold and 1.0 V, and up to 10 ns
-# from clock to output, so the pd searches start 9 ns ahead and judge the outputs up to 15 ns after
-# the edge. The slow edges allow a 50 ps time step.
-PD_TIMING = Timing(145.0, 160.0, 8, 9.0, -1.0, "50p")
+# The sequencer's kit cells take several nanoseconds a gate at ss_cold and 1.0 V, and about 10 ns
+# from clock to output with edges of 10 ns more. The deck therefore clocks at 25 MHz, starts the
+# pd searches 9 ns ahead and judges the outputs up to 30 ns after the edge. The slow edges allow a
+# 50 ps time step.
+PD_TIMING = Timing(285.0, 315.0, 8, 9.0, -1.0, "50p")
 PD_CASES = [("pd0", "setup", 1, "ready0", 0), ("pd1", "hold", 1, "ready1", 0),
             ("pd2", "setup", 0, "arr_on2", 1), ("pd3", "hold", 0, "arr_on3", 1)]
 
@@ -335,8 +336,8 @@ def pd_netlist():
              "vss vss 0 0",
              "",
              "* CLOCK AND RESET",
-             "* Rising edges at 5 ns and every 20 ns after. rst_n is released at 2 ns.",
-             "vclk clk_s 0 pulse(0 {vdd} 5n {tedge} {tedge} 9.85n 20n)",
+             "* Rising edges at 5 ns and every 40 ns after. rst_n is released at 2 ns.",
+             "vclk clk_s 0 pulse(0 {vdd} 5n {tedge} {tedge} 19.85n 40n)",
              "rclk clk_s clk {rin}",
              "vrst rst_s 0 pwl(0 0 2n 0 {2n+tedge} {vdd})",
              "rrst rst_s rst_n {rin}",

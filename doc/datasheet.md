@@ -5,7 +5,7 @@ sacram is a 64-word by 4-bit single-port SRAM macro for the always-on domain of 
 Each figure names its run and netlist. Two sets of runs stand behind them:
 
 - CI: the CI run on a clean clone of commit 6183a9a (`signoff run signoff/sacram.toml -j 6`, 0.2 ns time step in the access deck), whose design equals this revision's. Sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
-- Characterization: `make characterize`, which runs the benches of `benches/characterize.toml` one corner at a time through `signoff sim benches/characterize.toml BENCH --corner CORNER`. The runs quoted here were made on commit COMMIT_SH for the setup and hold searches and the back-to-back runs, COMMIT_EN for the energy run and COMMIT_PD for the `pd` searches. No row of the specification uses these benches, so CI does not run them and they gate nothing.
+- Characterization: `make characterize`, which runs the benches of `benches/characterize.toml` one corner at a time through `signoff sim benches/characterize.toml BENCH --corner CORNER`. Each row names the commit of its run. These commits differ from 6183a9a only in benches, scripts and documents, so the design is the same. No row of the specification uses these benches, so CI does not run them and they gate nothing.
 
 ## Operation
 
@@ -49,9 +49,9 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 | `vret` | | 0.7 | | V |
 | Temperature | 0 | 27 | 70 | C |
 | `clk` frequency | | | 25 | MHz |
-| Load on each `q` | | | 20 fF and one sky130_fd_sc_hd inv_1 gate | |
+| Load on each `q` | | | 20 fF and one gate | |
 
-Every bench drives the inputs through 1 kOhm with 150 ps edges. The five corners are listed below. The checkerboard fails at 0.9 V (see Characteristics), so `vdd` must not go below 1.0 V.
+Every bench drives the inputs through 1 kOhm with 150 ps edges, and the whole-macro benches load each `q` with 20 fF and one sky130_fd_sc_hd inv_1. The five corners are listed below. The checkerboard fails at 0.9 V (see Characteristics), so `vdd` must not go below 1.0 V.
 
 ## Timing
 
