@@ -309,9 +309,9 @@ def figures(found):
 
 # The sequencer's kit cells take several nanoseconds a gate at ss_cold and 1.0 V, and about 10 ns
 # from clock to output with edges of 10 ns more. The deck therefore clocks at 25 MHz, starts the
-# pd searches 9 ns ahead and judges the outputs up to 30 ns after the edge. The slow edges allow a
-# 50 ps time step.
-PD_TIMING = Timing(285.0, 315.0, 8, 9.0, -1.0, "50p")
+# pd searches 18 ns ahead, just after the falling edge, and judges the outputs up to 30 ns after the
+# edge. The slow edges allow a 50 ps time step.
+PD_TIMING = Timing(285.0, 315.0, 8, 18.0, -1.0, "50p")
 PD_CASES = [("pd0", "setup", 1, "ready0", 0), ("pd1", "hold", 1, "ready1", 0),
             ("pd2", "setup", 0, "arr_on2", 1), ("pd3", "hold", 0, "arr_on3", 1)]
 
