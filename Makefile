@@ -9,7 +9,7 @@ MARGIN_JOBS ?= 2
 
 GENERATED = build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
 
-.PHONY: all sim test check stimulus failure margins layout clean
+.PHONY: all sim test check stimulus failure margins layout clean characterize
 
 all: $(GENERATED)
 
@@ -43,6 +43,16 @@ doc/plots/failure.png: model/margins.csv model/failure.py scripts/plots.py
 # Margin statistics for the failure model: sample runs of four benches, about 40 minutes with two jobs
 margins:
 	$(PYTHON) -m model.margins -j $(MARGIN_JOBS)
+
+# Datasheet benches that no row uses, so CI does not run them. The energy and cycle runs hold the
+# whole macro at 3.2 GB each, so run at most two of these at once (make -j2).
+CHARACTERIZE = setup_hold.ss_cold setup_hold.ff_hot setup_hold.sf_cold setup_hold.fs_hot setup_hold_pd.ss_cold setup_hold_pd.ff_hot energy.tt \
+	cycle_30.ss_cold cycle_25.ss_cold cycle_23.ss_cold cycle_22.ss_cold cycle_19.ss_cold
+
+characterize: $(addprefix characterize-,$(CHARACTERIZE))
+
+characterize-%: all
+	$(SIGNOFF) sim benches/characterize.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/characterize/$*
 
 # Every configuration, then what is still open
 check: all test

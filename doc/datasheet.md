@@ -1,8 +1,11 @@
 # sacram datasheet
 
-sacram is a 64-word by 4-bit single-port SRAM macro for the always-on domain of a SKY130 microcontroller. It runs from a 1.0 to 1.2 V periphery supply, keeps its data at 0.7 V in retention, and wakes up by itself within a few clock cycles. Every figure below comes from ngspice runs of the transistor netlists with junction areas. The tile of rows 0 to 3 and columns 0 and 1, with column 0's precharge and sense amplifier, is drawn (below) and simulated as its capacitance-only extraction in every bench that holds it: the access time, the read margin, the write margin, the sense offset and every whole-macro run. The rest of the array and the periphery are schematics with wire loads estimated from the drawn cell pitch (6.4 by 6.5 um) and the tile's extracted 0.20 to 0.33 fF per um. The hold SNM and half-select rows simulate cells outside the tile, on their schematics.
+sacram is a 64-word by 4-bit single-port SRAM macro for the always-on domain of a SKY130 microcontroller. It runs from a 1.0 to 1.2 V periphery supply, keeps its data at 0.7 V in retention, and wakes up by itself within a few clock cycles. Every figure below comes from ngspice runs of the transistor netlists with junction areas, except where a row names the model. The tile of rows 0 to 3 and columns 0 and 1, with column 0's precharge and sense amplifier, is drawn (below) and simulated as its capacitance-only extraction in every bench that holds it: the access time, the read margin, the write margin, the sense offset and every whole-macro run. The rest of the array and the periphery are schematics with wire loads estimated from the drawn cell pitch (6.4 by 6.5 um) and the tile's extracted 0.20 to 0.33 fF per um. The hold SNM and half-select rows simulate cells outside the tile, on their schematics.
 
-The runs are named by their bench and corner. Unless a row says otherwise, they are the runs of the CI on a clean clone (`signoff run signoff/sacram.toml -j 6`, 0.2 ns time step in the access deck), and the sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
+Each figure names its run and netlist. Two sets of runs stand behind them:
+
+- CI: the CI run on a clean clone of commit 6183a9a (`signoff run signoff/sacram.toml -j 6`, 0.2 ns time step in the access deck), whose design equals this revision's. Sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
+- Characterization: `make characterize`, which runs the benches of `benches/characterize.toml` one corner at a time through `signoff sim benches/characterize.toml BENCH --corner CORNER`. Each row names the commit of its run. These commits differ from 6183a9a only in benches, scripts and documents, so the design is the same. No row of the specification uses these benches, so CI does not run them and they gate nothing.
 
 ## Operation
 
@@ -20,6 +23,91 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 
 `rst_n` is asserted asynchronously and released through two flip-flops. Reset puts the array in retention, so the macro starts in RET.
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | clock; inputs are sampled on the rising edge |
+| cen | in | chip enable, active low |
+| wen | in | write enable, active low; a read when high |
+| a[5:0] | in | word address: `a[5:2]` row, `a[1:0]` column select |
+| d[3:0] | in | write data |
+| q[3:0] | out | read data, held from one read to the next |
+| pd | in | power-down request, sampled on the rising edge; 1 puts the array in retention |
+| settle[1:0] | in | static; the sequencer waits `settle`+1 cycles after the header closes |
+| rst_n | in | reset, active low, asserted asynchronously and released through two flip-flops; puts the array in retention |
+| ready | out | 1 while accesses are accepted |
+| vdd | supply | periphery, and the array when active |
+| vret | supply | array in retention |
+| vss | ground | |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| `vdd` | 1.0 | 1.1 | 1.2 | V |
+| `vret` | | 0.7 | | V |
+| Temperature | 0 | 27 | 70 | C |
+| `clk` frequency | | | 25 | MHz |
+| Load on each `q` | | | 20 fF and one gate | |
+
+Every bench drives the inputs through 1 kOhm with 150 ps edges, and the whole-macro benches load each `q` with 20 fF and one sky130_fd_sc_hd inv_1. The five corners are listed below. The checkerboard fails at 0.9 V (see Characteristics), so `vdd` must not go below 1.0 V.
+
+## Timing
+
+| Parameter | Pin | ss_cold | ff_hot | sf_cold | fs_hot | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| Setup | `a[5:2]` | 0.45 | 0.02 | 0.02 | 0.34 | ns | schematic |
+| Hold | `a[5:2]` | 0.33 | 0.11 | 0.09 | 0.37 | ns | schematic |
+| Setup | `d[3:0]` | 0.45 | 0.02 | 0.02 | 0.34 | ns | schematic |
+| Hold | `d[3:0]` | 0.33 | 0.11 | 0.09 | 0.35 | ns | schematic |
+| Setup | `cen` | 1.14 | 0.34 | 0.45 | 0.86 | ns | schematic |
+| Hold | `cen` | -0.02 | -0.02 | -0.06 | -0.07 | ns | schematic |
+| Setup | `wen` | 2.15 | 0.48 | 0.55 | 1.96 | ns | schematic |
+| Hold | `wen` | -0.21 | -0.09 | -0.19 | -0.16 | ns | schematic |
+| Setup | `pd` | 13.44 | 0.45 | | | ns | schematic |
+| Hold | `pd` | below -1.0 | -0.11 | | | ns | schematic |
+
+The `a`, `d`, `cen` and `wen` figures are from `signoff sim benches/characterize.toml setup_hold --corner CORNER`, at commit 1daeb16 for ss_cold and ff_hot, 0403c76 for sf_cold and 745f3fd for fs_hot (the deck is the same in all three). The `pd` figures are from `signoff sim benches/characterize.toml setup_hold_pd --corner CORNER` at commit 5b1b4da. tt was not run for either deck, and `pd` was run at ss_cold and ff_hot only.
+
+| Parameter | Value | Unit | Corner | Run | Netlist |
+|---|---|---|---|---|---|
+| Read access, `clk` 50% to last `q` within 10% | 11.79 | ns | ss_cold, 1.0 V (7.33 at ff_hot) | CI, access | extracted tile |
+| Minimum cycle time, back-to-back reads and writes | 25 | ns | ss_cold, 1.0 V | `signoff sim benches/characterize.toml cycle_N --corner ss_cold` for N = 30, 25, 22 and 19 at commit 1daeb16 and N = 23 at commit 0403c76 | extracted tile |
+| Wake-up, `pd` falling to the first correct `q` | 171.5 | ns | ss_cold, 25 MHz, `settle` = 0 | CI, wakeup | extracted tile |
+
+The clock period must still be 40 ns or more, as the specification allows at most 25 MHz. The minimum cycle time is the margin on it at the slowest corner.
+
+Setup is the latest change of an input before the rising edge of `clk` at which the macro still takes the new level. Hold is the earliest change back after the edge that leaves the sampled level undisturbed, and a negative hold means that the input may already change before the edge. Both are measured between the 50% points of the 150 ps source ramps of the input and of `clk`. The level counts as taken when the register output that it drives crosses 50% no more than 10% later than with the input settled at the passing end of the search, and then stays within 20% of its new rail to the end of the run. For `cen` and `wen` the outputs are the read and write flip-flops of the control (`rd_go`, `wr_go`). Where the sampled level starts no access (`cen` = 1), the case passes when neither flip-flop output rises above 20% of `vdd`. For `pd` the outputs are the sequencer's `ready`, which must fall when `pd` = 1 is sampled in ACTIVE, and `arr_on`, which must rise when `pd` = 0 is sampled in RET.
+
+Each case is a fixed bisection. The two ends are run first and must pass and fail, and nine steps follow. The ends are 3 ns before and 1 ns after the edge for the control (7.8 ps resolution) and 18 ns before and 1 ns after it for `pd` (37 ps). `sacram_tools/setup_hold.py` replays every search from the run's log and prints the worst case of each pin, which is the figure in the table. The four row-address registers (`a[5:2]`) are identical and take one case each (setup and hold, each with 1 and with 0 sampled), and so do the four data registers, so all eight cases share each run. The column-select registers (`a[1:0]`) are the same circuit and were not searched. `cen` and `wen` share the request gates, so their eight cases run one after another, each with the other pin held at the level that makes the case an access or a deselect.
+
+The `a`, `d`, `cen` and `wen` searches run on the control with its loads (`benches/setup_hold.sp`): the control, the row decoder, four write drivers, sixteen sense amplifiers on held bitlines, the replica stand-in and the wordline, column and bitline loads of the periphery bench. This measures the same registers as the whole macro, whose remaining parts hang off the register outputs and do not reach back to the inputs. The `pd` searches (`benches/setup_hold_pd.sp`) run four copies of the synthesized sequencer in the kit's transistor netlists, each with 10 fF on its outputs. Both decks are schematics and are written by `scripts/gen_setup_hold.py`.
+
+Hold is longest at fs_hot and ss_cold, the two corners with slow NMOS at 1.0 V, and not at ff_hot. The master latch of each register closes only when the clock buffer's first stage has pulled `ck_n` low through its NMOS device, so the hold follows that delay. The setup of `wen` is the longest of all (2.15 ns at ss_cold), because `wen` passes an inverter, a NAND gate with `ready` and a NOR gate with `cen` before the write flip-flop. Every bench of the project moves the inputs at the falling edge of `clk`, half a period ahead, which meets each of these figures with a wide margin.
+
+The sequencer is built of minimum sky130_fd_sc_hd cells, whose Liberty goes no lower than 1.28 V, and at ss_cold and 1.0 V they are slow. In the `pd` run at ss_cold its outputs followed the clock by 8.6 ns (`ready` falling) and 9.9 ns (`arr_on` rising) into 10 fF, with edges of about 10 ns. `pd` = 1 in ACTIVE must be set up 13.44 ns ahead, and `pd` = 0 in RET 8.17 ns ahead. Both hold cases still took the new level when `pd` returned 1 ns before the edge, which is the far end of the search, so the hold is below -1 ns there. The deck prints no figure for such a search, and the replay script exits with an error on it, so that run of `setup_hold_pd` ends failed by design. At ff_hot the same searches gave 0.45 ns of setup and -0.11 ns of hold. A `pd` that moves at the falling edge, 20 ns ahead at 25 MHz, meets the setup with 6.5 ns to spare at ss_cold.
+
+The minimum cycle time comes from whole-macro runs of one short stimulus at decreasing periods, all at ss_cold and 1.0 V, which is the slowest corner for access. After a wake-up at 25 MHz, each run writes two words, reads them back to back, overwrites one and reads it in the next cycle, writes two words back to back, and reads three words in a row (six checked reads). The runs at 30 and 25 ns read all 24 bits right. At 23, 22 and 19 ns each read five bits wrong and showed five extra `q` transitions, all in the two reads that follow a read of another word (word 21 after word 0, and word 42 after word 21). The read of word 0 in the cycle after its write was right in every run. Back-to-back reads therefore set the cycle time, and we give 25 ns. Periods between 23 and 25 ns were not run, and we did not trace which internal node is late.
+
+## Power
+
+| Parameter | Condition | Value | Unit | Run | Netlist |
+|---|---|---|---|---|---|
+| Read energy, above an idle cycle | tt, 1.1 V, 25 MHz, all four `q` change | 2.00 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
+| Write energy, above an idle cycle | tt, 1.1 V, 25 MHz, all four bits change | 1.40 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
+| Idle cycle, `cen` high, clock running | tt, 1.1 V, 25 MHz | 0.222 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
+| Read cycle, in all | tt, 1.1 V, 25 MHz | 2.23 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
+| Write cycle, in all | tt, 1.1 V, 25 MHz | 1.62 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
+| Active supply current, reads and writes alternating | tt, 1.1 V, 10 MHz | 17.2 | uA | CI, supply, tt | extracted tile |
+| Array retention current, into `vdda` through both switches | ff_hot, `vret` = 0.7 V | 0.001 | uA | CI, retention, ff_hot | extracted tile |
+
+The energy run (`signoff sim benches/characterize.toml energy --corner tt`, deck `benches/energy.sp`) holds the macro and the output loads of the access bench. After a wake-up and two writes that set words 0 and 21, it runs eight idle cycles, eight writes and eight reads at 25 MHz. Every write inverts all four bits of its word, and the reads alternate between the two words, which hold complementary data, so all four `q` change on every read. `sacram_tools/energy.py` integrates the current of the `vdd` source over the whole cycles of each window, by the trapezoid rule on the simulated points, and multiplies by `vdd`. The read and write energies are the cycle energies less that of an idle cycle, which holds the clock buffers and the leakage. They include the charge of the 20 fF on each `q`, but not the load gates, which run from a bench supply of their own. The run read all 36 checked bits right.
+
+By these figures, reads in every cycle at 25 MHz draw 50.6 uA and writes in every cycle 36.9 uA, at tt and 1.1 V (computed, not simulated). Reads and writes alternating at 10 MHz would take (2.00 + 1.40)/2 + 0.22 = 1.92 pJ a cycle, within 2% of the 1.90 pJ that the CI's supply current gives (17.2 uA at 1.1 V over 100 ns), although that run writes and reads other data.
+
+The retention figure counts the array alone. The leakage of the periphery from `vdd` during retention was not measured.
+
 ## Corners
 
 | Corner | Process | vdd (V) | Temperature (C) |
@@ -34,6 +122,8 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 
 ## Characteristics
 
+Every figure in this table is from the CI run.
+
 | Parameter | Condition | tt | ss_cold | ff_hot | sf_cold | fs_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Read access, `clk` 50% to last `q` within 10% | 1.0 V, 20 fF and one gate on each `q` | 8.88 | 11.79 | 7.33 | 8.91 | 10.65 | ns | extracted tile |
@@ -47,10 +137,11 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 | Array retention current, into `vdda` through both switches | `vret` = 0.7 V | | | 0.001 | | | uA | extracted tile |
 | Wake-up, `pd` falling to first correct `q` | 25 MHz, `settle` = 0 | | 171.5 | | | | ns | extracted tile |
 | Sense-amplifier offset, mean (sigma) of 100 seeds | | -0.21 (7.67) | | | | | mV | extracted tile |
+| Model access time against the transistors | 1.0 V | | | 3.2 | | | % | model against the access deck, extracted tile |
 
-Half-select droop is printed at its worst corner only (sf_cold, seed 121; 7.0 mV at the least). The supply current rose from 14.0 uA in the first landing to 17.2 uA, with the wire loads of the drawn pitch and the dummy read row on `rrwl`.
+Half-select droop is printed at its worst corner only (sf_cold, seed 121; 7.0 mV at the least). The supply current rose from 14.0 uA in the first landing to 17.2 uA, with the wire loads of the drawn pitch and the dummy read row on `rrwl`. The model's error is printed at its worst corner (2.6 to 3.2% over the five).
 
-The supply current corresponds to about 1.9 pJ for each cycle of the 10 MHz run. After the control changes for 0.9 V (commit f3f33ba) the supply bench read 17.45 uA at tt (`signoff sim signoff/sacram.toml supply --corner tt`), against 17.2 uA in the last CI run. The supply bench was not rerun on the commit before the change, so how much of the difference the change makes is not known. The table keeps the CI figure until CI runs again.
+After the control changes for 0.9 V (commit f3f33ba) the supply bench read 17.45 uA at tt (`signoff sim signoff/sacram.toml supply --corner tt`), against 17.2 uA in the last CI run. The supply bench was not rerun on the commit before the change, so how much of the difference the change makes is not known. The table keeps the CI figure until CI runs again.
 
 The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal. It read 61 of 288 bits wrong there in the last CI run (40 in the first landing, with the schematic tile). Two changes in the control fixed it: the write delay line now ends its clear two stages after the flip-flop drops, and `ready` reaches the accept decode through a low-threshold buffer. With them the checkerboard read 0 of 288 bits wrong at 0.9 V, ss_cold (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit f3f33ba, extracted tile), with no extra `q` transitions. No other bench has run at 0.9 V, so 0.9 V is still not a supported supply.
 
@@ -62,11 +153,19 @@ During a read each `q` moves only once the addressed sense amplifier has decided
 
 The access bench at tt and 1.0 V in the CI run, with the extracted tile. Words 0, 4, 8 and 12 hold 0101, 1010, 0011 and 1100 and are read in that order and then word 0 again, so every `q` rises and falls.
 
+![Write margin of 200 seeds at fs_hot, 1.0 V](plots/write_margin.png)
+
+The write margin of the 200 seeds at fs_hot and 1.0 V in the CI run, with the extracted tile. fs_hot is the corner that binds the write margin row. The mean is 204.6 mV and the sigma 14.8 mV, so the mean minus four sigma is 145.4 mV against the limit of 100 mV. The lowest seed read 161.9 mV.
+
+![Bit-failure probability against supply, from the model's margins](plots/failure.png)
+
+Bit-failure probability against supply, from the model's margins.
+
 ![Butterfly of one cell at 0.7 V, sf_cold](plots/butterfly.png)
 
-The hold butterfly of one cell at `vret` = 0.7 V and sf_cold, nominal devices, from the hold_snm bench. Each curve is one storage inverter swept with the other node forced, both from the same cell instance.
+The hold butterfly of one cell at `vret` = 0.7 V and sf_cold, nominal devices, from the hold_snm bench in the CI run, on the schematic cell. Each curve is one storage inverter swept with the other node forced, both from the same cell instance.
 
-Both pictures are drawn by `scripts/plots.py` from the run folders that signoff leaves under build/signoff.
+The access, write-margin and butterfly pictures are drawn by `scripts/plots.py` from the run folders that signoff leaves under build/signoff.
 
 ![The drawn tile](plots/tile.png)
 
