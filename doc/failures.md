@@ -110,3 +110,11 @@ The sequencer itself is still slow there. `pre_en` and `ready` rose on the same 
 ### Six-cycle wake-up too short at 0.9 V
 
 To save simulation time the checkerboard was given the access bench's six-cycle wake-up. With both control fixes in place, the checkerboard at 0.9 V, ss_cold then read 8 of 288 bits wrong (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit 1fa117b), because the slow sequencer had not raised `ready` before the first writes. The checkerboard keeps the ten-cycle wake-up, and only the address walk, which runs at tt, uses six.
+
+## Back-to-back reads fail below 25 ns at ss_cold
+
+In the cycle-time runs at ss_cold and 1.0 V (`signoff sim benches/characterize.toml cycle_N --corner ss_cold`, commits 1daeb16 and 0403c76, before the 0.9 V control changes), periods of 23, 22 and 19 ns each read five bits wrong, all in reads that follow a read of another word. 25 and 30 ns read every bit right. The clock limit is 40 ns, so this is margin and not a failure of the specification. The late node was not traced, and nothing was changed.
+
+## Read at 0.8 V, ss_cold outlasts the read-margin window
+
+At 0.8 V, ss_cold the read-margin bench printed no split (`make margins`, commit b065d11): `sae` rose 35.8 ns after the edge, after the bench's rail window closes at 35 ns. The bitlines at `sae` were split the right way by 367 and 376 mV. 0.8 V is below the active supply range, so the failure model takes its read points at fs_hot, the corner with the smallest split, and this point is only written down.
