@@ -159,7 +159,7 @@ The write margin of the 200 seeds at fs_hot and 1.0 V in the CI run, with the ex
 
 ![Bit-failure probability against supply, from the model's margins](plots/failure.png)
 
-Bit-failure probability against supply, from the model's margins.
+Bit-failure probability against supply, from the model's margins. This is the model (`make failure`) on the margin table that `make margins` wrote at commit b065d11: hold SNM of the schematic cell at sf_cold, write margin and read split of the extracted tile at fs_hot, and the extracted sense amplifier's offset at tt. One bit fails with a probability of 6.1e-7 and the array of 256 bits with 1.6e-4 at 0.75 V, and the array with 4.6e-12 at 0.80 V. Write margin sets that floor. Below 0.8 V the write and read margins are extended from the measured points (shaded). doc/model.md has the table and the equations.
 
 ![Butterfly of one cell at 0.7 V, sf_cold](plots/butterfly.png)
 
