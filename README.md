@@ -25,14 +25,14 @@ Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device mo
 
 ## Results
 
-Every figure below is from the CI run on a clean clone (`bash .ci/run`, empty HOME, `signoff run -j 6`), unless a row names another run. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier). Both configurations ended in `SIGNOFF PASS`.
+Every figure below is from the CI run on a clean clone of commit 4fa4db2 (`bash .ci/run`, empty HOME, `signoff run -j 7`), unless a row names another run. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier). Both configurations ended in `SIGNOFF PASS`.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
 | Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | | pattern, extracted tile |
 | Address walk (`address_tt`) | 0 of 256 bits wrong | 0 | tt | address, extracted tile |
 | Read access at 1.0 V (`access_time`) | 20 ns | 11.79 ns (7.33 to 11.79) | ss_cold | access, extracted tile, 0.2 ns time step |
-| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 430.0 mV (430.0 to 749.1) | fs_hot | read_margin, extracted tile; 460.8 mV at fs, 1.0 V, 0 C (doc/crossings.md) |
+| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 429.2 mV (429.2 to 754.2) | fs_hot | read_margin, extracted tile; 460.8 mV at fs, 1.0 V, 0 C before the 0.9 V control changes (doc/crossings.md) |
 | Extra `q` transitions (`q_transitions`, `q_transitions_pattern`, project) | 0 | 0 at all five corners | | access and pattern, extracted tile |
 | Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic cell |
 | Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 145.4 mV (204.6 mean, 14.8 sigma) | fs_hot | write_margin, extracted tile |
@@ -41,14 +41,16 @@ Every figure below is from the CI run on a clean clone (`bash .ci/run`, empty HO
 | Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.001 uA | ff_hot | retention, extracted tile |
 | Cells flipped in retention (`retention_data`) | 0 | 0 of 256 | ff_hot | retention, extracted tile |
 | Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 171.5 ns | ss_cold | wakeup, extracted tile |
-| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 17.2 uA | tt | supply, extracted tile |
+| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 17.45 uA | tt | supply, extracted tile |
 | Model against transistors, access at 1.0 V (`model_access`) | 15% | 2.6 to 3.2% | ff_hot | model against the access deck, extracted tile |
 | Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures, 0 unknown outputs | | seq_rtl, RTL in Icarus |
 | Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`) | 0, 0, at least 0, at least 0 | 0, 0, 20.03 ns, 0.23 ns | | seq_flow, routed netlist |
 | Tile DRC, LVS, extraction | 0 errors, match | 0 errors in both decks, match, 612.1 um2 | | `signoff/sacram_tile.toml` |
 | Sense-amplifier offset mean (`sense_offset_mean`, project) | within 5 mV | -0.21 mV | tt | sense_offset, extracted tile |
 | Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 7.67 mV | tt | sense_offset, extracted tile |
-| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 in `signoff sim` at commit f3f33ba; 61 of 288 in the last CI run | ss_cold | pattern, extracted tile |
+| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 (61 before the control changes) | ss_cold | pattern, extracted tile |
+
+The sense-amplifier offset after extraction has a sigma of 7.67 mV and a mean of -0.21 mV over the 100 seeds at tt (1.1 V), against a sigma of 8.1 mV on the schematic in the first landing. At 1.0 V the same seeds gave 6.90 mV and -0.02 mV (`make margins`, doc/model.md). With no mismatch, the common-centroid pair (a cross-quad of two ABBA islands, the amplifier drawn as two mirror images) gives -0.07 mV at tt, against 44.5 mV on the first drawing and -3.3 mV on the first pitch-matched one (doc/failures.md).
 
 The hold SNM bench holds one cell and the half-select bench one row of cells, which lie outside the tile, so they run on schematics. The write bitlines in retention stay within 2 mV of `vdd` (bench `wbl_retention`), so the retention figure is the settled one.
 
@@ -80,9 +82,9 @@ Four planted faults check that the sign-off can see a slip. Each is a patch unde
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `replica_load_on_vss` | the replica's dummy sense input has its source on vss, so it conducts whenever the replica bitline is high, and its inverted gate adds to the replica bitline (the model's replica capacitance and access time move with it) | `supply_current` at tt |
-| `sense_inputs_swapped` | the sense amplifier's subcircuit lists `rblb` before `rbl`, so the fifteen schematic columns read inverted | `supply_reads` at tt |
-| `seq_skips_down` | the sequencer goes from ACTIVE straight to RET, losing the DOWN cycle | `seq_bench` (Icarus) |
+| `replica_load_on_vss` | the replica's dummy sense input has its source on vss, so it conducts whenever the replica bitline is high, and its inverted gate adds to the replica bitline (with it, the model at tt read a replica capacitance of 40.3 fF against 34.3 and an access time of 8.686 ns against 8.639, in `signoff sim signoff/sacram.toml model --corner tt` on a patched copy of commit dd375ca, before the model took its bitline from the tile) | `supply_current` at tt: 163.5 uA in the CI run |
+| `sense_inputs_swapped` | the sense amplifier's subcircuit lists `rblb` before `rbl`, so the fifteen schematic columns read inverted | `supply_reads` at tt: 22 bits wrong |
+| `seq_skips_down` | the sequencer goes from ACTIVE straight to RET, losing the DOWN cycle | `seq_bench` (Icarus): 297 failed checks |
 | `pair_crossed_drains` | the sense amplifier's input-pair halves are strapped to the wrong drains in the drawing | LVS in `signoff/sacram_tile.toml` |
 
 ## Running
@@ -100,24 +102,27 @@ The test command is `make check`. It builds the synthesized sequencer, the typed
 
 ## Cost
 
-Each whole-macro run is one ngspice process on one thread with about 4,900 devices and the extracted tile. Its peak resident memory was 3.17 to 3.18 GB, or 3.03 GiB (read with `/usr/bin/time` around `signoff sim` and from the process list during the CI run). Seven such runs take 21.2 GiB of the machine's 23.5 GiB, so CI runs seven at a time on the eight cores, and nothing else may run beside it.
+Each whole-macro run is one ngspice process on one thread with about 4,900 devices and the extracted tile. Its peak resident memory was 3.17 to 3.18 GB, or 3.03 GiB (read with `/usr/bin/time` around `signoff sim` and from the process list during the CI run). Seven such runs take 21.2 GiB of the machine's 23.5 GiB, so CI runs seven at a time on the eight cores, and nothing else may run beside it. Two minutes into the CI run, with seven whole-macro runs going, `free` read 22.2 GB used and 1.9 GB available.
 
 | Bench | Runs | Wall minutes a run in the CI run | minutes set |
 |---|---|---|---|
-| pattern | 5 corners and 0.9 V at ss_cold | 21.9 to 25.3; 17.1 at 0.9 V | 60 |
-| address | tt | 19.2 | 50 |
-| access, 0.2 ns step | 5 corners | 4.7 to 5.8 | 20 |
+| pattern | 5 corners and 0.9 V at ss_cold | 21.8 to 25.6; 17.8 at 0.9 V | 60 |
+| address | tt | 18.7 | 50 |
+| access, 0.2 ns step | 5 corners | 5.1 to 5.7 | 20 |
 | model, with its own access run | 5 corners | 4.9 to 5.4 | 20 |
-| read_margin | 5 corners | 4.2 to 5.1 | 15 |
-| retention | ff_hot | 7.7 | 30 |
-| supply, wakeup | tt, ss_cold | 3.6, 3.5 | 15 |
-| write_margin | 1000 samples | 4.0 s a sample, 67 minutes in all | |
-| half_select | 1000 samples | 2.3 s a sample, 39 minutes in all | |
-| hold_snm | 1000 samples | 0.9 s a sample, 15 minutes in all | |
-| sense_offset | 100 samples | 7.8 s a sample, 13 minutes in all | |
-| `signoff/sacram_tile.toml` | DRC, LVS, extraction, 5 corners, the layout fault | 11 s of checks | |
+| read_margin | 5 corners | 1.1 to 2.8 | 15 |
+| retention | ff_hot | 8.1 | 30 |
+| supply, wakeup | tt, ss_cold | 3.3, 3.3 | 15 |
+| write_margin | 1000 samples | 1.6 s a sample, 27 minutes in all | |
+| half_select | 1000 samples | 1.9 s a sample, 31 minutes in all | |
+| hold_snm | 1000 samples | 1.0 s a sample, 17 minutes in all | |
+| sense_offset | 100 samples | 7.4 s a sample, 12 minutes in all | |
+| the three planted faults of `signoff/sacram.toml` | a copy each, one supply run at tt for two of them | 225 s of the faults check | |
+| `signoff/sacram_tile.toml` | DRC, LVS, extraction, 5 corners, the layout fault | 10 s of checks | |
 
-The times are read from the run folders of the CI run (last file written against the first), so they are wall time with six runs on eight cores. The half-select deck no longer holds the row decoder (5.3 s a nominal run before, 2.8 s after, droop 12.61 against 12.70 mV at tt), and the access stimulus wakes the macro in six cycles instead of ten. The whole CI on a clean clone with an empty HOME took 4,445 s (74.1 minutes), of which the models configuration's spec check took 4,428 s, and ended rc=0 with `SIGNOFF PASS` on both configurations.
+The times are read from the run folders of the CI run (last file written against the first), so they are wall time with seven runs on eight cores. The rows run in the order of the specification, then the project's, so the address walk starts last and sets the end of the spec check (58.5 minutes). Three changes cut the CPU time. The write-margin deck limits its step to 2 ns on its 1 mV/ns ramp (it had been held to its 0.5 ns print step), which moved 20 seeds at fs_hot by 0.04 mV at most. The read-margin deck limits its step to 50 ps (it had been held to 10 ps), which moved the nominal split at fs_hot from 430.02 to 428.88 mV. The address walk wakes the macro in six cycles, as the access bench does. The checkerboard keeps ten, because at 0.9 V, ss_cold six were too few (doc/failures.md). The same step limit in the sense-offset deck moved some seeds by up to 0.2 mV, so that deck was left as it was.
+
+The whole CI on a clean clone with an empty HOME took 3,757 s (62.6 minutes) and ended rc=0 with `SIGNOFF PASS` on both configurations, with every planted fault caught.
 
 We checked `.option klu bypass=1` on the access bench at tt and 1.1 V against KLU alone, with two copies of the access deck that differ only in that option, each run once by `signoff sim`. Both read every bit right. The access time was 6.3949 ns with bypass and 6.3961 ns without, a difference of 1.2 ps, and bypass took 300 s of CPU time against 403 s.
 

@@ -4,8 +4,8 @@ sacram is a 64-word by 4-bit single-port SRAM macro for the always-on domain of 
 
 Each figure names its run and netlist. Two sets of runs stand behind them:
 
-- CI: the CI run on a clean clone of commit 6183a9a (`signoff run signoff/sacram.toml -j 6`, 0.2 ns time step in the access deck), whose design equals this revision's. Sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
-- Characterization: `make characterize`, which runs the benches of `benches/characterize.toml` one corner at a time through `signoff sim benches/characterize.toml BENCH --corner CORNER`. Each row names the commit of its run. These commits differ from 6183a9a only in benches, scripts and documents, so the design is the same. No row of the specification uses these benches, so CI does not run them and they gate nothing.
+- CI: the CI run on a clean clone of commit 4fa4db2 (`signoff run signoff/sacram.toml -j 7`, 0.2 ns time step in the access deck), whose design equals this revision's. Sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
+- Characterization: `make characterize`, which runs the benches of `benches/characterize.toml` one corner at a time through `signoff sim benches/characterize.toml BENCH --corner CORNER`. Each row names the commit of its run. These commits precede the two control changes that made the checkerboard work at 0.9 V (a low-threshold buffer on `ready` ahead of the accept decode, and a faster return of the write delay line), so the characterization has not been rerun on this revision's control. The `cen` and `wen` setup times pass through the changed decode and may differ slightly. The CI figures below are this revision's. No row of the specification uses these benches, so CI does not run them and they gate nothing.
 
 ## Operation
 
@@ -51,7 +51,7 @@ Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `re
 | `clk` frequency | | | 25 | MHz |
 | Load on each `q` | | | 20 fF and one gate | |
 
-Every bench drives the inputs through 1 kOhm with 150 ps edges, and the whole-macro benches load each `q` with 20 fF and one sky130_fd_sc_hd inv_1. The five corners are listed below. The checkerboard fails at 0.9 V (see Characteristics), so `vdd` must not go below 1.0 V.
+Every bench drives the inputs through 1 kOhm with 150 ps edges, and the whole-macro benches load each `q` with 20 fF and one sky130_fd_sc_hd inv_1. The five corners are listed below. The checkerboard works at 0.9 V, ss_cold (see Characteristics), but no other bench runs there, so `vdd` must not go below 1.0 V.
 
 ## Timing
 
@@ -99,12 +99,12 @@ The minimum cycle time comes from whole-macro runs of one short stimulus at decr
 | Idle cycle, `cen` high, clock running | tt, 1.1 V, 25 MHz | 0.222 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
 | Read cycle, in all | tt, 1.1 V, 25 MHz | 2.23 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
 | Write cycle, in all | tt, 1.1 V, 25 MHz | 1.62 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
-| Active supply current, reads and writes alternating | tt, 1.1 V, 10 MHz | 17.2 | uA | CI, supply, tt | extracted tile |
+| Active supply current, reads and writes alternating | tt, 1.1 V, 10 MHz | 17.45 | uA | CI, supply, tt | extracted tile |
 | Array retention current, into `vdda` through both switches | ff_hot, `vret` = 0.7 V | 0.001 | uA | CI, retention, ff_hot | extracted tile |
 
 The energy run (`signoff sim benches/characterize.toml energy --corner tt`, deck `benches/energy.sp`) holds the macro and the output loads of the access bench. After a wake-up and two writes that set words 0 and 21, it runs eight idle cycles, eight writes and eight reads at 25 MHz. Every write inverts all four bits of its word, and the reads alternate between the two words, which hold complementary data, so all four `q` change on every read. `sacram_tools/energy.py` integrates the current of the `vdd` source over the whole cycles of each window, by the trapezoid rule on the simulated points, and multiplies by `vdd`. The read and write energies are the cycle energies less that of an idle cycle, which holds the clock buffers and the leakage. They include the charge of the 20 fF on each `q`, but not the load gates, which run from a bench supply of their own. The run read all 36 checked bits right.
 
-By these figures, reads in every cycle at 25 MHz draw 50.6 uA and writes in every cycle 36.9 uA, at tt and 1.1 V (computed, not simulated). Reads and writes alternating at 10 MHz would take (2.00 + 1.40)/2 + 0.22 = 1.92 pJ a cycle, within 2% of the 1.90 pJ that the CI's supply current gives (17.2 uA at 1.1 V over 100 ns), although that run writes and reads other data.
+By these figures, reads in every cycle at 25 MHz draw 50.6 uA and writes in every cycle 36.9 uA, at tt and 1.1 V (computed, not simulated). Reads and writes alternating at 10 MHz would take (2.00 + 1.40)/2 + 0.22 = 1.92 pJ a cycle, within 2% of the 1.90 pJ that the supply current of the CI run of commit 6183a9a gives (17.2 uA at 1.1 V over 100 ns, before the control changes), although that run writes and reads other data.
 
 The retention figure counts the array alone. The leakage of the periphery from `vdd` during retention was not measured.
 
@@ -127,13 +127,13 @@ Every figure in this table is from the CI run.
 | Parameter | Condition | tt | ss_cold | ff_hot | sf_cold | fs_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Read access, `clk` 50% to last `q` within 10% | 1.0 V, 20 fF and one gate on each `q` | 8.88 | 11.79 | 7.33 | 8.91 | 10.65 | ns | extracted tile |
-| Bitline split when `sae` rises | 1.0 V | 568.5 | 544.9 | 598.2 | 749.1 | 430.0 | mV | extracted tile |
+| Bitline split when `sae` rises | 1.0 V | 568.2 | 536.4 | 599.1 | 754.2 | 429.2 | mV | extracted tile |
 | Hold SNM, mean (sigma) | `vret` = 0.7 V | 222.9 (3.7) | 202.6 (3.8) | 244.0 (3.7) | 155.3 (3.7) | 291.6 (3.1) | mV | schematic cell |
 | Write margin, mean (sigma) | 1.0 V | 333.2 (12.8) | 245.0 (13.8) | 434.1 (13.4) | 425.4 (13.6) | 204.6 (14.8) | mV | extracted tile |
 | Half-select droop, largest of 200 seeds | corner supply | | | | 18.0 | | mV | schematic row |
 | Checkerboard errors | corner supply | 0 | 0 | 0 | 0 | 0 | bits of 288 | extracted tile |
 | Extra `q` transitions in the access run and the checkerboard | | 0 | 0 | 0 | 0 | 0 | | extracted tile |
-| Supply current, reads and writes alternating at 10 MHz | 1.1 V | 17.2 | | | | | uA | extracted tile |
+| Supply current, reads and writes alternating at 10 MHz | 1.1 V | 17.45 | | | | | uA | extracted tile |
 | Array retention current, into `vdda` through both switches | `vret` = 0.7 V | | | 0.001 | | | uA | extracted tile |
 | Wake-up, `pd` falling to first correct `q` | 25 MHz, `settle` = 0 | | 171.5 | | | | ns | extracted tile |
 | Sense-amplifier offset, mean (sigma) of 100 seeds | | -0.21 (7.67) | | | | | mV | extracted tile |
@@ -141,9 +141,11 @@ Every figure in this table is from the CI run.
 
 Half-select droop is printed at its worst corner only (sf_cold, seed 121; 7.0 mV at the least). The supply current rose from 14.0 uA in the first landing to 17.2 uA, with the wire loads of the drawn pitch and the dummy read row on `rrwl`. The model's error is printed at its worst corner (2.6 to 3.2% over the five).
 
-After the control changes for 0.9 V (commit f3f33ba) the supply bench read 17.45 uA at tt (`signoff sim signoff/sacram.toml supply --corner tt`), against 17.2 uA in the last CI run. The supply bench was not rerun on the commit before the change, so how much of the difference the change makes is not known. The table keeps the CI figure until CI runs again.
+The supply current rose from 17.2 uA in the CI run of commit 6183a9a to 17.45 uA in this one, with the control changes for 0.9 V between them.
 
-The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal. It read 61 of 288 bits wrong there in the last CI run (40 in the first landing, with the schematic tile). Two changes in the control fixed it: the write delay line now ends its clear two stages after the flip-flop drops, and `ready` reaches the accept decode through a low-threshold buffer. With them the checkerboard read 0 of 288 bits wrong at 0.9 V, ss_cold (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit f3f33ba, extracted tile), with no extra `q` transitions. No other bench has run at 0.9 V, so 0.9 V is still not a supported supply.
+The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal. It read 61 of 288 bits wrong there in the previous CI run (commit 6183a9a), because writes were lost. Two changes in the control fixed it: the write delay line now ends its clear two stages after the flip-flop drops, and `ready` reaches the accept decode through a low-threshold buffer. With them the CI run read 0 of 288 bits wrong at 0.9 V, ss_cold, with no extra `q` transitions. No other bench runs at 0.9 V, so 0.9 V is still not a supported supply.
+
+The sense amplifier's offset is taken on the extracted tile. Its sigma over the 100 seeds at tt is 7.67 mV, under the 10 mV stretch row, against 8.1 mV on the schematic in the first landing. With no mismatch the drawn common-centroid pair, a cross-quad of two ABBA islands in an amplifier drawn as two mirror images, gives -0.07 mV at tt, where the first drawing gave 44.5 mV.
 
 During a read each `q` moves only once the addressed sense amplifier has decided, and a bit whose old and new values agree does not move. The `q_transitions` rows count every other transition in the access run and the checkerboard.
 

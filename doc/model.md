@@ -45,7 +45,11 @@ Each row is one run of `signoff sim signoff/sacram.toml model --corner CORNER` (
 
 The measured column comes within 3% of the replica at every corner (0.99 to 1.03 times `C_rep`), so the replica tracks the drawn column. Against the last CI run before this change, which took the slope as `I_cell / C_rep`, the model moved by 2 ps at most and the error by 0.02 point at most. A run took 6.0 to 6.9 CPU minutes and peaked at 3.18 GB, nearly all of it in the access deck.
 
-`split` is the model's split when the replica trips. The read-margin bench measures the split when `sae` rises, after the six gates that follow the replica, and finds 430 to 749 mV.
+The CI run on a clean clone of commit 4fa4db2, which holds the control changes for 0.9 V, gave the same model figures within 5 ps at every corner, and errors of 2.82 (tt), 2.60 (ss_cold), 3.23 (ff_hot), 2.89 (sf_cold) and 2.59% (fs_hot). The transistor access times did not move.
+
+`split` is the model's split when the replica trips. The read-margin bench measures the split when `sae` rises, after the six gates that follow the replica, and found 429.2 to 754.2 mV in that CI run.
+
+The planted fault `replica_load_on_vss` (README, Sign-off) puts the replica's dummy sense input on vss. On a patched copy of commit dd375ca, before the model took its bitline from the tile, the model bench at tt read `C_rep` 40.3 fF against 34.3, `t_replica` 0.182 ns against 0.155 and a model access time of 8.686 ns against 8.639, with the transistors at 8.940 ns against 8.884. The supply current row catches the fault (163.5 uA in the CI run).
 
 Before the model's decks took the wire loads of the drawn pitch, the model read 7.934 ns at tt against 8.884 ns (10.7%), because its wordline and sense runs still carried the first landing's estimates.
 
