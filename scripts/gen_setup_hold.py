@@ -261,19 +261,21 @@ def search_block(group, others, timing=CONTROL_TIMING):
     return lines
 
 
+def search_state(count, timing):
+    return [".control",
+            "set num_threads=1",
+            "",
+            "* SEARCH STATE",
+            f"let lo = vector({count})*0 + {timing.late_ns}e-9",
+            f"let hi = vector({count})*0 + {timing.early_ns}e-9",
+            f"let ref = vector({count})*0",
+            f"let ok = vector({count})*0 + 1",
+            ""]
+
+
 def control():
     found = searches()
-    count = len(found)
-    lines = [".control",
-             "set num_threads=1",
-             "",
-             "* SEARCH STATE",
-             f"let lo = vector({count})*0 + {LATE_NS}e-9",
-             f"let hi = vector({count})*0 + {EARLY_NS}e-9",
-             f"let ref = vector({count})*0",
-             f"let ok = vector({count})*0 + 1",
-             "",
-             "* REGISTERS, ALL AT ONCE"]
+    lines = search_state(len(found), CONTROL_TIMING) + ["* REGISTERS, ALL AT ONCE"]
     registers = [s for s in found if s.output]
     lines += search_block(registers, [])
     for search in found:
@@ -359,17 +361,7 @@ def pd_netlist():
 
 def pd_control():
     found = pd_searches()
-    count = len(found)
-    lines = [".control",
-             "set num_threads=1",
-             "",
-             "* SEARCH STATE",
-             f"let lo = vector({count})*0 + {PD_TIMING.late_ns}e-9",
-             f"let hi = vector({count})*0 + {PD_TIMING.early_ns}e-9",
-             f"let ref = vector({count})*0",
-             f"let ok = vector({count})*0 + 1",
-             "",
-             "* ALL FOUR AT ONCE"]
+    lines = search_state(len(found), PD_TIMING) + ["* ALL FOUR AT ONCE"]
     lines += search_block(found, [], PD_TIMING)
     return lines + figures(found)
 
