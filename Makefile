@@ -1,10 +1,8 @@
 PYTHON ?= python3
-PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG ?= signoff/sacram.toml
 BENCH ?= pattern
 CORNER ?= tt
-JOBS ?= 7
 MARGIN_JOBS ?= 2
 
 GENERATED = build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
@@ -22,7 +20,7 @@ spice/sacram_core.spice: spice/sacram_core.py
 layout: build/layout/sacram_tile.gds
 
 build/layout/sacram_tile.gds: layout/sacram_tile.py
-	$(PYTHON_EXE) layout/sacram_tile.py $@
+	$(PYTHON) layout/sacram_tile.py $@
 
 stimulus:
 	$(PYTHON) scripts/gen_stimulus.py benches/stim
@@ -54,11 +52,14 @@ characterize: $(addprefix characterize-,$(CHARACTERIZE))
 characterize-%: all
 	$(SIGNOFF) sim benches/characterize.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/characterize/$*
 
-# Every configuration, then what is still open
+# Every configuration, then what is still open. The job count comes from the memory available
+# (scripts/jobs.sh) unless JOBS is given.
 check: all test
-	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== $(SIGNOFF) run $$config -j $(JOBS)"; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	@jobs=$${JOBS:-$$(bash scripts/jobs.sh)} || exit 1; \
+	echo "== $$jobs runs at once: $$(awk '/^MemAvailable:/ {printf "%.1f", $$2 * 1.024e-6}' /proc/meminfo) GB available, 3.5 GB a whole-macro run and one run spare"; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== $(SIGNOFF) run $$config -j $$jobs"; \
+	  $(SIGNOFF) run $$config -j $$jobs || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
