@@ -32,11 +32,11 @@ xctrl clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 ready pre_en sae_rep
 + vss vss vss set12 vss vss vss set8 vss vss vss set4 vss vss vss set0
 + vss vss vss reset12 vss vss vss reset8 vss vss vss reset4 vss vss vss reset0
 + ra3 ra2 ra1 ra0 rden wren pre_n wpre_n cws3 cws2 cws1 cws0 sae3 sae2 sae1 sae0
-+ wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 vdd vss sacram_ctrl
++ wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 vss vdd vdd vss sacram_ctrl
 xrowdec ra3 ra2 ra1 ra0 rden wren
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ rrwl vdd vss sacram_rowdec
++ rrwl vss vdd vss sacram_rowdec
 xreplica rrwl pre_n sae_rep vdd vss sacram_replica
 
 * COLUMN 0 AND THE TILE

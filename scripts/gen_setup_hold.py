@@ -94,13 +94,13 @@ def netlist():
               "+ " + " ".join(f"set{c}" for c in range(15, -1, -1)),
               "+ " + " ".join(f"reset{c}" for c in range(15, -1, -1)),
               "+ ra3 ra2 ra1 ra0 rden wren pre_n wpre_n cws3 cws2 cws1 cws0 sae3 sae2 sae1 sae0",
-              "+ wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 vdd vss sacram_ctrl",
+              "+ wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 vss vdd vdd vss sacram_ctrl",
               "",
               "* ROW DECODER AND WRITE DRIVERS",
               "xrow ra3 ra2 ra1 ra0 rden wren",
               "+ " + " ".join(f"rwl{r}" for r in range(15, -1, -1)),
               "+ " + " ".join(f"wwl{r}" for r in range(15, -1, -1)),
-              "+ rrwl vdd vss sacram_rowdec"]
+              "+ rrwl vss vdd vss sacram_rowdec"]
     for bit in range(3, -1, -1):
         columns = [4 * bit + c for c in range(3, -1, -1)]
         lines.append(f"xw{bit} wdrv wd{bit} cws3 cws2 cws1 cws0 " + " ".join(f"wbl{c}" for c in columns) + " "

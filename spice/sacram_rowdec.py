@@ -47,14 +47,15 @@ def nor2(name, out, top, bottom, wn, wp, reason):
 def driver(prefix, out, select, enable):
     # enable sits next to the output: it arrives last
     return (nand2(prefix + "g", prefix + "_n", enable, select, 1.0, 1.26, "stack of two into the driver")
-            + inverter(prefix + "d", out, prefix + "_n", 1.0, 4.0, "36 fF wordline in 0.3 ns at sf_cold"))
+            + inverter(prefix + "d", out, prefix + "_n", 1.0, 4.0, "36 fF wordline in 0.3 ns at sf_cold")
+            + [device(prefix + "h", out, "hold", "vss", "n", 0.84, "held low while the periphery is off or powering up")])
 
 
 def netlist():
     ports = (["ra3", "ra2", "ra1", "ra0", "rden", "wren"]
              + [f"rwl{r}" for r in reversed(range(ROWS))]
              + [f"wwl{r}" for r in reversed(range(ROWS))]
-             + ["rrwl", "vdd", "vss"])
+             + ["rrwl", "hold", "vdd", "vss"])
     lines = [f".subckt sacram_rowdec {' '.join(ports)}", ""]
 
     lines.append("* ADDRESS COMPLEMENTS")

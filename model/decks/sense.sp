@@ -61,7 +61,7 @@ xctrl clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 ready pre_en sae_rep
 + 0 0 0 set12 0 0 0 set8 0 0 0 set4 0 0 0 set0
 + 0 0 0 reset12 0 0 0 reset8 0 0 0 reset4 0 0 0 reset0
 + ra3 ra2 ra1 ra0 rden wren pre_n wpre_n cws3 cws2 cws1 cws0 sae3 sae2 sae1 sae0
-+ wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 vdd 0 sacram_ctrl
++ wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 0 vdd vdd 0 sacram_ctrl
 xsense0 sae0 rbl0 rblb0 set0 reset0 vdd 0 sacram_sense
 xsense4 sae0 rbl4 rblb4 set4 reset4 vdd 0 sacram_sense
 xsense8 sae0 rbl8 rblb8 set8 reset8 vdd 0 sacram_sense

@@ -32,11 +32,11 @@ xctrl clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 ready pre_en sae_rep
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + ra3 ra2 ra1 ra0 rden wren pre_n wpre_n cws3 cws2 cws1 cws0 sae3 sae2 sae1 sae0
-+ wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 vdd 0 sacram_ctrl
++ wdrv wd3 wd2 wd1 wd0 q3 q2 q1 q0 0 vdd vdd 0 sacram_ctrl
 xrow ra3 ra2 ra1 ra0 rden wren
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0
-+ rrwl vdd 0 sacram_rowdec
++ rrwl 0 vdd 0 sacram_rowdec
 
 * REPLICA ON RRWL AND PRE_N
 xrep rrwl pre_n sae_rep vdd 0 sacram_replica

@@ -1,0 +1,26 @@
+.subckt sacram_pswitch arr_on run vdd vddp hold vss
+
+* SWITCH
+* Two fingers of 100 um, the widest the models bin: about 30 ohm at ss_cold 1.0 V, so the
+* periphery's read and write peaks of 1 to 2 mA cost tens of millivolts on vddp.
+xswitcha vddp gate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ see above
+xswitchb vddp gate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ see above
+
+* DISCHARGE
+* Pulls the dead rail to vss in retention, so the periphery sits at a defined 0 V and the
+* off switch's leakage is the only current it takes. Minimum size, so the crossover at turn-on is small.
+xdis vddp gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rail near 0 V within about 100 ns
+
+* SWITCH DRIVER
+* A minimum pull-down closes the switch over about 5 ns at ss_cold, which keeps the rush into the
+* periphery's capacitance under 1 mA; the rail is up well within the cycle before run rises.
+xgn gate arr_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turn-on edge
+xgp gate arr_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 300 fF switch gate in about 2 ns
+
+* HOLD
+* hold is high while run is low: the periphery is held in its idle state until the sequencer
+* releases it, a full cycle after the switch has closed.
+xhn hold run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 45 clamp gates and 120 um of wire
+xhp hold run vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 45 clamp gates and 120 um of wire
+
+.ends
