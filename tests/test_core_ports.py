@@ -24,7 +24,9 @@ def test_core_supplies_within_the_first_99_ports():
 
 
 def test_core_instance_matches_its_ports():
-    ports = subckt_ports(os.path.join(ROOT, "spice", "sacram_core.spice"), "sacram_core")
+    # The column periphery inside the core runs from the switched supply
+    wired = {"vdd": "vddp"}
+    ports = [wired.get(port, port) for port in subckt_ports(os.path.join(ROOT, "spice", "sacram_core.spice"), "sacram_core")]
     with open(os.path.join(ROOT, "spice", "sacram.spice")) as handle:
         text = handle.read().replace("\n+", " ")
     line = next(line for line in text.splitlines() if line.startswith("xcore "))

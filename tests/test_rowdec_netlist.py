@@ -24,14 +24,15 @@ def test_ports_in_fixed_order():
     first = load_script().netlist().splitlines()[0].split()
     rows = list(reversed(range(16)))
     expected = (["ra3", "ra2", "ra1", "ra0", "rden", "wren"] + [f"rwl{r}" for r in rows]
-                + [f"wwl{r}" for r in rows] + ["rrwl", "vdd", "vss"])
+                + [f"wwl{r}" for r in rows] + ["rrwl", "hold", "vdd", "vss"])
     assert first[:2] == [".subckt", "sacram_rowdec"]
     assert first[2:] == expected
 
 
 def test_every_device_has_junctions_and_legal_size():
     devices = [line for line in load_script().netlist().splitlines() if line.startswith("x")]
-    assert len(devices) == 302
+    # 302 logic devices and a hold clamp on each of the 33 wordlines
+    assert len(devices) == 335
     for line in devices:
         for key in ("ad=", "as=", "pd=", "ps="):
             assert key in line, line
@@ -60,3 +61,11 @@ def test_stacked_junction_is_smaller():
 def test_unknown_device_kind_fails():
     with pytest.raises(ValueError):
         load_script().device("bad", "d", "g", "s", "q", 0.42, "none")
+
+
+def test_every_wordline_has_a_hold_clamp():
+    text = load_script().netlist()
+    lines = ["rrwl"] + [f"{kind}wl{row}" for kind in ("r", "w") for row in range(16)]
+    for line in lines:
+        clamp = re.search(rf"^x\S+h {line} hold vss vss sky130_fd_pr__nfet_01v8 ", text, re.M)
+        assert clamp, line
