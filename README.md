@@ -1,16 +1,21 @@
 # sacram
 
-sacram is a 256-bit low-voltage SRAM hard macro for the always-on domain of a SKY130 microcontroller. It stores 64 words of 4 bits in 16 rows of 16 differential 12T cells, with a cross-point write and a read port that never touches the storage nodes. The four bits of a word sit four columns apart (4:1 interleave). The periphery runs from `vdd` (1.0 to 1.2 V). In power-down a PMOS header moves the array supply from `vdd` to the retention pin `vret` (0.7 V), and a small sequencer brings the array back and raises `ready`.
+sacram is a 256-bit low-voltage SRAM hard macro for the always-on domain of a SKY130 microcontroller. It stores 64 words of 4 bits in 16 rows of 16 differential 12T cells, with a cross-point write and a read port that never touches the storage nodes. The four bits of a word sit four columns apart (4:1 interleave). The periphery runs from `vdd` (1.0 to 1.2 V). In power-down a PMOS header moves the array supply from `vdd` to the retention pin `vret` (0.7 V), a second PMOS switch cuts the supply of the whole periphery but the sequencer and the `q` latches, and a small sequencer brings both back and raises `ready`.
 
-Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device models. The wake-up sequencer is SystemVerilog, synthesized onto sky130_fd_sc_hd at build time and simulated in the macro as the kit's transistor netlists of its cells.
+Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device models. The wake-up sequencer is SystemVerilog, taken through the stock OpenROAD flow onto sky130_fd_sc_hd at build time, and the macro simulates the flow's routed netlist as the kit's transistor netlists of its cells.
 
 ```
  clk cen wen a[5:0] d[3:0]                 pd rst_n settle[1:0]
    |                                          |
  +-v-----------+   ready, pre_en        +-----v------+  arr_on  +---------------+
  | sacram_ctrl |<-----------------------| sacram_seq |--------->| sacram_header |<- vdd, vret
- +-+---------+-+                        +------------+          +-------+-------+
-   | ra      | rden, wren, pre_n, wpre_n, cws[3:0], sae[3:0]            | vdda
+ | q latches   |          hold          +------------+          +-------+-------+
+ | on vdd      |<--------------+          |run |arr_on                  | vdda
+ +-+---------+-+               |    +-----v----v-----+                  |
+   | ra      | rden, wren, ... +----| sacram_pswitch |<- vdd            |
+   |         |                      +-------+--------+                  |
+   |         |       vddp to control, row decoder, write drivers        |
+   |         |       and column periphery (0 V in retention)            |
  +-v---------v--+   rwl[15:0], wwl[15:0], rrwl                +---------v-----------+
  | sacram_rowdec|============================================>| sacram_core         |
  +--------------+                                             | 16 x 16 sacram_cell |
