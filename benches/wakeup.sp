@@ -8,6 +8,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata q.txt v(pd) v(clk) v(q3) v(q2) v(q1) v(q0)
+wrdata q.txt v(pd) v(clk) v(ready) v(q3) v(q2) v(q1) v(q0)
 .endc
 .end

@@ -222,22 +222,33 @@ def supply():
 
 
 WAKE_WORD = 0b0110
+WAKE_READS = 10
 
 
 def wakeup():
     """Leaves q holding the complement of the word read after the wake-up."""
     sequence = Sequence("wakeup")
-    wake(sequence)
+    wake(sequence, cycles=SHORT_WAKE)
+    setup = len(sequence.cycles)
     sequence.write(9, WAKE_WORD)
     sequence.write(22, WAKE_WORD ^ 0b1111)
     sequence.read(22, WAKE_WORD ^ 0b1111, tag="before")
+    accesses = sequence.edges()[setup:]
     sequence.idle(2)
     sequence.idle(9, pd=1)
+
     # pd falls 1 ns after the last edge above; a read is presented at every edge from then on
+    first = len(sequence.cycles)
     sequence.read(9, None, change_ns=39.0)
-    for _ in range(9):
+    for _ in range(WAKE_READS - 1):
         sequence.read(9, None)
-    sequence.extra["wake"] = {"address": 9, "expect": WAKE_WORD}
+    edges = sequence.edges()
+    reads = [{"edge_ns": round(edge, 4), "strobe_ns": round(edge + cycle.period_ns - 1.0, 4)}
+             for edge, cycle in zip(edges[first:], sequence.cycles[first:])]
+    held = sequence.reads()[-1]
+    sequence.extra["wake"] = {"address": 9, "expect": WAKE_WORD, "reads": reads,
+                              "held": held["expect"], "held_from_ns": held["strobe_ns"],
+                              "accesses_ns": [round(edge, 4) for edge in accesses]}
     return sequence
 
 
