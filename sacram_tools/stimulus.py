@@ -25,6 +25,7 @@ class Cycle:
     period_ns: float = 40.0
     change_ns: float = None  # inputs move this long before the edge (default: half a period)
     check: bool = False     # the read in this cycle is checked against `expect`
+    clock: bool = True      # False: no rising edge, the clock stays low through this cycle
     expect: int = 0
     tag: str = ""
 
@@ -89,9 +90,13 @@ class Sequence:
         points = [(0.0, 0)]
         edges = self.edges()
         if pin == "clk":
-            # High for half of the time to the next edge, so that the period may change between cycles
-            gaps = [b - a for a, b in zip(edges, edges[1:])] + [self.cycles[-1].period_ns]
-            for edge, gap in zip(edges, gaps):
+            # High for half of the time to the next edge, so that the period may change between cycles.
+            # Before a stopped cycle there is no next edge, and the pulse keeps half of its own period.
+            for index, (edge, cycle) in enumerate(zip(edges, self.cycles)):
+                if not cycle.clock:
+                    continue
+                following = self.cycles[index + 1] if index + 1 < len(self.cycles) else None
+                gap = edges[index + 1] - edge if following is not None and following.clock else cycle.period_ns
                 points += [(edge, 0), (edge + EDGE_NS, 1), (edge + gap / 2, 1), (edge + gap / 2 + EDGE_NS, 0)]
             return points
         level = self.levels(pin, self.cycles[0])
@@ -269,12 +274,37 @@ def cell_node(row, column, node):
     return f"xdut.xcore.xcell_{row}_{column}.{node}"
 
 
+RETENTION_SETTLE = 42     # cycles from pd to the first window
+RETENTION_WINDOW = 30     # whole cycles with the clock running
+STOPPED_NS = 1000.0       # one cycle without a clock edge
+STOPPED_MARGIN_NS = 100.0 # from the last edge to the stopped window, and from it to the next edge
+
+
 def retention():
-    """Checkerboard set in the cells at start, one wake-up, then retention to the end."""
+    """Checkerboard set in the cells at start, one wake-up, retention with the clock running and stopped, a second wake-up."""
     sequence = Sequence("retention", step_ns=40.0)
-    wake(sequence)
-    sequence.idle(4)
-    sequence.idle(75, pd=1)
+    wake(sequence, cycles=SHORT_WAKE)
+    sequence.idle(2)
+    active = sequence.edges()[-1]
+    sequence.idle(RETENTION_SETTLE, pd=1)
+
+    start = len(sequence.cycles)
+    sequence.idle(RETENTION_WINDOW, pd=1)
+    edges = sequence.edges()
+    running = {"from_ns": edges[start], "to_ns": edges[-1] + sequence.cycles[-1].period_ns,
+               "cycles": RETENTION_WINDOW}
+
+    # One more edge after the window, because the cycle before a stopped clock draws a little more
+    sequence.idle(pd=1)
+    last = sequence.edges()[-1]
+    sequence.idle(pd=1, clock=False, period_ns=STOPPED_NS)
+    sequence.idle(2, pd=1)
+    stopped = {"from_ns": last + STOPPED_MARGIN_NS, "to_ns": sequence.edges()[-2] - STOPPED_MARGIN_NS}
+
+    sequence.idle(2 * SHORT_WAKE)
+    sequence.extra["windows"] = {"running": running, "stopped": stopped}
+    sequence.extra["ready_ns"] = [active, sequence.edges()[-1]]
+
     cells = []
     for row in range(ROWS):
         for column in range(ROWS):

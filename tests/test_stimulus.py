@@ -121,3 +121,30 @@ def test_back_to_back_runs_keep_their_period():
         assert len(reads) == 6
         gaps = {round(b - a, 6) for a, b in zip(edges[-12:], edges[-11:])}
         assert gaps == {period}
+
+
+def test_stopped_cycle_has_no_clock_pulse():
+    sequence = stimulus.Sequence("t")
+    sequence.idle(period_ns=40.0)
+    sequence.idle(period_ns=200.0, clock=False)
+    sequence.idle(period_ns=40.0)
+    points = sequence.waveform("clk")
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0 and w == 1]
+    assert rises == [40.0, 280.0]
+    assert (60.0 + stimulus.EDGE_NS, 0) in points
+
+
+def test_retention_windows_sit_in_retention():
+    sequence = stimulus.retention()
+    windows = sequence.extra["windows"]
+    running, stopped = windows["running"], windows["stopped"]
+    edges = [e for e, c in zip(sequence.edges(), sequence.cycles) if c.clock]
+    inside = [e for e in edges if running["from_ns"] <= e < running["to_ns"]]
+    assert len(inside) == running["cycles"] and running["cycles"] % 2 == 0
+    assert running["to_ns"] - running["from_ns"] == pytest.approx(40.0 * running["cycles"])
+    assert running["to_ns"] in edges
+    assert not [e for e in edges if stopped["from_ns"] - 100.0 < e < stopped["to_ns"] + 100.0]
+    pd = sequence.waveform("pd")
+    rise, fall = pd[-3][0], pd[-1][0]
+    assert rise < running["from_ns"] - 40.0 * stimulus.RETENTION_SETTLE + 40.0
+    assert stopped["to_ns"] < fall < sequence.extra["ready_ns"][-1] - 4 * 40.0

@@ -1,0 +1,123 @@
+import json
+import os
+
+import pytest
+
+from sacram_tools import flips, standby
+from sacram_tools.waves import Waves, WaveError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def windows():
+    with open(case("supply.json")) as handle:
+        return json.load(handle)["windows"]
+
+
+def measure(name):
+    return standby.measure(Waves.read(case(name)), windows(), 1.0)
+
+
+def test_settled_currents_over_whole_cycles():
+    # 2 uA from vdd with 10 fC at each of the four edges of 160 ns, 0.5 uA from vret, 0.3 uA through the off switch
+    figures = measure("supply_settled.txt")
+    assert figures["macro_ua"] == pytest.approx(2.0 + 0.25 + 0.5, abs=1e-6)
+    assert figures["array_ua"] == pytest.approx(0.3 + 0.5, abs=1e-6)
+    assert figures["macro_stopped_ua"] == pytest.approx(2.0 + 0.5, abs=1e-6)
+    assert figures["vdda_mv"] == pytest.approx(700.0, abs=1e-6)
+    assert figures["vdda_stopped_mv"] == pytest.approx(700.0, abs=1e-6)
+    assert figures["stopped_window_ns"] == pytest.approx(200.0)
+
+
+def test_rising_current_is_not_settled():
+    with pytest.raises(WaveError, match="not settled"):
+        measure("supply_rising.txt")
+
+
+def test_falling_current_is_not_settled():
+    with pytest.raises(WaveError, match="not settled"):
+        measure("supply_falling.txt")
+
+
+def test_vdda_off_vret_in_a_window_fails():
+    with pytest.raises(WaveError, match="from vret"):
+        measure("supply_vdda_high.txt")
+
+
+def test_clock_edge_in_the_stopped_window_fails():
+    with pytest.raises(WaveError, match="held low"):
+        measure("supply_clock_in_stop.txt")
+
+
+def test_clock_edges_must_fill_the_running_window():
+    data = windows()
+    data["running"]["cycles"] = 2
+    with pytest.raises(WaveError, match="clock edges"):
+        standby.measure(Waves.read(case("supply_settled.txt")), data, 1.0)
+
+
+def test_odd_cycle_count_cannot_be_halved():
+    data = windows()
+    data["running"] = {"from_ns": 100.0, "to_ns": 220.0, "cycles": 3}
+    with pytest.raises(WaveError, match="halves"):
+        standby.measure(Waves.read(case("supply_settled.txt")), data, 1.0)
+
+
+def test_ready_up_in_retention_fails():
+    with pytest.raises(WaveError, match="ready"):
+        measure("supply_ready_up.txt")
+
+
+def test_missing_switch_current_fails():
+    with pytest.raises(WaveError):
+        measure("supply_no_switch.txt")
+
+
+def test_window_outside_the_table_fails():
+    data = windows()
+    data["stopped"] = {"from_ns": 500.0, "to_ns": 700.0}
+    with pytest.raises(WaveError):
+        standby.measure(Waves.read(case("supply_settled.txt")), data, 1.0)
+
+
+def test_ready_must_stand_before_entry_and_after_wake():
+    waves = Waves.read(case("supply_settled.txt"))
+    flips.check_ready(waves, [60.0, 580.0], 1.0)
+    with pytest.raises(WaveError):
+        flips.check_ready(waves, [200.0], 1.0)
+
+
+def test_main_prints_currents_and_flips(tmp_path, capsys):
+    expectations = json.load(open(case("supply.json")))
+    expectations["cells"] = [{"q": "x.c0.q", "qb": "x.c0.qb", "expect": 1}]
+    path = tmp_path / "retention.json"
+    path.write_text(json.dumps(expectations))
+    code = flips.main([str(path), "--waves", case("cells_end.txt"), "--supply", case("supply_settled.txt"),
+                       "--vdd", "1.0"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert "macro_ua = 2.75" in output
+    assert "macro_stopped_ua = 2.5" in output
+    assert "flipped_cells = 0" in output
+
+
+def test_main_fails_on_garbled_supply(capsys):
+    code = flips.main([case("supply.json"), "--waves", case("cells_end.txt"), "--supply", case("q_garbled.txt"),
+                       "--vdd", "1.0"])
+    assert code != 0
+    assert "macro_ua" not in capsys.readouterr().out
+
+
+
+def test_small_drift_passes_with_its_sign():
+    # 2.50 uA in the first half of the running window and 2.54 uA in the second, then the reverse
+    rising = measure("supply_creep_up.txt")
+    falling = measure("supply_creep_down.txt")
+    assert rising["macro_drift_pct"] == pytest.approx(100 * 0.04 / 2.52, abs=0.01)
+    assert falling["macro_drift_pct"] == pytest.approx(-100 * 0.04 / 2.52, abs=0.01)
+    assert rising["macro_ua"] == pytest.approx(2.52, abs=1e-3)
+    assert falling["macro_ua"] == pytest.approx(2.52, abs=1e-3)
