@@ -9,30 +9,28 @@ READY_LEAD_NS = 1.0   # ready is sampled this long before each rising edge
 RAIL_SHARE = 0.1      # a bit stands when it is within this share of vdd from its rail
 
 
-def word_correct(waves, index, word, bits, vdd):
-    """Every q within 10% of its level for `word` at time point `index`."""
-    for bit in range(bits):
-        value = waves.vector(f"q{bit}")[index]
+def stands(values, word, vdd):
+    """Every bit, q0 first, within 10% of vdd from its level in `word`."""
+    for bit, value in enumerate(values):
         if (word >> bit) & 1:
             if value < (1 - RAIL_SHARE) * vdd:
                 return False
         elif value > RAIL_SHARE * vdd:
             return False
     return True
+
+
+def word_correct(waves, index, word, bits, vdd):
+    """q shows `word` at time point `index`."""
+    return stands([waves.vector(f"q{bit}")[index] for bit in range(bits)], word, vdd)
 
 
 def word_stands(waves, when_ns, word, bits, vdd):
-    """Every q within 10% of its level for `word` at one time."""
-    for bit in range(bits):
-        value = waves.at(f"q{bit}", when_ns * 1e-9)
-        if value is None:
-            raise WaveError(f"q{bit} is not simulated at {when_ns} ns")
-        if (word >> bit) & 1:
-            if value < (1 - RAIL_SHARE) * vdd:
-                return False
-        elif value > RAIL_SHARE * vdd:
-            return False
-    return True
+    """q shows `word` at one time."""
+    values = [waves.at(f"q{bit}", when_ns * 1e-9) for bit in range(bits)]
+    if None in values:
+        raise WaveError(f"q is not simulated at {when_ns} ns")
+    return stands(values, word, vdd)
 
 
 def ready_before(waves, edge_ns, vdd):
