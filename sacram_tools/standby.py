@@ -3,10 +3,10 @@
 from sacram_tools.energy import charge
 from sacram_tools.waves import WaveError
 
-VDDA_TOLERANCE = 0.01   # volts between vdda and vret anywhere in a window
-DRIFT_SHARE = 0.05      # the two halves of a window may differ by this share of their mean
-DRIFT_FLOOR = 1e-9      # amperes, below which a drift is not resolved
-ARRAY_SWITCH = "active" # drain current of the header's active switch, written under this name
+VDDA_TOLERANCE = 0.01    # volts between vdda and vret anywhere in a window
+DRIFT_SHARE = 0.05       # the two halves of a window may differ by this share of their mean
+DRIFT_FLOOR = 1e-9       # amperes, below which a drift is not resolved
+ARRAY_SWITCH = "active"  # drain current of the header's active switch, as the deck writes it
 
 
 def drawn(waves, sources, start, stop):
@@ -15,7 +15,10 @@ def drawn(waves, sources, start, stop):
 
 
 def window_span(window):
-    start, stop = window["from_ns"] * 1e-9, window["to_ns"] * 1e-9
+    try:
+        start, stop = float(window["from_ns"]) * 1e-9, float(window["to_ns"]) * 1e-9
+    except (KeyError, TypeError, ValueError) as error:
+        raise WaveError(f"a window needs from_ns and to_ns: {error}") from error
     if stop <= start:
         raise WaveError(f"a window ends at {window['to_ns']} ns, before it starts")
     return start, stop

@@ -124,6 +124,8 @@ def main(argv=None):
         keys = ("expect", "reads", "held", "held_from_ns", "accesses_ns")
         if not isinstance(wake, dict) or any(key not in wake for key in keys):
             raise WaveError(f"{args.expectations} has no complete wake entry")
+        if any("edge_ns" not in read or "strobe_ns" not in read for read in wake["reads"]):
+            raise WaveError(f"{args.expectations}: a wake read has no edge_ns or strobe_ns")
         figures = judge(waves, wake, expectations["bits"], vdd)
     except WaveError as error:
         print(f"wake: {error}", file=sys.stderr)

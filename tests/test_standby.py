@@ -92,7 +92,8 @@ def test_ready_must_stand_before_entry_and_after_wake():
 
 
 def test_main_prints_currents_and_flips(tmp_path, capsys):
-    expectations = json.load(open(case("supply.json")))
+    with open(case("supply.json")) as handle:
+        expectations = json.load(handle)
     expectations["cells"] = [{"q": "x.c0.q", "qb": "x.c0.qb", "expect": 1}]
     path = tmp_path / "retention.json"
     path.write_text(json.dumps(expectations))
@@ -121,3 +122,10 @@ def test_small_drift_passes_with_its_sign():
     assert falling["macro_drift_pct"] == pytest.approx(-100 * 0.04 / 2.52, abs=0.01)
     assert rising["macro_ua"] == pytest.approx(2.52, abs=1e-3)
     assert falling["macro_ua"] == pytest.approx(2.52, abs=1e-3)
+
+
+def test_window_without_its_end_fails():
+    data = windows()
+    del data["stopped"]["to_ns"]
+    with pytest.raises(WaveError):
+        standby.measure(Waves.read(case("supply_settled.txt")), data, 1.0)
