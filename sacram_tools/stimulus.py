@@ -274,10 +274,10 @@ def cell_node(row, column, node):
     return f"xdut.xcore.xcell_{row}_{column}.{node}"
 
 
-RETENTION_SETTLE = 42     # cycles from pd to the first window
-RETENTION_WINDOW = 30     # whole cycles with the clock running
-STOPPED_NS = 1000.0       # one cycle without a clock edge
-STOPPED_MARGIN_NS = 100.0 # from the last edge to the stopped window, and from it to the next edge
+RETENTION_SETTLE = 42       # cycles from pd to the first window, while the supplies settle
+RETENTION_WINDOW = 30       # whole cycles with the clock running
+STOPPED_NS = 1000.0         # one cycle without a clock edge
+STOPPED_MARGIN_NS = 100.0   # from the last edge to the stopped window, and from it to the next edge
 
 
 def retention():
