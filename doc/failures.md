@@ -118,3 +118,15 @@ In the cycle-time runs at ss_cold and 1.0 V (`signoff sim benches/characterize.t
 ## Read at 0.8 V, ss_cold outlasts the read-margin window
 
 At 0.8 V, ss_cold the read-margin bench printed no split (`make margins`, commit b065d11): `sae` rose 35.8 ns after the edge, after the bench's rail window closes at 35 ns. The bitlines at `sae` were split the right way by 367 and 376 mV. 0.8 V is below the active supply range, so the failure model takes its read points at fs_hot, the corner with the smallest split, and this point is only written down.
+
+## Always-on leakage of the q latches
+
+With the periphery's supply cut in retention, a run of the control alone at ff_hot with `vddp` at 0 V and `hold` high still drew 2.42 uA from `vdd`. The `q` latches and drivers stay on `vdd`, and their pull-ups were pfet_01v8_lvt, of which about 4 to 6.5 um a bit sit off with the full supply across them. These pull-ups are now regular pfet_01v8 at 0.15 um, and the same run drew 0.08 uA. The regular devices are slower at 1.0 V with slow PMOS. With them at the old widths the access time rose from 8.91 to 11.63 ns at sf_cold and from 11.79 to 13.77 ns at ss_cold (`signoff sim signoff/sacram.toml access`, with the periphery switch in place). With all of them twice as wide it came back to 10.98 and 13.42 ns, against the 20 ns row, and the leak about doubles to some 0.16 uA.
+
+## Periphery rail slow to discharge
+
+The first discharge device of the periphery switch was 0.42/1 um. In a wake-up run at ss_cold `vddp` still sat at 0.29 V 320 ns after the switch had opened, so the periphery went on leaking from its own charge and a retention window taken then would have read low. The device is now 1/0.15 um, and the rail carries some 10 pF, so it needs about a microsecond. The retention bench waits 42 cycles (1.68 us) after entry before it measures, and checks that the two halves of each window agree within 5%.
+
+## Last clocked cycle before a stopped clock
+
+In the first retention run with a stopped-clock window, the cycle just before the clock stopped drew 56.78 uA against 56.24 uA for the others, because the clock's last falling edge lay inside the window. The stimulus now keeps one more clocked cycle after the running window.
