@@ -121,7 +121,7 @@ At 0.8 V, ss_cold the read-margin bench printed no split (`make margins`, commit
 
 ## Always-on leakage of the q latches
 
-With the periphery's supply cut in retention, a run of the control alone at ff_hot with `vddp` at 0 V and `hold` high still drew 2.42 uA from `vdd`. The `q` latches and drivers stay on `vdd`, and their pull-ups were pfet_01v8_lvt, of which about 4 to 6.5 um a bit sit off with the full supply across them. These pull-ups are now regular pfet_01v8 at 0.15 um, and the same run drew 0.08 uA. The regular devices are slower at 1.0 V with slow PMOS. With them at the old widths the access time rose from 8.91 to 11.63 ns at sf_cold and from 11.79 to 13.77 ns at ss_cold (`signoff sim signoff/sacram.toml access`, with the periphery switch in place). With all of them twice as wide it came back to 10.98 and 13.42 ns, against the 20 ns row, and the leak about doubles to some 0.16 uA.
+With the periphery's supply cut in retention, a run of the control alone at ff_hot with `vddp` at 0 V and `hold` high still drew 2.42 uA from `vdd`. The `q` latches and drivers stay on `vdd`, and their pull-ups were pfet_01v8_lvt, of which about 4 to 6.5 um a bit sit off with the full supply across them. These pull-ups are now regular pfet_01v8 at 0.15 um, and the same run drew 0.08 uA. The regular devices are slower at 1.0 V with slow PMOS. With them at the old widths the access time rose from 8.91 to 11.63 ns at sf_cold and from 11.79 to 13.77 ns at ss_cold (`signoff sim signoff/sacram.toml access`, with the periphery switch in place). With all of them twice as wide it came back to 10.98 and 13.42 ns, against the 20 ns row, and the control alone drew 0.12 uA from `vdd` in the same retention run at ff_hot.
 
 ## Periphery rail slow to discharge
 
