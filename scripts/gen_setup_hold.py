@@ -305,15 +305,17 @@ def figures(found):
 
 
 # SEQUENCER DECK
-# pd reaches the sequencer's state registers through its next-state gates. Instances 0 and 1 reach
-# ACTIVE with pd low and must leave it when pd rises; instances 2 and 3 wait in RET with pd high and
-# must wake when pd falls. The eighth rising edge is the edge under test.
+# pd passes one flip-flop of the sequencer before it reaches the state, so the setup and hold are
+# those of that flip-flop, and the outputs answer one edge later. Instances 0 and 1 reach ACTIVE with
+# pd low and must leave it when pd rises; instances 2 and 3 wait in RET with pd high and must wake
+# when pd falls. The eighth rising edge is the edge under test, and the outputs move after the ninth.
 
 # The sequencer's kit cells take several nanoseconds a gate at ss_cold and 1.0 V, and about 10 ns
 # from clock to output with edges of 10 ns more. The deck therefore clocks at 25 MHz, starts the
-# pd searches 18 ns ahead, just after the falling edge, and judges the outputs up to 30 ns after the
-# edge. The slow edges allow a 50 ps time step.
-PD_TIMING = Timing(285.0, 315.0, 8, 18.0, -1.0, "50p")
+# pd searches 18 ns ahead, just after the falling edge, and judges the outputs up to 70 ns after the
+# edge under test, 30 ns after the ninth. A pd taken one edge late moves them after the tenth edge,
+# outside that window. The slow edges allow a 50 ps time step.
+PD_TIMING = Timing(285.0, 355.0, 8, 18.0, -1.0, "50p")
 PD_CASES = [("pd0", "setup", 1, "ready0", 0), ("pd1", "hold", 1, "ready1", 0),
             ("pd2", "setup", 0, "arr_on2", 1), ("pd3", "hold", 0, "arr_on3", 1)]
 
@@ -352,8 +354,8 @@ def pd_netlist():
         lines.append(f"r{pin} {pin}_s {pin} {{rin}}")
     lines += ["", "* SEQUENCERS AND LOADS", "* Each output carries 10 fF for the gates and wire that it drives."]
     for index, (pin, *_) in enumerate(PD_CASES):
-        lines.append(f"xseq{index} clk rst_n {pin} vss vss arr_on{index} pre_en{index} ready{index} vdd vss sacram_seq")
-        lines += [f"c{name}{index} {name}{index} 0 10f" for name in ("arr_on", "pre_en", "ready")]
+        lines.append(f"xseq{index} clk rst_n {pin} vss vss arr_on{index} pre_en{index} ready{index} run{index} vdd vss sacram_seq")
+        lines += [f"c{name}{index} {name}{index} 0 10f" for name in ("arr_on", "pre_en", "ready", "run")]
     outputs = " ".join(f"v({output})" for _, _, _, output, _ in PD_CASES)
     lines += ["", f".save v(clk) v(vdd) {outputs}", ""]
     return lines
