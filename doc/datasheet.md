@@ -11,17 +11,20 @@ Each figure names its run and netlist. Two sets of runs stand behind them:
 
 A read or write is presented on the pins and sampled by the rising edge of `clk`. With `cen` low and `wen` high the word at `a[5:0]` appears on `q[3:0]` within the access time and stays there until the next read. With `cen` and `wen` low, `d[3:0]` is written. An edge is accepted only if `ready` was 1 before it. Each access times itself: the replica column fires the sense amplifiers, and each `q` latch is set or reset by the rail of the addressed amplifier once it has decided, and the write ends after a delay line of seven long-channel inverters. No access depends on the clock's low phase, and every access finishes well inside the 40 ns period of the fastest allowed clock (25 MHz).
 
-Setting `pd` asks for retention. The access sampled with `pd` = 1 completes, `ready` falls, and one cycle later the header moves the array supply from `vdd` to `vret`. The precharges are off and every wordline is low while the array is in retention. When `pd` returns to 0 the sequencer closes the active switch, waits `settle`+1 cycles, turns the precharges on, and raises `ready`.
+Setting `pd` asks for retention. The sequencer takes `pd` through one flip-flop of its own, so the access sampled with `pd` = 1 and the one after it both complete, `ready` falls after the second, and one cycle later the header moves the array supply from `vdd` to `vret` while a second switch cuts the periphery's supply `vddp`. In retention every wordline and column select is held low, the precharges are off, and the periphery's rail is pulled to 0 V. The `q` latches and drivers stay on `vdd` with their set and reset inputs held low, so `q` keeps the last word read through retention and the wake-up, until the first read after it.
 
-| State | Array supply | Precharge | ready | Next |
-|---|---|---|---|---|
-| RET | vret | off | 0 | WAKE when `pd` = 0 |
-| WAKE | vdd | off | 0 | PRE after `settle`+1 cycles, RET if `pd` = 1 |
-| PRE | vdd | on | 0 | ACTIVE, RET if `pd` = 1 |
-| ACTIVE | vdd | on | 1 | DOWN when `pd` = 1 |
-| DOWN | vdd | on | 0 | RET |
+When `pd` returns to 0, the sequencer closes both switches and turns the precharges on at once (WAKE). For `settle`+1 cycles the periphery is held in its idle state while its rail and the bitlines settle: no read or write can start, and the wordlines, column selects and `q` latch inputs stay clamped low. The sequencer then releases the periphery and raises `ready`. `ready` comes from a flip-flop whose input includes the registered precharge enable, so the first accepted access always follows at least one full cycle of precharge. With `settle` = 0 and `pd` falling just after an edge, the fourth edge after it is the first that accepts an access.
 
-`rst_n` is asserted asynchronously and released through two flip-flops. Reset puts the array in retention, so the macro starts in RET.
+| State | Array supply | Periphery supply | Precharge | Periphery held | ready | Next |
+|---|---|---|---|---|---|---|
+| RET | vret | off, 0 V | off | yes | 0 | WAKE when `pd` = 0 was sampled |
+| WAKE | vdd | vdd | on | yes | 0 | ACTIVE after `settle`+1 cycles, RET if `pd` = 1 was sampled |
+| ACTIVE | vdd | vdd | on | no | 1 | DOWN when `pd` = 1 was sampled |
+| DOWN | vdd | vdd | on | no | 0 | RET |
+
+The clock is not gated. The control's clock buffer sits on the switched rail, so while the periphery is off the clock only drives the gates of an unpowered inverter, and no edge can start an access. The sequencer stays on `vdd`, and every state code outside the table leads to RET.
+
+`rst_n` is asserted asynchronously and released through two flip-flops. Reset puts the array in retention at once, so the macro starts in RET, and an access still running when `rst_n` falls is cut short (a write may then leave its word undefined).
 
 ## Pins
 
