@@ -7,14 +7,22 @@ CORNER ?= tt
 JOBS ?= 7
 MARGIN_JOBS ?= 2
 
-GENERATED = build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
+GENERATED = build/seq_synth/sacram_seq.v build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
+
+SEQ_FLOW = rtl/sacram_seq.sv flow/seq/config.mk flow/seq/constraint.sdc flow/seq/post_cts.tcl \
+	scripts/seq_flow.sh scripts/seq_spice_netlist.sh sacram_tools/netlist_spice.py
 
 .PHONY: all sim test check stimulus failure margins layout clean characterize
 
 all: $(GENERATED)
 
-build/sacram_seq.spice: rtl/sacram_seq.sv scripts/synth_seq.sh
+build/seq_synth/sacram_seq.v: rtl/sacram_seq.sv scripts/synth_seq.sh
 	bash scripts/synth_seq.sh
+
+# The macro simulates the routed sequencer, so the flow runs here (about a minute on two threads).
+build/sacram_seq.spice: $(SEQ_FLOW)
+	bash scripts/seq_flow.sh
+	bash scripts/seq_spice_netlist.sh
 
 spice/sacram_core.spice: spice/sacram_core.py
 	$(PYTHON) spice/sacram_core.py $@

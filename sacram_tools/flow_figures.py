@@ -1,4 +1,4 @@
-"""Print the sequencer's routing, antenna and slack figures from a stock flow run."""
+"""Print the sequencer's routing, antenna, slack and delay-cell figures from a stock flow run."""
 
 import argparse
 import json
@@ -10,6 +10,9 @@ PLATFORM = "sky130hd"
 DESIGN = "sacram_seq"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
+
+REGISTER = re.compile(r"__(df|edf|sdf|sedf|dlx|dlr|dlclkp)")
+DELAY = re.compile(r"__(dlygate|dlymetal|clkdlybuf)")
 
 
 class ReportError(Exception):
@@ -60,6 +63,51 @@ def worst_slacks(finish_report):
     return min(slacks["max"]), min(slacks["min"])
 
 
+def delay_cells(netlist, top=DESIGN):
+    """Delay cells, and buffers that hold repair inserted, on any path into a register."""
+    modules = netlist.get("modules", {})
+    if top not in modules:
+        raise ReportError(f"the netlist holds no module {top}")
+    cells = modules[top].get("cells", {})
+    if not cells:
+        raise ReportError("the netlist holds no cell")
+
+    def direction(kind, pin):
+        port = modules.get(kind, {}).get("ports", {}).get(pin)
+        if port is None:
+            raise ReportError(f"no direction for pin {pin} of {kind}")
+        return port["direction"]
+
+    # FAN-OUT GRAPH
+    loads = {}
+    outputs = {}
+    for name, cell in cells.items():
+        outputs[name] = []
+        for pin, bits in cell["connections"].items():
+            for bit in bits:
+                if direction(cell["type"], pin) == "output":
+                    outputs[name].append(bit)
+                else:
+                    loads.setdefault(bit, []).append(name)
+    if not any(REGISTER.search(cell["type"]) for cell in cells.values()):
+        raise ReportError("the netlist holds no register")
+
+    def reaches_register(start):
+        seen, stack = {start}, [start]
+        while stack:
+            for bit in outputs[stack.pop()]:
+                for load in loads.get(bit, []):
+                    if REGISTER.search(cells[load]["type"]):
+                        return True
+                    if load not in seen:
+                        seen.add(load)
+                        stack.append(load)
+        return False
+
+    return sum(1 for name, cell in cells.items()
+               if (DELAY.search(cell["type"]) or name.startswith("hold")) and reaches_register(name))
+
+
 def check_derate(final_sdc):
     for edge, value in (("late", 1.05), ("early", 0.95)):
         match = re.search(rf"set_timing_derate\s+-{edge}\s+([\d.]+)", final_sdc)
@@ -67,7 +115,7 @@ def check_derate(final_sdc):
             raise ReportError(f"the final SDC has no {edge} derate of {value}")
 
 
-def figures(work):
+def figures(work, netlist_path):
     work = Path(work)
     tail = Path(PLATFORM) / DESIGN / VARIANT
     reports, logs, results = work / "reports" / tail, work / "logs" / tail, work / "results" / tail
@@ -88,15 +136,17 @@ def figures(work):
         "antenna_violations": antenna_violations(read(logs / "5_2_route.log")),
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
+        "delay_cells": delay_cells(json.loads(read(netlist_path))),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("work", help="the flow's WORK_HOME")
+    parser.add_argument("netlist", help="Yosys JSON of the final netlist, with the kit cells as blackboxes")
     args = parser.parse_args(argv)
     try:
-        values = figures(args.work)
+        values = figures(args.work, args.netlist)
     except (ReportError, ValueError) as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1

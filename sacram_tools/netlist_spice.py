@@ -25,6 +25,62 @@ def read_subckt_pins(path):
     return pins
 
 
+def read_subckt_devices(path):
+    """Return {cell: number of device lines} from a SPICE library."""
+    devices = {}
+    current = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt" and len(words) >= 2:
+                current = words[1]
+                devices[current] = 0
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and not keyword.startswith((".", "+")):
+                devices[current] += 1
+    return devices
+
+
+def def_components(text):
+    """Return {instance: master} from the COMPONENTS section of a DEF file."""
+    match = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise NetlistError("the DEF holds no COMPONENTS section")
+    found = re.findall(r"^\s*-\s+(\S+)\s+(\S+)", match.group(2), re.MULTILINE)
+    if len(found) != int(match.group(1)):
+        raise NetlistError(f"the DEF announces {match.group(1)} components and lists {len(found)}")
+    return {name.replace("\\", ""): master for name, master in found}
+
+
+def add_physical_cells(module, components, library_pins, devices):
+    """Add the DEF's physical-only cells that hold devices; return (kept, dropped)."""
+    cells = module["cells"]
+    missing = sorted(set(cells) - set(components))
+    if missing:
+        raise NetlistError(f"{len(missing)} cells of the netlist are not in the DEF, first {missing[0]}")
+    kept = dropped = 0
+    for name, master in sorted(components.items()):
+        if name in cells:
+            if cells[name]["type"] != master:
+                raise NetlistError(f"cell {name} is {cells[name]['type']} in the netlist and {master} in the DEF")
+            continue
+        if master not in library_pins:
+            raise NetlistError(f"component {name} of type {master} has no SPICE model")
+        if any(pin not in POWER_PINS for pin in library_pins[master]):
+            raise NetlistError(f"component {name} ({master}) has signal pins but is not in the netlist")
+        # Tap and fill cells have empty bodies in the kit, while a decap is a pair of transistors.
+        if devices.get(master, 0) == 0:
+            dropped += 1
+            continue
+        cells[name] = {"type": master, "connections": {}, "port_directions": {}}
+        kept += 1
+    return kept, dropped
+
+
 def port_net_names(ports):
     """Name each port bit, buses as name1 name0 with no brackets."""
     names = {}
@@ -43,7 +99,13 @@ def port_net_names(ports):
     return names, order
 
 
-def to_spice(netlist, library_pins, top=None):
+def pin_direction(modules, kind, pin):
+    """Direction of a cell pin from the blackbox module that Yosys wrote beside the design."""
+    port = modules.get(kind, {}).get("ports", {}).get(pin)
+    return port["direction"] if port else None
+
+
+def to_spice(netlist, library_pins, top=None, port_order=None):
     modules = netlist.get("modules")
     if not modules:
         raise NetlistError("the JSON holds no module")
@@ -54,6 +116,10 @@ def to_spice(netlist, library_pins, top=None):
     module = modules[top]
 
     names, order = port_net_names(module["ports"])
+    if port_order is not None:
+        if sorted(port_order) != sorted(order):
+            raise NetlistError(f"the ports are {' '.join(order)}, not {' '.join(port_order)}")
+        order = list(port_order)
     inputs = {bit for port in module["ports"].values() if port["direction"] == "input"
               for bit in port["bits"]}
 
@@ -62,6 +128,8 @@ def to_spice(netlist, library_pins, top=None):
         for index, bit in enumerate(net["bits"]):
             if isinstance(bit, int) and bit not in names:
                 clean = re.sub(r"[^A-Za-z0-9_]", "_", name).strip("_")
+                if not clean or clean[0].isdigit():
+                    clean = f"w{clean}"
                 suffix = f"_{index}" if len(net["bits"]) > 1 else ""
                 names[bit] = f"n{bit}" if net.get("hide_name") else f"{clean}{suffix}"
     used = set()
@@ -86,6 +154,10 @@ def to_spice(netlist, library_pins, top=None):
                 nodes.append(POWER_PINS[pin])
                 continue
             bits = connections.get(pin)
+            if bits is None and pin_direction(modules, kind, pin) == "output":
+                # A clock-tree load cell leaves its output open, so it gets a node of its own.
+                nodes.append(f"open{count}_{pin.lower()}")
+                continue
             if bits is None or len(bits) != 1:
                 raise NetlistError(f"cell {name} ({kind}) pin {pin} is not connected")
             bit = bits[0]
@@ -121,11 +193,22 @@ def main(argv=None):
     parser.add_argument("spice_library")
     parser.add_argument("output")
     parser.add_argument("--top")
+    parser.add_argument("--ports", help="subcircuit pin order, buses as name1 name0")
+    parser.add_argument("--def", dest="def_file", help="placed DEF whose physical-only cells are added")
     args = parser.parse_args(argv)
     try:
         with open(args.json_netlist) as handle:
             netlist = json.load(handle)
-        text = to_spice(netlist, read_subckt_pins(args.spice_library), args.top)
+        library_pins = read_subckt_pins(args.spice_library)
+        if args.def_file:
+            if not args.top:
+                raise NetlistError("--def needs --top")
+            with open(args.def_file) as handle:
+                components = def_components(handle.read())
+            kept, dropped = add_physical_cells(netlist["modules"][args.top], components, library_pins,
+                                               read_subckt_devices(args.spice_library))
+            print(f"physical cells: {kept} kept, {dropped} without devices dropped")
+        text = to_spice(netlist, library_pins, args.top, args.ports.split() if args.ports else None)
     except (NetlistError, OSError, ValueError, KeyError) as error:
         print(f"netlist_spice: {error}", file=sys.stderr)
         return 1

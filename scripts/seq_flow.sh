@@ -11,5 +11,3 @@ make -f "$FLOW_HOME/Makefile" -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/seq/config.mk" \
     SACRAM_ROOT="$root" WORK_HOME="$work" \
     > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log" >&2; exit 1; }
-
-python3 -m sacram_tools.flow_figures "$work"

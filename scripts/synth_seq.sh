@@ -13,12 +13,14 @@ lib=$hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 # probe cells as in the stock flow.
 dont_use="-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe* -dont_use sky130_fd_sc_hd__conb_*"
 
+# The registers are named after the wires they drive, as in the flow's synthesis.
 yosys -q -l "$work/yosys.log" -p "
     read_liberty -lib $lib
     read_slang --top sacram_seq rtl/sacram_seq.sv
     hierarchy -check -top sacram_seq
     synth -top sacram_seq -flatten
     opt_clean -purge
+    rename -wire
     dfflibmap $dont_use -liberty $lib
     abc $dont_use -liberty $lib
     opt_clean -purge
@@ -27,6 +29,3 @@ yosys -q -l "$work/yosys.log" -p "
     write_json $work/sacram_seq.json
     write_verilog -noattr $work/sacram_seq.v
 "
-
-python3 -m sacram_tools.netlist_spice "$work/sacram_seq.json" "$hd/spice/sky130_fd_sc_hd.spice" \
-    build/sacram_seq.spice --top sacram_seq

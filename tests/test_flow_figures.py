@@ -49,4 +49,4 @@ def test_antenna_takes_the_last_check():
 
 
 def test_missing_run_fails(tmp_path):
-    assert flow_figures.main([str(tmp_path)]) == 1
+    assert flow_figures.main([str(tmp_path), str(tmp_path / "netlist.json")]) == 1

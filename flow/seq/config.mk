@@ -7,6 +7,9 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SACRAM_ROOT)/flow/seq/constraint.sdc
 export SACRAM_SDC         = $(SACRAM_ROOT)/flow/seq/constraint.sdc
 
+# The machine is shared with simulation runs.
+export NUM_CORES = 2
+
 # CORNERS
 HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
@@ -18,8 +21,15 @@ export DIE_AREA      = 0 0 60 60
 export CORE_AREA     = 7.36 8.16 52.44 51.68
 export PLACE_DENSITY = 0.5
 
+# DELAY CELLS
+# The stock repair takes clkdlybuf4s50 as a port and wire buffer. No delay cell may sit in this
+# block, because at 1.0 V ss_cold each one costs a large part of the cycle.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal* sky130_fd_sc_hd__clkdlybuf*
+
 # TIMING REPAIR
-export HOLD_SLACK_MARGIN      = 0.2
+# No hold margin beyond the derate. A hold delay gate sized at the fast corner is many times
+# slower at 1.0 V ss_cold, where it would eat the state loop's cycle.
+export HOLD_SLACK_MARGIN      = 0
 export SETUP_SLACK_MARGIN     = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SACRAM_ROOT)/flow/seq/post_cts.tcl

@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# Converts the flow's routed sequencer into build/sacram_seq.spice on the kit's transistor cells.
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+flow=build/seq_flow/results/sky130hd/sacram_seq/base
+work=build/seq_route
+mkdir -p "$work"
+
+hd=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+lib=$hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# COPY OF THE ROUTED NETLIST
+# The final Verilog leaves out physical-only cells, so the placed DEF comes along to restore
+# those that hold transistors (decaps). Tap and fill cells have none and are dropped.
+cp "$flow/6_final.v" "$work/sacram_seq.v"
+cp "$flow/6_final.def" "$work/sacram_seq.def"
+
+# KIT CELLS AS BLACKBOXES
+yosys -q -l "$work/yosys.log" -p "
+    read_liberty -lib $lib
+    read_verilog $work/sacram_seq.v
+    hierarchy -check -top sacram_seq
+    check -assert
+    tee -o $work/stat.txt stat
+    write_json $work/sacram_seq.json
+"
+
+python3 -m sacram_tools.netlist_spice "$work/sacram_seq.json" "$hd/spice/sky130_fd_sc_hd.spice" \
+    build/sacram_seq.spice --top sacram_seq --def "$work/sacram_seq.def" \
+    --ports "clk rst_n pd settle1 settle0 arr_on pre_en ready run"
