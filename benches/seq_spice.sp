@@ -1,71 +1,57 @@
-sacram_seq synthesized netlist from reset to ready
+sacram_seq routed netlist at 25 MHz, outputs against the RTL
 
 .include $ROOT/build/sacram_seq.spice
+.include $ROOT/benches/stim/seq_spice.spice
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvret vret 0 {vret}
 
-* STIMULUS
-* 25 MHz clock with rising edges at 20 ns + 40k ns, 150 ps edges. rst_n is released at
-* 110 ns and pd falls at 310 ns, 10 ns after an edge, so the first edge that sees it is at 340 ns.
-vclk clk_src 0 pulse(0 {vdd} 20n 150p 150p 19.85n 40n)
-vrst rst_src 0 pwl(0 0 110n 0 110.15n {vdd})
-vpd pd_src 0 pwl(0 {vdd} 310n {vdd} 310.15n 0)
-vset1 settle1_src 0 0
-vset0 settle0_src 0 0
-rclk clk_src clk 1k
-rrst rst_src rst_n 1k
-rpd pd_src pd 1k
-rset1 settle1_src settle1 1k
-rset0 settle0_src settle0 1k
+* DRIVERS
+* Every input comes from a kit buffer on vdd, as from the system's own registers, so its edge
+* and source impedance follow the corner.
+xdclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+xdrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+xdpd pd_source 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+xdset1 settle1_source 0 0 vdd vdd settle1 sky130_fd_sc_hd__buf_2
+xdset0 settle0_source 0 0 vdd vdd settle0 sky130_fd_sc_hd__buf_2
 
-xseq clk rst_n pd settle1 settle0 arr_on pre_en ready vdd 0 sacram_seq
+xseq clk rst_n pd settle1 settle0 arr_on pre_en ready run vdd 0 sacram_seq
 
 * LOADS
+* Wires of 20 um as in the macro, the header on arr_on and the control's input gates on pre_en
+* and ready. ready is also a pin of the macro, loaded as the q pins are. The switched periphery's
+* reset input on run is taken as four minimum gates and 40 um of wire.
 xheader arr_on vdd vret vdda 0 sacram_header
-carray vdda 0 2p $ bench stand-in for the array
-rarray vdda 0 1meg $ bench stand-in for the array leak
-cpre pre_en 0 10f $ stand-in for the control block input and its wire
-cready ready 0 10f $ stand-in for the control block input and its wire
+carray vdda 0 2p $ stand-in for the array
+rarray vdda 0 1meg $ stand-in for the array leak
+cw_arr_on arr_on 0 4f
+cw_pre_en pre_en 0 4f
+cw_ready ready 0 4f
+cw_run run 0 8f
+
+xprena pre_a pre_en 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xprepa pre_a pre_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwprena wpre_a pre_en 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwprepa wpre_a pre_en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+xrbin ready_n ready 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrbip ready_n ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cready_pin ready 0 20f
+xready_pin ready 0 0 vdd vdd ready_load sky130_fd_sc_hd__inv_1
+
+xrun3 run 0 0 vdd vdd run_load3 sky130_fd_sc_hd__inv_1
+xrun2 run 0 0 vdd vdd run_load2 sky130_fd_sc_hd__inv_1
+xrun1 run 0 0 vdd vdd run_load1 sky130_fd_sc_hd__inv_1
+xrun0 run 0 0 vdd vdd run_load0 sky130_fd_sc_hd__inv_1
+
+.save v(clk) v(pd) v(rst_n) v(arr_on) v(pre_en) v(ready) v(run)
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(arr_on) v(pre_en) v(ready) v(vdd)
-tran 50p 600n
-
-meas tran vdd_level avg v(vdd) from=10n to=100n
-let half = vdd_level / 2
-
-* Every output must be low through reset and until pd falls.
-meas tran arr_on_early max v(arr_on) from=20n to=330n
-meas tran pre_en_early max v(pre_en) from=20n to=330n
-meas tran ready_early max v(ready) from=20n to=330n
-let early = max(max(arr_on_early, pre_en_early), ready_early)
-if early > half
-  echo "an output rose before pd fell"
-  quit 1
-end
-
-let t_arr_on = 0
-let t_pre_en = 0
-let t_ready = 0
-meas tran t_arr_on when v(arr_on)=$&half rise=1 from=320n
-meas tran t_pre_en when v(pre_en)=$&half rise=1 from=320n
-meas tran t_ready when v(ready)=$&half rise=1 from=320n
-if t_arr_on < 320n or t_pre_en < 320n or t_ready < 320n
-  echo "an output never rose"
-  quit 1
-end
-
-* Cycles are counted in rising clock edges from the first one that sees pd low.
-let arr_on_cycles = floor((t_arr_on - 340n) / 40n) + 1
-let pre_en_cycles = floor((t_pre_en - 340n) / 40n) + 1
-let ready_cycles = floor((t_ready - 340n) / 40n) + 1
-let clk_to_ready_ns = (t_ready - 340n - (ready_cycles - 1) * 40n) * 1e9
-echo "arr_on_cycles = $&arr_on_cycles"
-echo "pre_en_cycles = $&pre_en_cycles"
-echo "ready_cycles = $&ready_cycles"
-echo "clk_to_ready_ns = $&clk_to_ready_ns"
+run
+set wr_singlescale
+set wr_vecnames
+wrdata seq.txt v(clk) v(pd) v(rst_n) v(arr_on) v(pre_en) v(ready) v(run)
 .endc
 .end

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Writes benches/stim/NAME.spice (sources) and NAME.json (expected reads) for the whole-macro benches."""
+"""Writes benches/stim/NAME.spice (sources) and NAME.json (expected reads) for the whole-macro benches
+and the sequencer's transistor bench."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+from sacram_tools import seq_stimulus  # noqa: E402
 from sacram_tools.stimulus import SEQUENCES  # noqa: E402
 
 
@@ -18,6 +20,7 @@ def main():
             handle.write(sequence.spice("scripts/gen_stimulus.py"))
         with open(os.path.join(folder, f"{name}.json"), "w") as handle:
             handle.write(sequence.expectations())
+    seq_stimulus.main([folder])
 
 
 if __name__ == "__main__":

@@ -50,3 +50,36 @@ def test_antenna_takes_the_last_check():
 
 def test_missing_run_fails(tmp_path):
     assert flow_figures.main([str(tmp_path), str(tmp_path / "netlist.json")]) == 1
+
+
+def delay_case():
+    return json.loads((CASES / "delay_cells.json").read_text())
+
+
+def test_delay_cells_into_registers():
+    # Between registers, on an input through a buffer, and a hold buffer; not the one on an output
+    assert flow_figures.delay_cells(delay_case()) == 3
+
+
+def test_delay_cell_on_an_output_only_does_not_count():
+    netlist = delay_case()
+    cells = netlist["modules"]["sacram_seq"]["cells"]
+    del cells["loop_delay"], cells["input_delay"], cells["hold7"]
+    assert flow_figures.delay_cells(netlist) == 0
+    cells["output_delay"]["connections"]["X"] = [10]
+    assert flow_figures.delay_cells(netlist) == 1
+
+
+def test_delay_cells_need_directions_and_registers():
+    netlist = delay_case()
+    del netlist["modules"]["sky130_fd_sc_hd__dlygate4sd3_1"]
+    with pytest.raises(flow_figures.ReportError, match="no direction"):
+        flow_figures.delay_cells(netlist)
+    netlist = delay_case()
+    cells = netlist["modules"]["sacram_seq"]["cells"]
+    for name in [name for name in cells if "DFF" in name]:
+        del cells[name]
+    with pytest.raises(flow_figures.ReportError, match="no register"):
+        flow_figures.delay_cells(netlist)
+    with pytest.raises(flow_figures.ReportError, match="no module"):
+        flow_figures.delay_cells({"modules": {}})

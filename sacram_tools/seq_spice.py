@@ -1,0 +1,131 @@
+"""Edges at which the sequencer in transistors leaves an output where the RTL does not put it."""
+
+import json
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from sacram_tools.readback import bench_parser, run_folder, supply_volts
+from sacram_tools.waves import WaveError, Waves, logic_level
+
+OUTPUTS = ("arr_on", "pre_en", "ready", "run")
+SAMPLE_AHEAD_NS = 1.0
+
+
+def load_stimulus(path):
+    try:
+        data = json.loads(Path(path).read_text())
+        period, first, cycles = data["period_ns"], data["first_edge_ns"], data["cycles"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise WaveError(f"cannot read the stimulus {path}: {error}") from error
+    if not cycles or any(len(cycle) != 3 or cycle[0] not in (0, 1) or cycle[1] not in (0, 1)
+                         or cycle[2] not in range(4) for cycle in cycles):
+        raise WaveError(f"{path}: every cycle must be [rst_n, pd, settle]")
+    return float(period), float(first), cycles
+
+
+def rtl_bench(period, first, cycles):
+    """Icarus testbench that applies the cycles with the deck's timing and prints the outputs."""
+    lines = [
+        "`timescale 1ns / 1ps",
+        "module tb_seq_spice;",
+        "    logic clk = 1'b0;",
+        f"    logic rst_n = 1'b{cycles[0][0]};",
+        f"    logic pd = 1'b{cycles[0][1]};",
+        f"    logic [1:0] settle = 2'd{cycles[0][2]};",
+        f"    wire {', '.join(OUTPUTS)};",
+        "    sacram_seq dut (.*);",
+        f"    initial begin #{first} clk = 1'b1; forever #{period / 2} clk = ~clk; end",
+        "    initial begin",
+    ]
+    # Inputs change at the falling edge ahead of each rising edge, as in the deck.
+    lines.append(f"        #{first + period / 2};")
+    for rst_n, pd, settle in cycles[1:]:
+        lines.append(f"        rst_n = 1'b{rst_n}; pd = 1'b{pd}; settle = 2'd{settle}; #{period};")
+    lines += [
+        "    end",
+        "    initial begin",
+        f"        #{first + period - SAMPLE_AHEAD_NS};",
+        f"        for (int index = 0; index < {len(cycles)}; index++) begin",
+        '            $display("EDGE %0d %b %b %b %b", index, ' + ", ".join(OUTPUTS) + ");",
+        f"            #{period};",
+        "        end",
+        '        $display("DONE");',
+        "        $finish;",
+        "    end",
+        "endmodule",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def parse_rtl(text, count):
+    expected = {}
+    done = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["EDGE"]:
+            if len(words) != 2 + len(OUTPUTS) or any(word not in ("0", "1") for word in words[2:]):
+                raise WaveError(f"RTL output not 0 or 1: {line}")
+            expected[int(words[1])] = [int(word) for word in words[2:]]
+        elif words[:1] == ["DONE"]:
+            done = True
+    if not done or sorted(expected) != list(range(count)):
+        raise WaveError(f"the RTL run printed {len(expected)} of {count} edges")
+    return [expected[index] for index in range(count)]
+
+
+def rtl_outputs(rtl, period, first, cycles):
+    with tempfile.TemporaryDirectory() as work:
+        bench = Path(work) / "tb_seq_spice.sv"
+        bench.write_text(rtl_bench(period, first, cycles))
+        binary = Path(work) / "tb.vvp"
+        try:
+            subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "tb_seq_spice", str(rtl), str(bench)],
+                           check=True, capture_output=True, text=True, timeout=120)
+            run = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True,
+                                 timeout=120)
+        except (OSError, subprocess.SubprocessError) as error:
+            detail = getattr(error, "stderr", "") or ""
+            raise WaveError(f"the RTL run failed: {error} {detail.strip()[:400]}") from error
+    return parse_rtl(run.stdout, len(cycles))
+
+
+def output_errors(waves, expected, period, first, vdd):
+    """Edges after which some output is not at the RTL's level just before the next edge."""
+    errors = 0
+    for index, levels in enumerate(expected):
+        when = (first + (index + 1) * period - SAMPLE_AHEAD_NS) * 1e-9
+        wrong = False
+        for name, level in zip(OUTPUTS, levels):
+            value = waves.at(name, when)
+            if value is None:
+                raise WaveError(f"edge {index} at {when * 1e9:.1f} ns is outside the simulated time")
+            if logic_level(value, vdd) != level:
+                wrong = True
+        errors += wrong
+    return errors
+
+
+def main(argv=None):
+    parser = bench_parser(__doc__)
+    parser.add_argument("--rtl", default="rtl/sacram_seq.sv")
+    args = parser.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else supply_volts()
+        waves = Waves.read(args.waves or os.path.join(run_folder(), "seq.txt"))
+        period, first, cycles = load_stimulus(args.expectations)
+        expected = rtl_outputs(args.rtl, period, first, cycles)
+        errors = output_errors(waves, expected, period, first, vdd)
+    except WaveError as error:
+        print(f"seq_spice: {error}", file=sys.stderr)
+        return 2
+    print(f"checked_edges = {len(expected)}")
+    print(f"output_errors = {errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

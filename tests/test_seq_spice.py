@@ -1,0 +1,121 @@
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from sacram_tools import seq_spice, seq_stimulus
+from sacram_tools.waves import WaveError, Waves
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+RTL = ROOT / "rtl" / "sacram_seq.sv"
+PERIOD, FIRST = 40.0, 20.0
+WAKE = [[0, 1, 0]] * 2 + [[1, 1, 0]] * 3 + [[1, 0, 0]] * 5
+
+
+def waves_for(levels, vdd=1.0):
+    """A table that holds each edge's levels from 1 ns after it to 1 ns before the next."""
+    time, columns = [0.0], [[0.0] for _ in seq_spice.OUTPUTS]
+    for index, level in enumerate(levels):
+        for when in (FIRST + index * PERIOD + 1, FIRST + (index + 1) * PERIOD - 0.5):
+            time.append(when * 1e-9)
+            for column, bit in zip(columns, level):
+                column.append(bit * vdd)
+    return Waves(["time"] + [f"v({name})" for name in seq_spice.OUTPUTS], [time] + columns)
+
+
+def test_rtl_wakes_on_the_third_edge_after_pd_falls():
+    # pd falls ahead of edge 5 (E1 takes it): WAKE after edge 6, ACTIVE after edge 7
+    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, WAKE)
+    assert expected[:6] == [[0, 0, 0, 0]] * 6
+    assert expected[6] == [1, 1, 0, 0]
+    assert expected[7:] == [[1, 1, 1, 1]] * 3
+
+
+def test_outputs_where_the_rtl_puts_them():
+    expected = [[0, 0, 0, 0], [1, 1, 0, 0], [1, 1, 1, 1], [1, 1, 0, 1]]
+    assert seq_spice.output_errors(waves_for(expected), expected, PERIOD, FIRST, 1.0) == 0
+
+
+def test_late_output_counts_each_edge():
+    expected = [[0, 0, 0, 0], [1, 1, 0, 0], [1, 1, 1, 1], [1, 1, 1, 1]]
+    late = [[0, 0, 0, 0], [0, 0, 0, 0], [1, 1, 0, 0], [1, 1, 1, 1]]
+    assert seq_spice.output_errors(waves_for(late), expected, PERIOD, FIRST, 1.0) == 2
+    assert seq_spice.output_errors(waves_for(expected), late, PERIOD, FIRST, 1.0) == 2
+
+
+def test_half_level_is_an_error():
+    expected = [[0, 0, 0, 0], [1, 1, 0, 0]]
+    waves = waves_for(expected)
+    ready = waves.names.index("v(pre_en)")
+    waves.columns[ready] = [0.5 if value else value for value in waves.columns[ready]]
+    assert seq_spice.output_errors(waves, expected, PERIOD, FIRST, 1.0) == 1
+
+
+def test_short_table_fails():
+    expected = [[0, 0, 0, 0]] * 3
+    with pytest.raises(WaveError, match="outside"):
+        seq_spice.output_errors(waves_for(expected[:2]), expected, PERIOD, FIRST, 1.0)
+
+
+def test_garbled_stimulus_fails(tmp_path):
+    broken = tmp_path / "stimulus.json"
+    broken.write_text(json.dumps({"period_ns": 40, "first_edge_ns": 20, "cycles": [[1, 2, 0]]}))
+    with pytest.raises(WaveError, match="rst_n, pd, settle"):
+        seq_spice.load_stimulus(broken)
+    broken.write_text('{"period_ns": 40')
+    with pytest.raises(WaveError):
+        seq_spice.load_stimulus(broken)
+
+
+def test_missing_waves_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert seq_spice.main([str(ROOT / "benches" / "stim" / "seq_spice.json")]) == 2
+
+
+def test_rtl_that_does_not_compile_fails(tmp_path):
+    broken = tmp_path / "sacram_seq.sv"
+    broken.write_text("module sacram_seq(;\n")
+    with pytest.raises(WaveError, match="RTL run failed"):
+        seq_spice.rtl_outputs(broken, PERIOD, FIRST, WAKE)
+
+
+# STIMULUS
+
+def test_committed_stimulus_is_current(tmp_path):
+    seq_stimulus.main([str(tmp_path)])
+    for name in ("seq_spice.spice", "seq_spice.json"):
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / "stim" / name).read_text()
+
+
+def test_inputs_move_at_the_falling_edge():
+    text = seq_stimulus.spice(seq_stimulus.cycles())
+    for line in text.splitlines():
+        if line.startswith(("vrst", "vpd", "vsettle")):
+            times = [float(word[:-1]) for word in line.split("(")[1].split()[::2]]
+            assert all(abs(((time - 20) % 40) - 20) < 1e-6 or abs(time % 40 - 0.15) < 1e-6
+                       for time in times if time > 0)
+
+
+def test_settle_takes_every_value_and_moves_only_in_reset():
+    sequence = seq_stimulus.cycles()
+    assert {cycle[2] for cycle in sequence} == {0, 1, 2, 3}
+    for before, after in zip(sequence, sequence[1:]):
+        if before[2] != after[2]:
+            assert before[0] == 0 and after[0] == 0
+
+
+def test_one_cycle_pd_pulse_in_every_state():
+    sequence = seq_stimulus.cycles()
+    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, sequence)
+    names = {(0, 0, 0, 0): "RET", (1, 1, 0, 0): "WAKE", (1, 1, 1, 1): "ACTIVE", (1, 1, 0, 1): "DOWN"}
+    for settle in range(4):
+        pulsed = set()
+        for index in range(1, len(sequence) - 1):
+            before, now, after = sequence[index - 1], sequence[index], sequence[index + 1]
+            if now[2] == settle and now[0] and before[1] == after[1] != now[1]:
+                # The pulse is taken at edge index and acts at the next one, from the state after index
+                pulsed.add(names[tuple(expected[index])])
+        assert pulsed == {"RET", "WAKE", "ACTIVE", "DOWN"}, f"settle {settle}: {sorted(pulsed)}"
