@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Gate-level run of a sequencer netlist from every code of its flip-flops.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Converts the flow's routed sequencer into build/sacram_seq.spice on the kit's transistor cells.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
