@@ -36,13 +36,17 @@ module sacram_seq (
 
     // PD REGISTER
     // pd reaches the state through this one flip-flop, because no encoding survives a pd edge
-    // that two state flip-flops take on different clock edges.
-    logic pd_q;
+    // that two state flip-flops take on different clock edges. It is stored inverted so that it
+    // maps to a flip-flop with reset: the kit's flip-flop with set (dfstp_1) took 25 ns from the
+    // clock to a rising output at 1.0 V sf_cold, too late for the next state to settle.
+    logic pd_n_q, pd_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) pd_q <= 1'b1;
-        else        pd_q <= pd || !reset_n;
+        if (!rst_n) pd_n_q <= 1'b0;
+        else        pd_n_q <= !pd && reset_n;
     end
+
+    assign pd_q = !pd_n_q;
 
     // NEXT STATE
     (* fsm_encoding = "none" *) logic [3:0] state;

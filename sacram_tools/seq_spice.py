@@ -18,15 +18,18 @@ def load_stimulus(path):
     try:
         data = json.loads(Path(path).read_text())
         period, first, cycles = data["period_ns"], data["first_edge_ns"], data["cycles"]
+        reset_ahead = float(data["reset_ahead_ns"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise WaveError(f"cannot read the stimulus {path}: {error}") from error
+    if not 0 < reset_ahead < float(period):
+        raise WaveError(f"{path}: rst_n must move within the cycle ahead of its edge")
     if not cycles or any(len(cycle) != 3 or cycle[0] not in (0, 1) or cycle[1] not in (0, 1)
                          or cycle[2] not in range(4) for cycle in cycles):
         raise WaveError(f"{path}: every cycle must be [rst_n, pd, settle]")
-    return float(period), float(first), cycles
+    return float(period), float(first), cycles, reset_ahead
 
 
-def rtl_bench(period, first, cycles):
+def rtl_bench(period, first, cycles, reset_ahead):
     """Icarus testbench that applies the cycles with the deck's timing and prints the outputs."""
     lines = [
         "`timescale 1ns / 1ps",
@@ -40,10 +43,18 @@ def rtl_bench(period, first, cycles):
         f"    initial begin #{first} clk = 1'b1; forever #{period / 2} clk = ~clk; end",
         "    initial begin",
     ]
-    # Inputs change at the falling edge ahead of each rising edge, as in the deck.
+    # pd and settle change at the falling edge ahead of each rising edge, and rst_n reset_ahead
+    # ahead of it, as in the deck.
     lines.append(f"        #{first + period / 2};")
     for rst_n, pd, settle in cycles[1:]:
-        lines.append(f"        rst_n = 1'b{rst_n}; pd = 1'b{pd}; settle = 2'd{settle}; #{period};")
+        lines.append(f"        pd = 1'b{pd}; settle = 2'd{settle}; #{period};")
+    lines += [
+        "    end",
+        "    initial begin",
+        f"        #{first + period - reset_ahead};",
+    ]
+    for rst_n, pd, settle in cycles[1:]:
+        lines.append(f"        rst_n = 1'b{rst_n}; #{period};")
     lines += [
         "    end",
         "    initial begin",
@@ -77,10 +88,10 @@ def parse_rtl(text, count):
     return [expected[index] for index in range(count)]
 
 
-def rtl_outputs(rtl, period, first, cycles):
+def rtl_outputs(rtl, period, first, cycles, reset_ahead):
     with tempfile.TemporaryDirectory() as work:
         bench = Path(work) / "tb_seq_spice.sv"
-        bench.write_text(rtl_bench(period, first, cycles))
+        bench.write_text(rtl_bench(period, first, cycles, reset_ahead))
         binary = Path(work) / "tb.vvp"
         try:
             subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "tb_seq_spice", str(rtl), str(bench)],
@@ -116,8 +127,8 @@ def main(argv=None):
     try:
         vdd = args.vdd if args.vdd is not None else supply_volts()
         waves = Waves.read(args.waves or os.path.join(run_folder(), "seq.txt"))
-        period, first, cycles = load_stimulus(args.expectations)
-        expected = rtl_outputs(args.rtl, period, first, cycles)
+        period, first, cycles, reset_ahead = load_stimulus(args.expectations)
+        expected = rtl_outputs(args.rtl, period, first, cycles, reset_ahead)
         errors = output_errors(waves, expected, period, first, vdd)
     except WaveError as error:
         print(f"seq_spice: {error}", file=sys.stderr)

@@ -8,6 +8,10 @@ from pathlib import Path
 PERIOD_NS = 40.0
 EDGE_NS = 0.15
 SETTLES = (0, 3, 1, 2)
+# rst_n moves 1 ns after a rising edge, as the system's reset synchronizer drives it; pd and settle
+# move at the falling edge. At 1.0 V sf_cold the kit flip-flops take more than 19 ns from the reset
+# to a falling output, so a reset at the falling edge would read late at the next edge.
+RESET_AHEAD_NS = PERIOD_NS - 1.0
 
 
 def segment(settle):
@@ -61,12 +65,12 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def wave(values):
-    """PWL of a per-cycle value that changes at the falling edge ahead of each rising edge."""
+def wave(values, ahead=PERIOD_NS / 2):
+    """PWL of a per-cycle value that changes `ahead` ns before each rising edge."""
     points = [(0.0, level(values[0]))]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            start = edge_time(index) - PERIOD_NS / 2
+            start = edge_time(index) - ahead
             points += [(start, level(values[index - 1])), (start + EDGE_NS, level(values[index]))]
     return pwl(points)
 
@@ -90,7 +94,8 @@ def spice(sequence):
         f"vclk clk_source 0 {clock()}",
     ]
     for name, values in columns.items():
-        lines.append(f"v{name} {name}_source 0 {wave(values)}")
+        ahead = RESET_AHEAD_NS if name == "rst" else PERIOD_NS / 2
+        lines.append(f"v{name} {name}_source 0 {wave(values, ahead)}")
     lines += [f".tran 0.1n {stop:.1f}n 0 0.2n", ""]
     return "\n".join(lines)
 
@@ -99,6 +104,7 @@ def expectations(sequence):
     return {
         "period_ns": PERIOD_NS,
         "first_edge_ns": edge_time(0),
+        "reset_ahead_ns": RESET_AHEAD_NS,
         "cycles": [list(cycle) for cycle in sequence],
     }
 

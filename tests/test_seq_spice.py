@@ -10,7 +10,7 @@ from sacram_tools.waves import WaveError, Waves
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 RTL = ROOT / "rtl" / "sacram_seq.sv"
-PERIOD, FIRST = 40.0, 20.0
+PERIOD, FIRST, RESET_AHEAD = 40.0, 20.0, 39.0
 WAKE = [[0, 1, 0]] * 2 + [[1, 1, 0]] * 3 + [[1, 0, 0]] * 5
 
 
@@ -27,7 +27,7 @@ def waves_for(levels, vdd=1.0):
 
 def test_rtl_wakes_on_the_third_edge_after_pd_falls():
     # pd falls ahead of edge 5 (E1 takes it): WAKE after edge 6, ACTIVE after edge 7
-    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, WAKE)
+    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, WAKE, RESET_AHEAD)
     assert expected[:6] == [[0, 0, 0, 0]] * 6
     assert expected[6] == [1, 1, 0, 0]
     assert expected[7:] == [[1, 1, 1, 1]] * 3
@@ -61,11 +61,17 @@ def test_short_table_fails():
 
 def test_garbled_stimulus_fails(tmp_path):
     broken = tmp_path / "stimulus.json"
-    broken.write_text(json.dumps({"period_ns": 40, "first_edge_ns": 20, "cycles": [[1, 2, 0]]}))
+    broken.write_text(json.dumps({"period_ns": 40, "first_edge_ns": 20, "reset_ahead_ns": 39, "cycles": [[1, 2, 0]]}))
     with pytest.raises(WaveError, match="rst_n, pd, settle"):
         seq_spice.load_stimulus(broken)
     broken.write_text('{"period_ns": 40')
     with pytest.raises(WaveError):
+        seq_spice.load_stimulus(broken)
+    broken.write_text(json.dumps({"period_ns": 40, "first_edge_ns": 20, "cycles": [[1, 1, 0]]}))
+    with pytest.raises(WaveError):
+        seq_spice.load_stimulus(broken)
+    broken.write_text(json.dumps({"period_ns": 40, "first_edge_ns": 20, "reset_ahead_ns": 45, "cycles": [[1, 1, 0]]}))
+    with pytest.raises(WaveError, match="within the cycle"):
         seq_spice.load_stimulus(broken)
 
 
@@ -79,7 +85,7 @@ def test_rtl_that_does_not_compile_fails(tmp_path):
     broken = tmp_path / "sacram_seq.sv"
     broken.write_text("module sacram_seq(;\n")
     with pytest.raises(WaveError, match="RTL run failed"):
-        seq_spice.rtl_outputs(broken, PERIOD, FIRST, WAKE)
+        seq_spice.rtl_outputs(broken, PERIOD, FIRST, WAKE, RESET_AHEAD)
 
 
 # STIMULUS
@@ -90,13 +96,20 @@ def test_committed_stimulus_is_current(tmp_path):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / "stim" / name).read_text()
 
 
-def test_inputs_move_at_the_falling_edge():
+def test_inputs_move_at_the_falling_edge_and_reset_after_the_rising_edge():
     text = seq_stimulus.spice(seq_stimulus.cycles())
+    seen = set()
     for line in text.splitlines():
         if line.startswith(("vrst", "vpd", "vsettle")):
+            # Rising edges at 20 ns + 40k: pd and settle move at 40k, rst_n at 20 ns + 40k + 1 ns
+            offset = 21.0 if line.startswith("vrst") else 0.0
             times = [float(word[:-1]) for word in line.split("(")[1].split()[::2]]
-            assert all(abs(((time - 20) % 40) - 20) < 1e-6 or abs(time % 40 - 0.15) < 1e-6
-                       for time in times if time > 0)
+            moves = [time for time in times if time > 0]
+            assert moves
+            assert all(abs((time - offset) % 40) < 1e-6 or abs((time - offset) % 40 - 0.15) < 1e-6
+                       for time in moves), line
+            seen.add(line.split()[0])
+    assert seen == {"vrst", "vpd", "vsettle1", "vsettle0"}
 
 
 def test_settle_takes_every_value_and_moves_only_in_reset():
@@ -109,7 +122,7 @@ def test_settle_takes_every_value_and_moves_only_in_reset():
 
 def test_one_cycle_pd_pulse_in_every_state():
     sequence = seq_stimulus.cycles()
-    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, sequence)
+    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, sequence, RESET_AHEAD)
     names = {(0, 0, 0, 0): "RET", (1, 1, 0, 0): "WAKE", (1, 1, 1, 1): "ACTIVE", (1, 1, 0, 1): "DOWN"}
     for settle in range(4):
         pulsed = set()

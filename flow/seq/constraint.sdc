@@ -11,9 +11,9 @@ set_clock_uncertainty -setup 0.25 [get_clocks clk]
 # whose tree is balanced to this block's. The delays are therefore taken from the clock at the pd
 # register, at every corner. The late figure covers clock-to-q and wiring at the slow corner, the
 # early one is the fastest clock-to-q of a kit flip-flop at the fast corner (dfxtp_1, 0.17 ns).
-set pd_clock_pin [get_pins {pd_q$_DFF_PN1_/CLK}]
+set pd_clock_pin [get_pins {pd_n_q$_DFF_PN0_/CLK}]
 if {[llength $pd_clock_pin] != 1} {
-    error "constraint.sdc: the pd register pd_q$_DFF_PN1_ is not in the netlist"
+    error "constraint.sdc: the pd register pd_n_q$_DFF_PN0_ is not in the netlist"
 }
 set io_delay [expr {0.2 * $clock_period}]
 set_input_delay -max $io_delay -clock clk -reference_pin $pd_clock_pin [get_ports {pd settle[*]}]
