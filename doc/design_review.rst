@@ -5,8 +5,11 @@ The plan was reviewed before any block was designed. Each finding below is a fai
 reviewers worked through by hand, with the fix that went into the design and the run that now covers it.
 A second reading of the plan later added the address-aliasing case (A1). A review of the first landing's
 netlists added C1 to C4, and a review of the resulting plan changes, with short runs of the sense
-amplifier alone, added P1 to P4. Where our own simulations contradicted a premise of a finding, the table
-says so.
+amplifier alone, added P1 to P4. With every row of the specification met, a review of the built design added R1 to R14,
+and a review of the plan's answer to them added S1 to S5. The rows of those two reviews that concern the
+sequencer, the first read after a wake-up, the periphery in retention and CI are below; the others (R4,
+R7 to R13, S3, S4) concern the drawn core and the verification, and are not yet handled. Where our own
+simulations contradicted a premise of a finding, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -122,12 +125,13 @@ says so.
      - minor
      - Retention: floating write bitlines were expected to settle over 0.4 ms, so the array figure
        would read half of the settled value.
-     - Already handled; premise not confirmed. In retention the off precharge pfets outleak the cells'
-       write stacks, so the write bitlines stay within 2 mV of ``vdd``, where the active phase leaves
-       them (bench ``wbl_retention``: 1,199.9 mV at ff_hot, 1,097.8 mV at tt; from 0 V they recover
-       in 0.19 us at ff_hot). The whole macro at ff_hot read the write bitlines at 1.1999 V from 1 us to
-       the end of the retention run.
-     - ``retention_current``; bench ``wbl_retention`` at every corner.
+     - Handled at the time, and superseded by R14. In retention the off precharge pfets then outleaked
+       the cells' write stacks, so the write bitlines stayed within 2 mV of ``vdd`` (bench
+       ``wbl_retention``, which holds that always-on precharge). The precharges now sit on the switched
+       rail, which is at 0 V in retention, so the write bitlines no longer stay at ``vdd``. The
+       retention bench therefore waits 1.68 us after entry, and both halves of its measuring window
+       must agree within 5%.
+     - ``retention_current``, ``standby_current``. No row runs ``wbl_retention``.
    * - C4
      - serious
      - The ``q`` latches opened with the sense window, so each ``q`` showed its column's previous result
@@ -167,3 +171,94 @@ says so.
      - Fixed. The layout fault straps the lower half of each input-pair island to the other side's
        drain, which the write-margin row cannot see, and LVS refuses it.
      - The ``[[fault]]`` of ``signoff/sacram_tile.toml``.
+   * - R1
+     - serious
+     - Synthesis re-encoded the sequencer one-hot and dropped the default branch, so the all-zero code
+       held itself with ``arr_on``, ``pre_en`` and ``ready`` low, and a ``pd`` edge that two state
+       flip-flops took on different edges hung the macro in retention until ``rst_n``.
+     - Fixed. The four output flip-flops are the state (RET 0000, WAKE 1100, ACTIVE 1111, DOWN 1101
+       in ``arr_on``, ``pre_en``, ``ready``, ``run``), so neither synthesis can re-encode it, and any
+       code that the table cannot reach, a count out of range included, goes to RET on the next edge.
+       ``pd`` passes one flip-flop first (S2). On the old RTL and netlists the same gate-level run
+       found 3,946 of 4,096 codes failing.
+     - The project rows ``seq_codes_synth`` and ``seq_codes_routed`` (every code of the state, count,
+       output and ``pd`` flip-flops, every ``settle`` value and two-cycle ``pd`` sequence, in Icarus
+       on the kit's cell models); ``seq_bench`` with one-cycle ``pd`` pulses in every state.
+   * - R2
+     - serious
+     - The flow re-synthesized the RTL with hold delay gates, delay buffers on the inputs and a clock
+       tree, so the routed netlist (65 cells) was not the one simulated (33), and at 1.0 V ss_cold it
+       took ``pd`` one or two edges late.
+     - Fixed. ``make all`` runs the flow and converts its routed netlist to the kit's transistor cells
+       (``scripts/seq_spice_netlist.sh``), and every whole-macro deck holds that netlist. The kit's
+       delay cells are not allowed in the flow, and the input delays of ``pd`` and ``settle`` are
+       taken from the ``pd`` flip-flop's clock pin, so no hold repair is needed. The clock tree is
+       taken out after CTS, because at 1.0 V sf_cold each kit clock buffer delays the falling edge about
+       3 ns more than the rising one and two levels left the flip-flops too short a low phase.
+     - ``seq_spice_outputs`` (the routed sequencer alone in transistors at 1.0 V, every corner, against
+       the RTL), ``seq_delay_cells``, ``wakeup_time`` on the routed netlist.
+   * - R3
+     - serious
+     - The control accepted on ``ready`` alone, so a read accepted before the precharge had run
+       returned the old ``q``, and at 0.9 V ``pre_en`` and ``ready`` rose on one edge. The wake-up
+       bench counted only the first correct read.
+     - Fixed. ``ready``'s flip-flop takes the registered ``pre_en``, so it rises at the earliest one
+       full cycle after the precharge turned on. With the periphery switched off in retention (R14)
+       the read bitlines now fall towards 0 V in every retention, so every wake-up run meets the case.
+     - The project row ``wakeup_wrong_reads``: every read presented from ``pd`` falling on and accepted
+       with ``ready`` at 1 must return the written word, and ``q`` must keep the word read before
+       retention until then, at every corner.
+   * - R5
+     - serious
+     - ``.ci/run`` failed on a fresh machine at test collection (matplotlib not installed), left
+       ``PDK_ROOT`` unexported, and ran the layout tests under another interpreter than the one whose
+       ``klayout.db`` it checked.
+     - Fixed. ``.ci/run`` installs pytest, numpy and matplotlib into the ``python3`` on ``PATH``,
+       checks every module under it, exports its defaults of ``PDK_ROOT``, ``FLOW_HOME`` and
+       ``PYTHON_EXE``, and passes that interpreter to ``make``, which uses it for every Python step.
+     - CI in a fresh Python environment with an empty ``HOME`` (README, Running).
+   * - R6
+     - serious
+     - Seven whole-macro runs of 3.03 GiB left 1.9 GB free, so any other process or a smaller machine
+       would kill a run.
+     - Fixed. ``make check`` takes the job count from the memory available (``scripts/jobs.sh``: 3.5 GB
+       a run and one run spare, at most seven) and prints it.
+     - The count printed in every CI run.
+   * - R14
+     - serious
+     - In retention at ff_hot the array took 1.0 nA, but the whole macro took 56.2 uA from ``vdd`` with
+       the clock running, nearly all of it leakage of the low-threshold periphery.
+     - Fixed. ``sacram_pswitch`` cuts the supply of the control, row decoder, write drivers and column
+       periphery (``vddp``) with the header, and pulls it to 0 V. ``hold`` clamps the wordlines,
+       column selects and the ``q`` latch inputs low and clears the read and write flip-flops until
+       the sequencer's ``run`` rises, a full cycle after the switch closed. The ``q`` latches and
+       drivers stay on ``vdd`` with regular-threshold pull-ups, since lvt ones leaked 2.4 uA.
+     - The project row ``standby_current`` (whole macro, ``vdd`` and ``vret``, clock running at 25 MHz,
+       ff_hot, at most 5 uA), ``retention_data`` after a power-down and a wake-up,
+       ``wakeup_wrong_reads``.
+   * - S1
+     - serious
+     - The flow's clock uncertainty applied to hold and ``HOLD_SLACK_MARGIN`` put delay gates into the
+       state loop, each some 15 to 21 ns at 1.0 V ss_cold, and a ``pd`` flip-flop left the wake-up no
+       spare edge.
+     - Fixed. The uncertainty applies to setup only and the hold margin is 0, so no delay cell sits
+       between registers. The precharge turns on with the header in WAKE and PRE is no longer a state,
+       which wins back the ``pd`` flip-flop's cycle.
+     - ``seq_delay_cells``, ``seq_spice_outputs``, ``wakeup_time`` at ss_cold.
+   * - S2
+     - serious
+     - No encoding of the state table is safe against a ``pd`` edge split between flip-flops, and a split
+       from ACTIVE to DOWN could give RET with ``ready`` still 1.
+     - Fixed. ``pd`` is taken by one flip-flop before it fans out, the encoding is fixed in both
+       synthesis runs, and the output and count flip-flops are part of the code in the gate-level run.
+     - ``seq_codes_synth``, ``seq_codes_routed``.
+   * - S5
+     - minor
+     - With a ``pd`` flip-flop the datasheet's "the access sampled with ``pd`` = 1 completes, ``ready``
+       falls" was false and the ``pd`` search could not pass, and a gate ahead of the control's clock
+       buffer would move every setup and hold.
+     - Fixed. ``ready`` is registered a cycle after ``pre_en`` inside the sequencer. The control's
+       clock is not gated: its buffer is on the switched rail, so no edge reaches the control while the
+       periphery is off. The datasheet's Operation and Timing sections and the ``pd`` search's criterion
+       (outputs after the edge that follows the ``pd`` flip-flop) follow the new behaviour.
+     - ``make characterize`` (``setup_hold_pd``); not in CI.

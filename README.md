@@ -57,7 +57,7 @@ Every figure below is from the CI run on a clean clone of commit 4fa4db2 (`bash 
 
 The sense-amplifier offset after extraction has a sigma of 7.67 mV and a mean of -0.21 mV over the 100 seeds at tt (1.1 V), against a sigma of 8.1 mV on the schematic in the first landing. At 1.0 V the same seeds gave 6.90 mV and -0.02 mV (`make margins`, doc/model.md). With no mismatch, the common-centroid pair (a cross-quad of two ABBA islands, the amplifier drawn as two mirror images) gives -0.07 mV at tt, against 44.5 mV on the first drawing and -3.3 mV on the first pitch-matched one (doc/failures.md).
 
-The hold SNM bench holds one cell and the half-select bench one row of cells, which lie outside the tile, so they run on schematics. The write bitlines in retention stay within 2 mV of `vdd` (bench `wbl_retention`), so the retention figure is the settled one.
+The hold SNM bench holds one cell and the half-select bench one row of cells, which lie outside the tile, so they run on schematics. In retention the periphery's rail is pulled to 0 V, so the bitlines float down from `vdd`; the retention bench measures 1.68 us after entry and requires both halves of its window to agree within 5%, so its figures are the settled ones.
 
 ## Pins
 
