@@ -130,3 +130,28 @@ The first discharge device of the periphery switch was 0.42/1 um. In a wake-up r
 ## Last clocked cycle before a stopped clock
 
 In the first retention run with a stopped-clock window, the cycle just before the clock stopped drew 56.78 uA against 56.24 uA for the others, because the clock's last falling edge lay inside the window. The stimulus now keeps one more clocked cycle after the running window.
+
+## Sequencer as built
+
+These were met while the sequencer was rebuilt with a `pd` flip-flop and its outputs as the state, and moved to the flow's routed netlist.
+
+- Yosys merged the `arr_on` and `pre_en` flip-flops, which have the same next state, and the SPICE writer refused two ports on one net. Both register blocks now carry `(* keep *)`.
+- The reset synchronizer's output failed the removal check of the state flip-flops by 0.17 ns at the fast Liberty corner, and hold repair put a dlygate4sd3_1 on it. `rst_n` now clears every flip-flop directly, and the synchronizer holds RET synchronously.
+- The stock flow's port buffering and wire repair chose clkdlybuf4s50_1. The kit's delay cells are now not allowed in the flow.
+- A fixed early input delay on `pd` failed hold by 0.16 ns at the slow corner, where the clock tree took 1.05 ns, and repair added a delay gate on `pd`. The input delays of `pd` and `settle` are now taken from the `pd` flip-flop's clock pin.
+- The first expectation generator of the transistor bench put the first rising edge 20 ns late and gave 74 wrong edges at tt, with the transistors right. It was fixed, with a known-answer test.
+- Forcing the D inputs of the code flip-flops failed on the routed netlist, where `arr_on` and `pre_en` share one D net. The gate-level bench forces the flip-flop outputs instead.
+
+## Routed sequencer at 1.0 V, sf_cold
+
+The sequencer alone in transistors (`signoff sim signoff/sacram.toml seq_spice --corner sf_cold --at vdd=1.0`) missed 148 of 254 edges and hung in DOWN. Three causes stacked. Each kit clock buffer delays the falling edge about 3 ns more than the rising one there, so the bench's driver and the flow's two tree levels left the flip-flops a low phase of 10.7 ns, less than a dfrtp_1 master needs to take a 0. The `pd` flip-flop, a dfstp_1 because it resets to 1, took 25 ns from the clock to a rising output. And with `rst_n` falling at the falling clock edge, `ready` and `run` had not fallen 19 ns later.
+
+- `pd` is now stored inverted in a flip-flop with reset (dfrtp).
+- The clock tree is taken out after CTS. The nine flip-flops load the clock pin with some 20 fF, which the system's clock tree drives.
+- The bench moves `rst_n` 1 ns after a rising edge, as the system's reset synchronizer would, and the datasheet states how long the outputs take to fall.
+
+The same bench then read 0 of 254 wrong at all five corners at 1.0 V. A trial without the tree alone gave 30 errors, and with the inverted `pd` flip-flop as well 4, all of them the late reset.
+
+## Checkerboard at 0.9 V, ss_cold with the routed sequencer
+
+With the routed sequencer and the switched periphery, the checkerboard at 0.9 V ss_cold (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit ab65e02) read 13 of 288 bits wrong, all in the reads of words 0 to 5, the first six writes. The reads showed the cells' starting data, so those writes had been presented before `ready` rose and were ignored, as the pins allow. The sequencer alone at 0.9 V ss_cold (`seq_spice`, same commit) did not wake at all with its inputs driven through kit buffers (162 of 254 edges wrong), so at 0.9 V the kit cells are beyond what this bench can drive. 0.9 V is below the supply range, and the row is a stretch row.
