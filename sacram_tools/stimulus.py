@@ -161,8 +161,9 @@ def checkerboard(row, select):
 
 def pattern():
     sequence = Sequence("pattern")
-    # The full ten cycles: at 0.9 V, ss_cold the sequencer needs more than six
-    wake(sequence)
+    # Sixteen cycles: at 0.9 V, ss_cold the routed sequencer raised ready too late for the first six
+    # writes after ten
+    wake(sequence, cycles=16)
     for address in range(WORDS):
         sequence.write(address, checkerboard(address >> 2, address & 3))
     for address in range(WORDS):

@@ -68,10 +68,10 @@ Every bench drives the inputs through 1 kOhm with 150 ps edges, and the whole-ma
 | Hold | `cen` | -0.02 | -0.02 | -0.06 | -0.07 | ns | schematic |
 | Setup | `wen` | 2.15 | 0.48 | 0.55 | 1.96 | ns | schematic |
 | Hold | `wen` | -0.21 | -0.09 | -0.19 | -0.16 | ns | schematic |
-| Setup | `pd` | 13.44 | 0.45 | | | ns | schematic |
-| Hold | `pd` | below -1.0 | -0.11 | | | ns | schematic |
+| Setup | `pd` | 7.50 | 0.19 | | | ns | schematic |
+| Hold | `pd` | below -0.96 | -0.07 | | | ns | schematic |
 
-The `a`, `d`, `cen` and `wen` figures are from `signoff sim benches/characterize.toml setup_hold --corner CORNER`, at commit 1daeb16 for ss_cold and ff_hot, 0403c76 for sf_cold and 745f3fd for fs_hot (the deck is the same in all three). The `pd` figures are from `signoff sim benches/characterize.toml setup_hold_pd --corner CORNER` at commit 5b1b4da. tt was not run for either deck, and `pd` was run at ss_cold and ff_hot only.
+The `a`, `d`, `cen` and `wen` figures are from `signoff sim benches/characterize.toml setup_hold --corner CORNER`, at commit 1daeb16 for ss_cold and ff_hot, 0403c76 for sf_cold and 745f3fd for fs_hot (the deck is the same in all three). The `pd` figures are from `signoff sim benches/characterize.toml setup_hold_pd --corner CORNER` at commit ab65e02, on the routed sequencer. tt was not run for either deck, and `pd` was run at ss_cold and ff_hot only.
 
 | Parameter | Value | Unit | Corner | Run | Netlist |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The `a`, `d`, `cen` and `wen` figures are from `signoff sim benches/characterize
 
 The clock period must still be 40 ns or more, as the specification allows at most 25 MHz. The minimum cycle time is the margin on it at the slowest corner.
 
-Setup is the latest change of an input before the rising edge of `clk` at which the macro still takes the new level. Hold is the earliest change back after the edge that leaves the sampled level undisturbed, and a negative hold means that the input may already change before the edge. Both are measured between the 50% points of the 150 ps source ramps of the input and of `clk`. The level counts as taken when the register output that it drives crosses 50% no more than 10% later than with the input settled at the passing end of the search, and then stays within 20% of its new rail to the end of the run. For `cen` and `wen` the outputs are the read and write flip-flops of the control (`rd_go`, `wr_go`). Where the sampled level starts no access (`cen` = 1), the case passes when neither flip-flop output rises above 20% of `vdd`. For `pd` the outputs are the sequencer's `ready`, which must fall when `pd` = 1 is sampled in ACTIVE, and `arr_on`, which must rise when `pd` = 0 is sampled in RET.
+Setup is the latest change of an input before the rising edge of `clk` at which the macro still takes the new level. Hold is the earliest change back after the edge that leaves the sampled level undisturbed, and a negative hold means that the input may already change before the edge. Both are measured between the 50% points of the 150 ps source ramps of the input and of `clk`. The level counts as taken when the register output that it drives crosses 50% no more than 10% later than with the input settled at the passing end of the search, and then stays within 20% of its new rail to the end of the run. For `cen` and `wen` the outputs are the read and write flip-flops of the control (`rd_go`, `wr_go`). Where the sampled level starts no access (`cen` = 1), the case passes when neither flip-flop output rises above 20% of `vdd`. For `pd` the level is taken by the sequencer's `pd` flip-flop, and its outputs answer one edge later: `ready` must fall after the next edge when `pd` = 1 is sampled in ACTIVE, and `arr_on` must rise after the next edge when `pd` = 0 is sampled in RET. A `pd` taken one edge late moves them only after the edge after that, outside the 70 ns that the search judges.
 
 Each case is a fixed bisection. The two ends are run first and must pass and fail, and nine steps follow. The ends are 3 ns before and 1 ns after the edge for the control (7.8 ps resolution) and 18 ns before and 1 ns after it for `pd` (37 ps). `sacram_tools/setup_hold.py` replays every search from the run's log and prints the worst case of each pin, which is the figure in the table. The four row-address registers (`a[5:2]`) are identical and take one case each (setup and hold, each with 1 and with 0 sampled), and so do the four data registers, so all eight cases share each run. The column-select registers (`a[1:0]`) are the same circuit and were not searched. `cen` and `wen` share the request gates, so their eight cases run one after another, each with the other pin held at the level that makes the case an access or a deselect.
 
@@ -89,7 +89,7 @@ The `a`, `d`, `cen` and `wen` searches run on the control with its loads (`bench
 
 Hold is longest at fs_hot and ss_cold, the two corners with slow NMOS at 1.0 V, and not at ff_hot. The master latch of each register closes only when the clock buffer's first stage has pulled `ck_n` low through its NMOS device, so the hold follows that delay. The setup of `wen` is the longest of all (2.15 ns at ss_cold), because `wen` passes an inverter, a NAND gate with `ready` and a NOR gate with `cen` before the write flip-flop. Every bench of the project moves the inputs at the falling edge of `clk`, half a period ahead, which meets each of these figures with a wide margin.
 
-The sequencer is built of minimum sky130_fd_sc_hd cells, whose Liberty goes no lower than 1.28 V, and at ss_cold and 1.0 V they are slow. In the `pd` run at ss_cold its outputs followed the clock by 8.6 ns (`ready` falling) and 9.9 ns (`arr_on` rising) into 10 fF, with edges of about 10 ns. `pd` = 1 in ACTIVE must be set up 13.44 ns ahead, and `pd` = 0 in RET 8.17 ns ahead. Both hold cases still took the new level when `pd` returned 1 ns before the edge, which is the far end of the search, so the hold is below -1 ns there. The deck prints no figure for such a search, and the replay script exits with an error on it, so that run of `setup_hold_pd` ends failed by design. At ff_hot the same searches gave 0.45 ns of setup and -0.11 ns of hold. A `pd` that moves at the falling edge, 20 ns ahead at 25 MHz, meets the setup with 6.5 ns to spare at ss_cold.
+The sequencer is built of sky130_fd_sc_hd cells, whose Liberty goes no lower than 1.28 V, and at ss_cold and 1.0 V they are slow. In the `pd` run at ss_cold its outputs followed the clock edge after the sampling edge by about 11 ns into 10 fF. `pd` = 1 in ACTIVE must be set up 7.50 ns ahead, and `pd` = 0 in RET 4.64 ns ahead. The hold case with `pd` = 0 still took the new level when `pd` returned 1 ns before the edge, the far end of the search, so the replay script exits with an error on that run and its hold is below -1 ns; the case with `pd` = 1 gave -0.96 ns. At ff_hot the same searches gave at most 0.19 ns of setup and -0.07 ns of hold. A `pd` that moves at the falling edge, 20 ns ahead at 25 MHz, meets the setup with 12.5 ns to spare at ss_cold. In the sequencer's transistor bench at 1.0 V sf_cold the outputs took up to 24 ns to follow the clock and more than 19 ns to fall after `rst_n`, so `rst_n` should be asserted just after a rising edge, as a reset synchronizer clocked by `clk` does.
 
 The minimum cycle time comes from whole-macro runs of one short stimulus at decreasing periods, all at ss_cold and 1.0 V, which is the slowest corner for access. After a wake-up at 25 MHz, each run writes two words, reads them back to back, overwrites one and reads it in the next cycle, writes two words back to back, and reads three words in a row (six checked reads). The runs at 30 and 25 ns read all 24 bits right. At 23, 22 and 19 ns each read five bits wrong and showed five extra `q` transitions, all in the two reads that follow a read of another word (word 21 after word 0, and word 42 after word 21). The read of word 0 in the cycle after its write was right in every run. Back-to-back reads therefore set the cycle time, and we give 25 ns. Periods between 23 and 25 ns were not run, and we did not trace which internal node is late.
 
@@ -104,12 +104,29 @@ The minimum cycle time comes from whole-macro runs of one short stimulus at decr
 | Write cycle, in all | tt, 1.1 V, 25 MHz | 1.62 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
 | Active supply current, reads and writes alternating | tt, 1.1 V, 10 MHz | 17.45 | uA | CI, supply, tt | extracted tile |
 | Array retention current, into `vdda` through both switches | ff_hot, `vret` = 0.7 V | 0.001 | uA | CI, retention, ff_hot | extracted tile |
+| Whole macro in retention, from `vdd` and `vret`, clock running | ff_hot, 25 MHz | 2.27 | uA | `signoff sim signoff/sacram.toml retention --corner ff_hot`, commit ab65e02 | extracted tile |
+| Whole macro in retention, from `vdd` and `vret`, clock stopped | ff_hot | 0.876 | uA | as above | extracted tile |
+| Whole macro in retention, from `vdd` and `vret`, clock running | tt, 25 MHz | TT_RUN | uA | `signoff sim signoff/sacram.toml retention --corner tt`, commit ab65e02 | extracted tile |
+| Whole macro in retention, from `vdd` and `vret`, clock stopped | tt | TT_STOP | uA | as above | extracted tile |
+| Peak current into the periphery as its switch closes | ss_cold, 1.0 V | 0.45 | mA | `signoff sim signoff/sacram.toml wakeup --corner ss_cold`, commit ab65e02 | extracted tile |
 
 The energy run (`signoff sim benches/characterize.toml energy --corner tt`, deck `benches/energy.sp`) holds the macro and the output loads of the access bench. After a wake-up and two writes that set words 0 and 21, it runs eight idle cycles, eight writes and eight reads at 25 MHz. Every write inverts all four bits of its word, and the reads alternate between the two words, which hold complementary data, so all four `q` change on every read. `sacram_tools/energy.py` integrates the current of the `vdd` source over the whole cycles of each window, by the trapezoid rule on the simulated points, and multiplies by `vdd`. The read and write energies are the cycle energies less that of an idle cycle, which holds the clock buffers and the leakage. They include the charge of the 20 fF on each `q`, but not the load gates, which run from a bench supply of their own. The run read all 36 checked bits right.
 
 By these figures, reads in every cycle at 25 MHz draw 50.6 uA and writes in every cycle 36.9 uA, at tt and 1.1 V (computed, not simulated). Reads and writes alternating at 10 MHz would take (2.00 + 1.40)/2 + 0.22 = 1.92 pJ a cycle, within 2% of the 1.90 pJ that the supply current of the CI run of commit 6183a9a gives (17.2 uA at 1.1 V over 100 ns, before the control changes), although that run writes and reads other data.
 
-The retention figure counts the array alone. The leakage of the periphery from `vdd` during retention was not measured.
+The array figure counts the current into `vdda` alone, as the specification's row does. The whole-macro figures add everything that the always-on domain pays in retention. The retention bench (`benches/retention.sp`) enters retention from a checkerboard, waits 42 cycles, averages the current of the `vdd` and `vret` sources over 30 whole cycles of the 25 MHz clock, then holds the clock low and averages over 840 ns, and finally wakes the macro and checks all 256 cells (none flipped at either corner). The clock pin's own charge comes from the clock source and is not counted.
+
+The always-on blocks were also run alone in their retention state, each on a supply source of its own (`signoff sim benches/characterize.toml standby_blocks --corner CORNER`, commit ab65e02, deck `benches/standby_blocks.sp`). Their sum, with the array, is within 1% of the whole-macro figures at ff_hot.
+
+| Block | ff_hot, clock running | ff_hot, clock stopped | tt, clock running | tt, clock stopped | Unit |
+|---|---|---|---|---|---|
+| Sequencer (routed netlist, in RET) | 1.404 | 0.0007 | 1.204 | 0.0002 | uA |
+| Periphery switch, off, and its `hold` driver | 0.724 | 0.724 | 0.0026 | 0.0026 | uA |
+| `q` latches and drivers (periphery at 0 V) | 0.118 | 0.118 | 0.0006 | 0.0006 | uA |
+| Header drive, both switches | 0.022 | 0.022 | 0.0002 | 0.0002 | uA |
+| Array, into `vdda` (retention bench) | 0.002 | | 0.0006 | | uA |
+
+With the clock running, the sequencer's clocked flip-flops draw most of the current. With it stopped, the off periphery switch (200 um of pfet_01v8) leaks most at ff_hot.
 
 ## Corners
 
