@@ -89,7 +89,7 @@ The `a`, `d`, `cen` and `wen` searches run on the control with its loads (`bench
 
 Hold is longest at fs_hot and ss_cold, the two corners with slow NMOS at 1.0 V, and not at ff_hot. The master latch of each register closes only when the clock buffer's first stage has pulled `ck_n` low through its NMOS device, so the hold follows that delay. The setup of `wen` is the longest of all (2.15 ns at ss_cold), because `wen` passes an inverter, a NAND gate with `ready` and a NOR gate with `cen` before the write flip-flop. Every bench of the project moves the inputs at the falling edge of `clk`, half a period ahead, which meets each of these figures with a wide margin.
 
-The sequencer is built of sky130_fd_sc_hd cells, whose Liberty goes no lower than 1.28 V, and at ss_cold and 1.0 V they are slow. In the `pd` run at ss_cold its outputs followed the clock edge after the sampling edge by about 11 ns into 10 fF. `pd` = 1 in ACTIVE must be set up 7.50 ns ahead, and `pd` = 0 in RET 4.64 ns ahead. The hold case with `pd` = 0 still took the new level when `pd` returned 1 ns before the edge, the far end of the search, so the replay script exits with an error on that run and its hold is below -1 ns; the case with `pd` = 1 gave -0.96 ns. At ff_hot the same searches gave at most 0.19 ns of setup and -0.07 ns of hold. A `pd` that moves at the falling edge, 20 ns ahead at 25 MHz, meets the setup with 12.5 ns to spare at ss_cold. In the sequencer's transistor bench at 1.0 V sf_cold the outputs took up to 24 ns to follow the clock and more than 19 ns to fall after `rst_n`, so `rst_n` should be asserted just after a rising edge, as a reset synchronizer clocked by `clk` does.
+The sequencer is built of sky130_fd_sc_hd cells, whose Liberty goes no lower than 1.28 V, and at ss_cold and 1.0 V they are slow. In the `pd` run at ss_cold its outputs followed the clock edge after the sampling edge by about 11 ns into 10 fF. `pd` = 1 in ACTIVE must be set up 7.50 ns ahead, and `pd` = 0 in RET 4.64 ns ahead. The hold case with `pd` = 0 still took the new level when `pd` returned 1 ns before the edge, the far end of the search, so the replay script exits with an error on that run and its hold is below -1 ns; the case with `pd` = 1 gave -0.96 ns. At ff_hot the same searches gave at most 0.19 ns of setup and -0.07 ns of hold. A `pd` that moves at the falling edge, 20 ns ahead at 25 MHz, meets the setup with 12.5 ns to spare at ss_cold. In the sequencer's transistor bench at 1.0 V sf_cold (`signoff sim signoff/sacram.toml seq_spice --corner sf_cold --at vdd=1.0`, commit ab65e02) the outputs crossed 50% up to 16.5 ns after the clock edge, and with `rst_n` falling at the falling clock edge `ready` still stood at half supply 19 ns later. `rst_n` should therefore be asserted just after a rising edge, as a reset synchronizer clocked by `clk` does, and the bench drives it so.
 
 The minimum cycle time comes from whole-macro runs of one short stimulus at decreasing periods, all at ss_cold and 1.0 V, which is the slowest corner for access. After a wake-up at 25 MHz, each run writes two words, reads them back to back, overwrites one and reads it in the next cycle, writes two words back to back, and reads three words in a row (six checked reads). The runs at 30 and 25 ns read all 24 bits right. At 23, 22 and 19 ns each read five bits wrong and showed five extra `q` transitions, all in the two reads that follow a read of another word (word 21 after word 0, and word 42 after word 21). The read of word 0 in the cycle after its write was right in every run. Back-to-back reads therefore set the cycle time, and we give 25 ns. Periods between 23 and 25 ns were not run, and we did not trace which internal node is late.
 
