@@ -97,13 +97,15 @@ Four planted faults check that the sign-off can see a slip. Each is a patch unde
 On a fresh machine with the tools of this one (ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts, and the SKY130 kit under `$PDK_ROOT`):
 
 ```
-bash .ci/run                          # installs pytest, then runs the test command below
+bash .ci/run                          # installs pytest, numpy and matplotlib, then runs the test command below
 make sim BENCH=pattern CORNER=tt      # the checkerboard on the whole macro at the typical corner
 make margins                          # margin runs for the failure model; an hour with MARGIN_JOBS=1
 make -j2 characterize                 # the datasheet's setup, hold, energy and cycle runs, not in CI
 ```
 
-The test command is `make check`. It builds the synthesized sequencer, the typed netlists and the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run -j 7` on each configuration in `signoff/`, and prints `signoff/pending`.
+The test command is `make check`. It builds the synthesized sequencer, runs the sequencer through the stock OpenROAD flow (`build/seq_flow/`, about a minute on two threads) and converts the routed netlist to the kit's transistor cells (`build/sacram_seq.spice`, by `scripts/seq_spice_netlist.sh`), types the netlists, draws the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The number of runs at once comes from the memory available when the check starts (`scripts/jobs.sh`: 3.5 GB a whole-macro run, one run's room kept free, at most seven), and `make check` prints it; `make check JOBS=N` sets it by hand.
+
+Every whole-macro deck holds the routed netlist of the sequencer, the one that the flow times, with the clock tree that CTS builds taken out again (doc/failures.md). The synthesized netlist (`build/seq_synth/`) is only read by the gate-level run from every code.
 
 ## Cost
 
