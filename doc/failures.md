@@ -154,4 +154,4 @@ The same bench then read 0 of 254 wrong at all five corners at 1.0 V. A trial wi
 
 ## Checkerboard at 0.9 V, ss_cold with the routed sequencer
 
-With the routed sequencer and the switched periphery, the checkerboard at 0.9 V ss_cold (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit ab65e02) read 13 of 288 bits wrong, all in the reads of words 0 to 5, the first six writes. The reads showed the cells' starting data, so those writes had been presented before `ready` rose and were ignored, as the pins allow. The sequencer alone at 0.9 V ss_cold (`seq_spice`, same commit) did not wake at all with its inputs driven through kit buffers (162 of 254 edges wrong), so at 0.9 V the kit cells are beyond what this bench can drive. 0.9 V is below the supply range, and the row is a stretch row.
+With the routed sequencer and the switched periphery, the checkerboard at 0.9 V ss_cold (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit ab65e02) read 13 of 288 bits wrong, all in the reads of words 0 to 5, the first six writes. The reads showed the cells' starting data, so those writes had been presented before `ready` rose and were ignored, as the pins allow. The sequencer alone at 0.9 V ss_cold (`seq_spice`, same commit) did not wake at all with its inputs driven through kit buffers (162 of 254 edges wrong), so at 0.9 V the kit cells are beyond what this bench can drive. 0.9 V is below the supply range, and the row is a stretch row. The checkerboard now waits 16 cycles after reset instead of ten before its first write, and the same run then read 0 of 288 wrong with no extra `q` transitions (commit ab65e02 with that stimulus).
