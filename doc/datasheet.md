@@ -106,8 +106,8 @@ The minimum cycle time comes from whole-macro runs of one short stimulus at decr
 | Array retention current, into `vdda` through both switches | ff_hot, `vret` = 0.7 V | 0.001 | uA | CI, retention, ff_hot | extracted tile |
 | Whole macro in retention, from `vdd` and `vret`, clock running | ff_hot, 25 MHz | 2.27 | uA | `signoff sim signoff/sacram.toml retention --corner ff_hot`, commit ab65e02 | extracted tile |
 | Whole macro in retention, from `vdd` and `vret`, clock stopped | ff_hot | 0.876 | uA | as above | extracted tile |
-| Whole macro in retention, from `vdd` and `vret`, clock running | tt, 25 MHz | TT_RUN | uA | `signoff sim signoff/sacram.toml retention --corner tt`, commit ab65e02 | extracted tile |
-| Whole macro in retention, from `vdd` and `vret`, clock stopped | tt | TT_STOP | uA | as above | extracted tile |
+| Whole macro in retention, from `vdd` and `vret`, clock running | tt, 25 MHz | 1.20 | uA | `signoff sim signoff/sacram.toml retention --corner tt`, commit ab65e02; running window replayed with `sacram_tools/standby.py` | extracted tile |
+| Whole macro in retention, from `vdd` and `vret`, clock stopped | tt | not resolved, about 0.004 from the blocks | uA | as above | extracted tile |
 | Peak current into the periphery as its switch closes | ss_cold, 1.0 V | 0.45 | mA | `signoff sim signoff/sacram.toml wakeup --corner ss_cold`, commit ab65e02 | extracted tile |
 
 The energy run (`signoff sim benches/characterize.toml energy --corner tt`, deck `benches/energy.sp`) holds the macro and the output loads of the access bench. After a wake-up and two writes that set words 0 and 21, it runs eight idle cycles, eight writes and eight reads at 25 MHz. Every write inverts all four bits of its word, and the reads alternate between the two words, which hold complementary data, so all four `q` change on every read. `sacram_tools/energy.py` integrates the current of the `vdd` source over the whole cycles of each window, by the trapezoid rule on the simulated points, and multiplies by `vdd`. The read and write energies are the cycle energies less that of an idle cycle, which holds the clock buffers and the leakage. They include the charge of the 20 fF on each `q`, but not the load gates, which run from a bench supply of their own. The run read all 36 checked bits right.
@@ -126,7 +126,7 @@ The always-on blocks were also run alone in their retention state, each on a sup
 | Header drive, both switches | 0.022 | 0.022 | 0.0002 | 0.0002 | uA |
 | Array, into `vdda` (retention bench) | 0.002 | | 0.0006 | | uA |
 
-With the clock running, the sequencer's clocked flip-flops draw most of the current. With it stopped, the off periphery switch (200 um of pfet_01v8) leaks most at ff_hot.
+At tt the retention run's post script stopped on the stopped-clock window: its two halves read -0.011 and 0.003 uA, and its quarters swing by about 0.1 uA either way, which is the resolution of the integrated supply current and not a settling current. Its running window was replayed with the same code and gave 1.199 and 1.199 uA for its halves, and the array 0.0003 uA. With the clock running, the sequencer's clocked flip-flops draw most of the current. With it stopped, the off periphery switch (200 um of pfet_01v8) leaks most at ff_hot.
 
 ## Corners
 

@@ -1,6 +1,6 @@
 # Periphery
 
-The periphery is three hand-sized blocks on `vdd`: the control (`sacram_ctrl`), the row decoder (`sacram_rowdec`) and one write driver per bit (`sacram_write`). Every gate is nfet_01v8 with pfet_01v8_lvt pull-ups. The pfet_01v8_lvt has a minimum length of 0.35 um and gives about a quarter of the nfet's current at 1.0 V sf_cold (22 against 92 uA/um), so pull-ups on timed paths are three to four times the width of the pull-downs. The row decoder's 16 identical rows are typed out by `spice/sacram_rowdec.py`, which is committed beside its output. The control and the write driver are written by hand.
+The periphery is three hand-sized blocks on the switched supply `vddp`: the control (`sacram_ctrl`), the row decoder (`sacram_rowdec`) and one write driver per bit (`sacram_write`), with the column periphery inside the core on the same rail. Every gate is nfet_01v8 with pfet_01v8_lvt pull-ups, except the `q` latches and drivers (below). The pfet_01v8_lvt has a minimum length of 0.35 um and gives about a quarter of the nfet's current at 1.0 V sf_cold (22 against 92 uA/um), so pull-ups on timed paths are three to four times the width of the pull-downs. The row decoder's 16 identical rows are typed out by `spice/sacram_rowdec.py`, which is committed beside its output. The control and the write driver are written by hand.
 
 ## Read
 
@@ -13,6 +13,14 @@ The write flip-flop takes `!cen & !wen & ready`. It turns the write precharge of
 ## Precharge enable
 
 While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no access starts. Address and data registers load on every edge. An ignored cycle changes `ra`, `wd` and the column select but never opens a wordline or raises `sae`, so `q` holds.
+
+## Switched supply and hold
+
+`sacram_pswitch` connects `vddp` to `vdd` through two 100 um pfet_01v8 fingers while `arr_on` is 1, and pulls it to 0 V through a small nfet while `arr_on` is 0. A minimum pull-down drives the switch gate, so the rail comes up over about 20 ns at ss_cold and the rush into the periphery stays near 0.45 mA. `hold`, the inverse of the sequencer's `run`, clamps every `rwl`, `wwl`, `rrwl` and `cws` to `vss`, holds the read and write flip-flops' outputs low, and clamps the set and reset inputs of the `q` latches. It stays high through WAKE, so the periphery powers up with no access running, and falls one registered cycle after the switch has closed.
+
+The `q` latches and drivers stay on `vdd`, because `q` must keep the last word read across retention. Their pull-ups are regular pfet_01v8 at 0.15 um, twice the width of the lvt devices that they replaced: an off pfet_01v8_lvt leaks about 100 nA/um at ff_hot, and the lvt latches drew 2.4 uA in retention. The regular devices cost about 2 ns of access at 1.0 V with slow PMOS (doc/failures.md).
+
+The clamps and the switch add 0.25 ns to the access at tt and 1.0 V (9.16 against about 8.9 ns) before the latch change.
 
 ## Testbench results
 
@@ -29,4 +37,4 @@ While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no ac
 
 The `sae` to `q` figure covers the sense amplifier at a 100 mV split, the mux, the `q` latch and the driver. Clock to `q` includes the stand-in replica, which takes about 3.5 ns from `rrwl` to `sae_rep` at 1.0 V sf_cold. It is not the macro's access time.
 
-The table is from `signoff sim signoff/sacram.toml periph --corner CORNER --at vdd=VDD` at commit f3f33ba. The write pulses are 6 to 9% longer than before the write line's fast return, because of the gate load it adds on the first two taps, and the read figures did not move. At 1.2 V ff_hot the write pulse is 3.97 ns. A copy of the bench that also measures the write clear reads 0 of 320 errors at 0.9 V ss_cold, with a write pulse of 16.6 ns, clk to q of 21.6 ns and the clear ending 29.2 ns after the edge. These are schematic runs at the nominal seed. No mismatch samples and no extracted netlists have been run.
+The table is from `signoff sim signoff/sacram.toml periph --corner CORNER --at vdd=VDD` at commit f3f33ba, before the switched supply, the hold clamps and the regular `q` pull-ups, and has not been run since. The write pulses are 6 to 9% longer than before the write line's fast return, because of the gate load it adds on the first two taps, and the read figures did not move. At 1.2 V ff_hot the write pulse is 3.97 ns. A copy of the bench that also measures the write clear reads 0 of 320 errors at 0.9 V ss_cold, with a write pulse of 16.6 ns, clk to q of 21.6 ns and the clear ending 29.2 ns after the edge. These are schematic runs at the nominal seed. No mismatch samples and no extracted netlists have been run.
