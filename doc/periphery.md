@@ -20,7 +20,7 @@ While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no ac
 
 The `q` latches and drivers stay on `vdd`, because `q` must keep the last word read across retention. Their pull-ups are regular pfet_01v8 at 0.15 um, twice the width of the lvt devices that they replaced: an off pfet_01v8_lvt leaks about 100 nA/um at ff_hot, and the lvt latches drew 2.4 uA in retention. The regular devices cost about 2 ns of access at 1.0 V with slow PMOS (doc/failures.md).
 
-The clamps and the switch add 0.25 ns to the access at tt and 1.0 V (9.16 against about 8.9 ns) before the latch change.
+With the switch and the clamps in place and the lvt latches still in, the access at tt and 1.0 V read 9.16 ns, against 8.88 ns without them (`signoff sim signoff/sacram.toml access --corner tt`).
 
 ## Testbench results
 
