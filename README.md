@@ -30,30 +30,36 @@ Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device mo
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit 4fa4db2 (`bash .ci/run`, empty HOME, `signoff run -j 7`), unless a row names another run. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier). Both configurations ended in `SIGNOFF PASS`.
+Every figure below is from the CI run on a clean clone of commit 49b89bc in a fresh Python environment with an empty HOME (the recipe under Running; `signoff run -j 6`), unless a row names another run. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier). Both configurations ended in `SIGNOFF PASS`.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
 | Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | | pattern, extracted tile |
 | Address walk (`address_tt`) | 0 of 256 bits wrong | 0 | tt | address, extracted tile |
-| Read access at 1.0 V (`access_time`) | 20 ns | 11.79 ns (7.33 to 11.79) | ss_cold | access, extracted tile, 0.2 ns time step |
-| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 429.2 mV (429.2 to 754.2) | fs_hot | read_margin, extracted tile; 460.8 mV at fs, 1.0 V, 0 C before the 0.9 V control changes (doc/crossings.md) |
+| Read access at 1.0 V (`access_time`) | 20 ns | 13.42 ns (7.48 to 13.42) | ss_cold | access, extracted tile, 0.2 ns time step |
+| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 429.5 mV (429.5 to 752.5) | fs_hot | read_margin, extracted tile |
 | Extra `q` transitions (`q_transitions`, `q_transitions_pattern`, project) | 0 | 0 at all five corners | | access and pattern, extracted tile |
 | Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic cell |
 | Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 145.4 mV (204.6 mean, 14.8 sigma) | fs_hot | write_margin, extracted tile |
-| Write margin of the tile alone, nominal (`tile_write_margin`) | at least 100 mV | 212.4 mV | fs_hot | write_margin in `signoff/sacram_tile.toml`, extracted tile |
+| Write margin of the tile alone, nominal (`tile_write_margin`) | at least 100 mV | 212.3 mV | | write_margin in `signoff/sacram_tile.toml`, extracted tile |
 | Half-select droop, every seed (`half_select_droop`) | 50 mV | 18.0 mV | sf_cold | half_select, schematic row |
-| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.001 uA | ff_hot | retention, extracted tile |
-| Cells flipped in retention (`retention_data`) | 0 | 0 of 256 | ff_hot | retention, extracted tile |
-| Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 171.5 ns | ss_cold | wakeup, extracted tile |
-| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 17.45 uA | tt | supply, extracted tile |
-| Model against transistors, access at 1.0 V (`model_access`) | 15% | 2.6 to 3.2% | ff_hot | model against the access deck, extracted tile |
+| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.002 uA | ff_hot | retention, extracted tile |
+| Cells flipped by a power-down and wake-up (`retention_data`) | 0 | 0 of 256 | ff_hot | retention, extracted tile |
+| Whole macro in retention, clock running at 25 MHz (`standby_current`, project) | 5 uA | 2.27 uA (0.88 uA with the clock stopped, printed) | ff_hot | retention, extracted tile |
+| Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 172.9 ns | ss_cold | wakeup, extracted tile, routed sequencer |
+| Reads accepted after a wake-up that returned a wrong word (`wakeup_wrong_reads`, project) | 0 | 0 at all five corners, 7 accepted reads each | | wakeup, extracted tile |
+| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 18.28 uA | tt | supply, extracted tile |
+| Model against transistors, access at 1.0 V (`model_access`) | 15% | 4.6 to 5.8% | sf_cold | model against the access deck, extracted tile |
 | Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures, 0 unknown outputs | | seq_rtl, RTL in Icarus |
-| Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`) | 0, 0, at least 0, at least 0 | 0, 0, 20.03 ns, 0.23 ns | | seq_flow, routed netlist |
+| Sequencer codes that hang or step off the table (`seq_codes_synth`, `seq_codes_routed`, project) | 0 | 0 of 512 in both netlists | | gate-level run in Icarus |
+| Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`, and `seq_delay_cells`, project) | 0, 0, at least 0, at least 0, 0 | 0, 0, 26.44 ns, 0.20 ns, 0 | | seq_flow, routed netlist |
+| Routed sequencer in transistors at 1.0 V against the RTL (`seq_spice_outputs`, project) | 0 edges | 0 of 254 at all five corners | | seq_spice, routed netlist |
 | Tile DRC, LVS, extraction | 0 errors, match | 0 errors in both decks, match, 612.1 um2 | | `signoff/sacram_tile.toml` |
 | Sense-amplifier offset mean (`sense_offset_mean`, project) | within 5 mV | -0.21 mV | tt | sense_offset, extracted tile |
 | Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 7.67 mV | tt | sense_offset, extracted tile |
-| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 (61 before the control changes) | ss_cold | pattern, extracted tile |
+| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 | ss_cold | pattern, extracted tile |
+
+The wake-up run also prints the peak current into the periphery as its switch closes: 0.45 mA at ss_cold, 0.82 at fs_hot, 1.37 at sf_cold, 1.41 at tt and 2.56 mA at ff_hot. The access time at 1.0 V rose from 8.88 to 9.38 ns at tt and from 11.79 to 13.42 ns at ss_cold against the previous landing, because the `q` latches that stay on in retention now pull up through regular-threshold devices (doc/failures.md).
 
 The sense-amplifier offset after extraction has a sigma of 7.67 mV and a mean of -0.21 mV over the 100 seeds at tt (1.1 V), against a sigma of 8.1 mV on the schematic in the first landing. At 1.0 V the same seeds gave 6.90 mV and -0.02 mV (`make margins`, doc/model.md). With no mismatch, the common-centroid pair (a cross-quad of two ABBA islands, the amplifier drawn as two mirror images) gives -0.07 mV at tt, against 44.5 mV on the first drawing and -3.3 mV on the first pitch-matched one (doc/failures.md).
 
@@ -87,9 +93,9 @@ Four planted faults check that the sign-off can see a slip. Each is a patch unde
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `replica_load_on_vss` | the replica's dummy sense input has its source on vss, so it conducts whenever the replica bitline is high, and its inverted gate adds to the replica bitline (with it, the model at tt read a replica capacitance of 40.3 fF against 34.3 and an access time of 8.686 ns against 8.639, in `signoff sim signoff/sacram.toml model --corner tt` on a patched copy of commit dd375ca, before the model took its bitline from the tile) | `supply_current` at tt: 163.5 uA in the CI run |
+| `replica_load_on_vss` | the replica's dummy sense input has its source on vss, so it conducts whenever the replica bitline is high, and its inverted gate adds to the replica bitline (with it, the model at tt read a replica capacitance of 40.3 fF against 34.3 and an access time of 8.686 ns against 8.639, in `signoff sim signoff/sacram.toml model --corner tt` on a patched copy of commit dd375ca, before the model took its bitline from the tile) | `supply_current` at tt: 159.6 uA in the CI run |
 | `sense_inputs_swapped` | the sense amplifier's subcircuit lists `rblb` before `rbl`, so the fifteen schematic columns read inverted | `supply_reads` at tt: 22 bits wrong |
-| `seq_skips_down` | the sequencer goes from ACTIVE straight to RET, losing the DOWN cycle | `seq_bench` (Icarus): 297 failed checks |
+| `seq_skips_down` | the sequencer goes from ACTIVE straight to RET, losing the DOWN cycle | `seq_bench` (Icarus): 423 failed checks |
 | `pair_crossed_drains` | the sense amplifier's input-pair halves are strapped to the wrong drains in the drawing | LVS in `signoff/sacram_tile.toml` |
 
 ## Running
@@ -105,31 +111,44 @@ make -j2 characterize                 # the datasheet's setup, hold, energy and 
 
 The test command is `make check`. It builds the synthesized sequencer, runs the sequencer through the stock OpenROAD flow (`build/seq_flow/`, about a minute on two threads) and converts the routed netlist to the kit's transistor cells (`build/sacram_seq.spice`, by `scripts/seq_spice_netlist.sh`), types the netlists, draws the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The number of runs at once comes from the memory available when the check starts (`scripts/jobs.sh`: 3.5 GB a whole-macro run, one run's room kept free, at most seven), and `make check` prints it; `make check JOBS=N` sets it by hand.
 
+CI was proved on a fresh Python environment with an empty HOME. From the project's root, with `../shared` beside it:
+
+```
+python3 -m venv /tmp/fresh
+cp "$(python3 -c 'import site; print(site.getsitepackages()[0])')/eda.pth" /tmp/fresh/lib/python3.11/site-packages/
+mkdir -p /tmp/clean /tmp/emptyhome && ln -sfn "$(cd ../shared && pwd)" /tmp/clean/shared
+git clone . /tmp/clean/sacram && cd /tmp/clean/sacram
+PATH=/tmp/fresh/bin:$PATH HOME=/tmp/emptyhome CI=true bash .ci/run
+```
+
+On commit 49b89bc this installed pytest, numpy and matplotlib into the new environment, passed 208 unit tests, chose six runs at once, ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0 after 3,881 s.
+
 Every whole-macro deck holds the routed netlist of the sequencer, the one that the flow times, with the clock tree that CTS builds taken out again (doc/failures.md). The synthesized netlist (`build/seq_synth/`) is only read by the gate-level run from every code.
 
 ## Cost
 
-Each whole-macro run is one ngspice process on one thread with about 4,900 devices and the extracted tile. Its peak resident memory was 3.17 to 3.18 GB, or 3.03 GiB (read with `/usr/bin/time` around `signoff sim` and from the process list during the CI run). Seven such runs take 21.2 GiB of the machine's 23.5 GiB, so CI runs seven at a time on the eight cores, and nothing else may run beside it. Two minutes into the CI run, with seven whole-macro runs going, `free` read 22.2 GB used and 1.9 GB available.
+Each whole-macro run is one ngspice process on one thread with about 5,000 devices and the extracted tile. During the CI run below the largest ngspice process held 3.23 GB (3,233,032 kB resident, sampled every 20 s from the process list), and with six runs going the machine had 4.7 GB available at the least. `make check` allows 3.5 GB a run and keeps one run's room free, so on this machine (24.6 GB available at the start) it chose six runs at once, and printed so.
 
-| Bench | Runs | Wall minutes a run in the CI run | minutes set |
-|---|---|---|---|
-| pattern | 5 corners and 0.9 V at ss_cold | 21.8 to 25.6; 17.8 at 0.9 V | 60 |
-| address | tt | 18.7 | 50 |
-| access, 0.2 ns step | 5 corners | 5.1 to 5.7 | 20 |
-| model, with its own access run | 5 corners | 4.9 to 5.4 | 20 |
-| read_margin | 5 corners | 1.1 to 2.8 | 15 |
-| retention | ff_hot | 8.1 | 30 |
-| supply, wakeup | tt, ss_cold | 3.3, 3.3 | 15 |
-| write_margin | 1000 samples | 1.6 s a sample, 27 minutes in all | |
-| half_select | 1000 samples | 1.9 s a sample, 31 minutes in all | |
-| hold_snm | 1000 samples | 1.0 s a sample, 17 minutes in all | |
-| sense_offset | 100 samples | 7.4 s a sample, 12 minutes in all | |
-| the three planted faults of `signoff/sacram.toml` | a copy each, one supply run at tt for two of them | 225 s of the faults check | |
-| `signoff/sacram_tile.toml` | DRC, LVS, extraction, 5 corners, the layout fault | 10 s of checks | |
+| Bench | Runs | Wall minutes a run in the CI run | CPU minutes in all | minutes set |
+|---|---|---|---|---|
+| pattern | 5 corners and 0.9 V at ss_cold | 18.0 to 23.0 | 121.0 | 60 |
+| address | tt | 17.9 | 17.9 | 50 |
+| model, with its own access run | 5 corners | 4.7 to 5.2 | 24.2 | 20 |
+| access, 0.2 ns step | 5 corners | 4.1 to 4.5 | 21.5 | 20 |
+| seq_spice, routed sequencer alone | 5 corners | 3.8 to 4.3 | 20.4 | 20 |
+| wakeup | 5 corners | 2.7 to 3.4 | 15.3 | 12 |
+| retention | ff_hot | 7.4 | 7.4 | 30 |
+| read_margin | 5 corners | 0.7 to 2.7 | 6.1 | 15 |
+| supply | tt | 3.3 | 3.3 | 15 |
+| write_margin | 1000 samples | | 27.1 | |
+| half_select | 1000 samples | | 30.9 | |
+| hold_snm | 1000 samples | | 12.7 | |
+| sense_offset | 100 samples | | 11.9 | |
+| seq_rtl, seq_codes_synth, seq_codes_routed, seq_flow | one run each | under a minute each | | 3 for seq_flow |
+| the three planted faults of `signoff/sacram.toml` | a copy each, one supply run at tt for two of them | 209 s of the faults check | | |
+| `signoff/sacram_tile.toml` | DRC, LVS, extraction, 5 corners, the layout fault | about 10 s of checks | | |
 
-The times are read from the run folders of the CI run (last file written against the first), so they are wall time with seven runs on eight cores. The rows run in the order of the specification, then the project's, so the address walk starts last and sets the end of the spec check (58.5 minutes). Three changes cut the CPU time. The write-margin deck limits its step to 2 ns on its 1 mV/ns ramp (it had been held to its 0.5 ns print step), which moved 20 seeds at fs_hot by 0.04 mV at most. The read-margin deck limits its step to 50 ps (it had been held to 10 ps), which moved the nominal split at fs_hot from 430.02 to 428.88 mV. The address walk wakes the macro in six cycles, as the access bench does. The checkerboard keeps ten, because at 0.9 V, ss_cold six were too few (doc/failures.md). The same step limit in the sense-offset deck moved some seeds by up to 0.2 mV, so that deck was left as it was.
-
-The whole CI on a clean clone with an empty HOME took 3,757 s (62.6 minutes) and ended rc=0 with `SIGNOFF PASS` on both configurations, with every planted fault caught.
+The times are read from the run folders of the CI run (last file written against the first), so they are wall times with six runs on eight cores, and since each run is one thread they add up to its CPU time: 320 CPU minutes (5.3 CPU hours) for the benches, and about 8 more for `make all` (the flow takes about a minute), the tests and the faults. A machine with two cores would take well over two hours. The spec check took 3,588 s, and the whole CI took 3,881 s (64.7 minutes). The checkerboard waits 16 cycles after reset before its first write, which the routed sequencer needs at 0.9 V, ss_cold (doc/failures.md); the address walk and the access bench wake in six.
 
 We checked `.option klu bypass=1` on the access bench at tt and 1.1 V against KLU alone, with two copies of the access deck that differ only in that option, each run once by `signoff sim`. Both read every bit right. The access time was 6.3949 ns with bypass and 6.3961 ns without, a difference of 1.2 ps, and bypass took 300 s of CPU time against 403 s.
 
