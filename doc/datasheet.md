@@ -4,8 +4,8 @@ sacram is a 64-word by 4-bit single-port SRAM macro for the always-on domain of 
 
 Each figure names its run and netlist. Two sets of runs stand behind them:
 
-- CI: the CI run on a clean clone of commit 4fa4db2 (`signoff run signoff/sacram.toml -j 7`, 0.2 ns time step in the access deck), whose design equals this revision's. Sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
-- Characterization: `make characterize`, which runs the benches of `benches/characterize.toml` one corner at a time through `signoff sim benches/characterize.toml BENCH --corner CORNER`. Each row names the commit of its run. These commits precede the two control changes that made the checkerboard work at 0.9 V (a low-threshold buffer on `ready` ahead of the accept decode, and a faster return of the write delay line), so the characterization has not been rerun on this revision's control. The `cen` and `wen` setup times pass through the changed decode and may differ slightly. The CI figures below are this revision's. No row of the specification uses these benches, so CI does not run them and they gate nothing.
+- CI: the CI run on a clean clone of commit 49b89bc (`signoff run signoff/sacram.toml -j 6`, 0.2 ns time step in the access deck), whose design equals this revision's. Sample statistics are over the 200 fixed seeds (100 for the sense amplifier) that the locked rows ask for.
+- Characterization: `make characterize`, which runs the benches of `benches/characterize.toml` one corner at a time through `signoff sim benches/characterize.toml BENCH --corner CORNER`. Each row names the commit of its run. Except for the `pd` searches and the retention figures by block, these commits precede the two control changes that made the checkerboard work at 0.9 V (a low-threshold buffer on `ready` ahead of the accept decode, and a faster return of the write delay line) and the switched periphery with its regular-threshold `q` latches, so the energy, cycle-time and control setup and hold runs have not been rerun on this revision. The `cen` and `wen` setup times pass through the changed decode and may differ slightly, and the energy and cycle figures will have moved with the `q` latches. The CI figures below are this revision's. No row of the specification uses these benches, so CI does not run them and they gate nothing.
 
 ## Operation
 
@@ -75,9 +75,9 @@ The `a`, `d`, `cen` and `wen` figures are from `signoff sim benches/characterize
 
 | Parameter | Value | Unit | Corner | Run | Netlist |
 |---|---|---|---|---|---|
-| Read access, `clk` 50% to last `q` within 10% | 11.79 | ns | ss_cold, 1.0 V (7.33 at ff_hot) | CI, access | extracted tile |
+| Read access, `clk` 50% to last `q` within 10% | 13.42 | ns | ss_cold, 1.0 V (7.48 at ff_hot) | CI, access | extracted tile |
 | Minimum cycle time, back-to-back reads and writes | 25 | ns | ss_cold, 1.0 V | `signoff sim benches/characterize.toml cycle_N --corner ss_cold` for N = 30, 25, 22 and 19 at commit 1daeb16 and N = 23 at commit 0403c76 | extracted tile |
-| Wake-up, `pd` falling to the first correct `q` | 171.5 | ns | ss_cold, 25 MHz, `settle` = 0 | CI, wakeup | extracted tile |
+| Wake-up, `pd` falling to the first correct `q` | 172.9 | ns | ss_cold, 25 MHz, `settle` = 0 | CI, wakeup | extracted tile, routed sequencer |
 
 The clock period must still be 40 ns or more, as the specification allows at most 25 MHz. The minimum cycle time is the margin on it at the slowest corner.
 
@@ -102,13 +102,13 @@ The minimum cycle time comes from whole-macro runs of one short stimulus at decr
 | Idle cycle, `cen` high, clock running | tt, 1.1 V, 25 MHz | 0.222 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
 | Read cycle, in all | tt, 1.1 V, 25 MHz | 2.23 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
 | Write cycle, in all | tt, 1.1 V, 25 MHz | 1.62 | pJ | `energy` bench, tt, commit 356e096 | extracted tile |
-| Active supply current, reads and writes alternating | tt, 1.1 V, 10 MHz | 17.45 | uA | CI, supply, tt | extracted tile |
-| Array retention current, into `vdda` through both switches | ff_hot, `vret` = 0.7 V | 0.001 | uA | CI, retention, ff_hot | extracted tile |
-| Whole macro in retention, from `vdd` and `vret`, clock running | ff_hot, 25 MHz | 2.27 | uA | `signoff sim signoff/sacram.toml retention --corner ff_hot`, commit ab65e02 | extracted tile |
-| Whole macro in retention, from `vdd` and `vret`, clock stopped | ff_hot | 0.876 | uA | as above | extracted tile |
+| Active supply current, reads and writes alternating | tt, 1.1 V, 10 MHz | 18.28 | uA | CI, supply, tt | extracted tile |
+| Array retention current, into `vdda` through both switches | ff_hot, `vret` = 0.7 V | 0.002 | uA | CI, retention, ff_hot | extracted tile |
+| Whole macro in retention, from `vdd` and `vret`, clock running | ff_hot, 25 MHz | 2.27 | uA | CI, retention, ff_hot | extracted tile |
+| Whole macro in retention, from `vdd` and `vret`, clock stopped | ff_hot | 0.876 | uA | CI, retention, ff_hot | extracted tile |
 | Whole macro in retention, from `vdd` and `vret`, clock running | tt, 25 MHz | 1.20 | uA | `signoff sim signoff/sacram.toml retention --corner tt`, commit ab65e02; running window replayed with `sacram_tools/standby.py` | extracted tile |
 | Whole macro in retention, from `vdd` and `vret`, clock stopped | tt | not resolved, about 0.004 from the blocks | uA | as above | extracted tile |
-| Peak current into the periphery as its switch closes | ss_cold, 1.0 V | 0.45 | mA | `signoff sim signoff/sacram.toml wakeup --corner ss_cold`, commit ab65e02 | extracted tile |
+| Peak current into the periphery as its switch closes | corner supply | 0.45 (ss_cold) to 2.56 (ff_hot) | mA | CI, wakeup, every corner | extracted tile |
 
 The energy run (`signoff sim benches/characterize.toml energy --corner tt`, deck `benches/energy.sp`) holds the macro and the output loads of the access bench. After a wake-up and two writes that set words 0 and 21, it runs eight idle cycles, eight writes and eight reads at 25 MHz. Every write inverts all four bits of its word, and the reads alternate between the two words, which hold complementary data, so all four `q` change on every read. `sacram_tools/energy.py` integrates the current of the `vdd` source over the whole cycles of each window, by the trapezoid rule on the simulated points, and multiplies by `vdd`. The read and write energies are the cycle energies less that of an idle cycle, which holds the clock buffers and the leakage. They include the charge of the 20 fF on each `q`, but not the load gates, which run from a bench supply of their own. The run read all 36 checked bits right.
 
@@ -146,24 +146,26 @@ Every figure in this table is from the CI run.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | sf_cold | fs_hot | Unit | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Read access, `clk` 50% to last `q` within 10% | 1.0 V, 20 fF and one gate on each `q` | 8.88 | 11.79 | 7.33 | 8.91 | 10.65 | ns | extracted tile |
-| Bitline split when `sae` rises | 1.0 V | 568.2 | 536.4 | 599.1 | 754.2 | 429.2 | mV | extracted tile |
+| Read access, `clk` 50% to last `q` within 10% | 1.0 V, 20 fF and one gate on each `q` | 9.38 | 13.42 | 7.48 | 10.98 | 10.99 | ns | extracted tile |
+| Bitline split when `sae` rises | 1.0 V | 568.0 | 542.1 | 598.9 | 752.5 | 429.5 | mV | extracted tile |
 | Hold SNM, mean (sigma) | `vret` = 0.7 V | 222.9 (3.7) | 202.6 (3.8) | 244.0 (3.7) | 155.3 (3.7) | 291.6 (3.1) | mV | schematic cell |
 | Write margin, mean (sigma) | 1.0 V | 333.2 (12.8) | 245.0 (13.8) | 434.1 (13.4) | 425.4 (13.6) | 204.6 (14.8) | mV | extracted tile |
 | Half-select droop, largest of 200 seeds | corner supply | | | | 18.0 | | mV | schematic row |
 | Checkerboard errors | corner supply | 0 | 0 | 0 | 0 | 0 | bits of 288 | extracted tile |
 | Extra `q` transitions in the access run and the checkerboard | | 0 | 0 | 0 | 0 | 0 | | extracted tile |
-| Supply current, reads and writes alternating at 10 MHz | 1.1 V | 17.45 | | | | | uA | extracted tile |
-| Array retention current, into `vdda` through both switches | `vret` = 0.7 V | | | 0.001 | | | uA | extracted tile |
-| Wake-up, `pd` falling to first correct `q` | 25 MHz, `settle` = 0 | | 171.5 | | | | ns | extracted tile |
+| Supply current, reads and writes alternating at 10 MHz | 1.1 V | 18.28 | | | | | uA | extracted tile |
+| Array retention current, into `vdda` through both switches | `vret` = 0.7 V | | | 0.002 | | | uA | extracted tile |
+| Whole macro in retention, clock running at 25 MHz | `vret` = 0.7 V | | | 2.27 | | | uA | extracted tile |
+| Wake-up, `pd` falling to first correct `q` | 25 MHz, `settle` = 0 | 166.1 | 172.9 | 163.8 | 164.5 | 170.5 | ns | extracted tile |
+| Reads accepted after a wake-up that returned a wrong word | 25 MHz, 7 accepted reads | 0 | 0 | 0 | 0 | 0 | | extracted tile |
 | Sense-amplifier offset, mean (sigma) of 100 seeds | | -0.21 (7.67) | | | | | mV | extracted tile |
-| Model access time against the transistors | 1.0 V | | | 3.2 | | | % | model against the access deck, extracted tile |
+| Model access time against the transistors | 1.0 V | 5.04 | 4.62 | 5.21 | 5.83 | 5.17 | % | model against the access deck, extracted tile |
 
-Half-select droop is printed at its worst corner only (sf_cold, seed 121; 7.0 mV at the least). The supply current rose from 14.0 uA in the first landing to 17.2 uA, with the wire loads of the drawn pitch and the dummy read row on `rrwl`. The model's error is printed at its worst corner (2.6 to 3.2% over the five).
+Half-select droop is printed at its worst corner only (sf_cold, seed 121; 7.0 mV at the least). The supply current rose from 14.0 uA in the first landing to 17.2 uA, with the wire loads of the drawn pitch and the dummy read row on `rrwl`. The model's error rose from 2.6 to 3.2% in the previous landing to 4.6 to 5.8%, with the slower `q` latches.
 
-The supply current rose from 17.2 uA in the CI run of commit 6183a9a to 17.45 uA in this one, with the control changes for 0.9 V between them.
+The supply current rose from 17.2 uA in the CI run of commit 6183a9a to 17.45 uA in that of commit 4fa4db2, with the control changes for 0.9 V, and to 18.28 uA in this one, with the periphery switch, the hold clamps and the wider `q` pull-ups.
 
-The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal. It read 61 of 288 bits wrong there in the previous CI run (commit 6183a9a), because writes were lost. Two changes in the control fixed it: the write delay line now ends its clear two stages after the flip-flop drops, and `ready` reaches the accept decode through a low-threshold buffer. With them the CI run read 0 of 288 bits wrong at 0.9 V, ss_cold, with no extra `q` transitions. No other bench runs at 0.9 V, so 0.9 V is still not a supported supply.
+The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal. It read 61 of 288 bits wrong there in the previous CI run (commit 6183a9a), because writes were lost. Two changes in the control fixed it: the write delay line now ends its clear two stages after the flip-flop drops, and `ready` reaches the accept decode through a low-threshold buffer. With them the CI run of commit 4fa4db2 read 0 of 288 bits wrong at 0.9 V, ss_cold. With the routed sequencer the checkerboard needs 16 cycles from reset to its first write there, and this CI run read 0 of 288 wrong with no extra `q` transitions. No other bench runs at 0.9 V, so 0.9 V is still not a supported supply.
 
 The sense amplifier's offset is taken on the extracted tile. Its sigma over the 100 seeds at tt is 7.67 mV, under the 10 mV stretch row, against 8.1 mV on the schematic in the first landing. With no mismatch the drawn common-centroid pair, a cross-quad of two ABBA islands in an amplifier drawn as two mirror images, gives -0.07 mV at tt, where the first drawing gave 44.5 mV.
 
