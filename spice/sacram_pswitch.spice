@@ -13,8 +13,9 @@ xswitchb vddp gate vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=2
 xdis vddp gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see above
 
 * SWITCH DRIVER
-* A minimum pull-down lets the switch gate fall over about 15 ns at ss_cold, which keeps the rush
-* into the periphery's capacitance well under 1 mA. The rail is still up long before run rises.
+* A minimum pull-down lets the switch gate fall over about 15 ns at ss_cold, which holds the rush
+* into the periphery's capacitance to 0.45 mA there and 2.6 mA at ff_hot. The rail is still up long
+* before run rises.
 xgn gate arr_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turn-on edge
 xgp gate arr_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 300 fF switch gate in about 2 ns
 

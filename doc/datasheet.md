@@ -85,7 +85,7 @@ Setup is the latest change of an input before the rising edge of `clk` at which 
 
 Each case is a fixed bisection. The two ends are run first and must pass and fail, and nine steps follow. The ends are 3 ns before and 1 ns after the edge for the control (7.8 ps resolution) and 18 ns before and 1 ns after it for `pd` (37 ps). `sacram_tools/setup_hold.py` replays every search from the run's log and prints the worst case of each pin, which is the figure in the table. The four row-address registers (`a[5:2]`) are identical and take one case each (setup and hold, each with 1 and with 0 sampled), and so do the four data registers, so all eight cases share each run. The column-select registers (`a[1:0]`) are the same circuit and were not searched. `cen` and `wen` share the request gates, so their eight cases run one after another, each with the other pin held at the level that makes the case an access or a deselect.
 
-The `a`, `d`, `cen` and `wen` searches run on the control with its loads (`benches/setup_hold.sp`): the control, the row decoder, four write drivers, sixteen sense amplifiers on held bitlines, the replica stand-in and the wordline, column and bitline loads of the periphery bench. This measures the same registers as the whole macro, whose remaining parts hang off the register outputs and do not reach back to the inputs. The `pd` searches (`benches/setup_hold_pd.sp`) run four copies of the synthesized sequencer in the kit's transistor netlists, each with 10 fF on its outputs. Both decks are schematics and are written by `scripts/gen_setup_hold.py`.
+The `a`, `d`, `cen` and `wen` searches run on the control with its loads (`benches/setup_hold.sp`): the control, the row decoder, four write drivers, sixteen sense amplifiers on held bitlines, the replica stand-in and the wordline, column and bitline loads of the periphery bench. This measures the same registers as the whole macro, whose remaining parts hang off the register outputs and do not reach back to the inputs. The `pd` searches (`benches/setup_hold_pd.sp`) run four copies of the routed sequencer in the kit's transistor netlists, each with 10 fF on its outputs. Both decks are schematics and are written by `scripts/gen_setup_hold.py`.
 
 Hold is longest at fs_hot and ss_cold, the two corners with slow NMOS at 1.0 V, and not at ff_hot. The master latch of each register closes only when the clock buffer's first stage has pulled `ck_n` low through its NMOS device, so the hold follows that delay. The setup of `wen` is the longest of all (2.15 ns at ss_cold), because `wen` passes an inverter, a NAND gate with `ready` and a NOR gate with `cen` before the write flip-flop. Every bench of the project moves the inputs at the falling edge of `clk`, half a period ahead, which meets each of these figures with a wide margin.
 

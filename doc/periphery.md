@@ -16,7 +16,7 @@ While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no ac
 
 ## Switched supply and hold
 
-`sacram_pswitch` connects `vddp` to `vdd` through two 100 um pfet_01v8 fingers while `arr_on` is 1, and pulls it to 0 V through a small nfet while `arr_on` is 0. A minimum pull-down drives the switch gate, so the rail comes up over about 20 ns at ss_cold and the rush into the periphery stays near 0.45 mA. `hold`, the inverse of the sequencer's `run`, clamps every `rwl`, `wwl`, `rrwl` and `cws` to `vss`, holds the read and write flip-flops' outputs low, and clamps the set and reset inputs of the `q` latches. It stays high through WAKE, so the periphery powers up with no access running, and falls one registered cycle after the switch has closed.
+`sacram_pswitch` connects `vddp` to `vdd` through two 100 um pfet_01v8 fingers while `arr_on` is 1, and pulls it to 0 V through a small nfet while `arr_on` is 0. A minimum pull-down drives the switch gate, so the rail comes up over about 20 ns at ss_cold, and the rush into the periphery peaks at 0.45 mA there and 2.56 mA at ff_hot (the wake-up bench prints it at every corner). `hold`, the inverse of the sequencer's `run`, clamps every `rwl`, `wwl`, `rrwl` and `cws` to `vss`, holds the read and write flip-flops' outputs low, and clamps the set and reset inputs of the `q` latches. It stays high through WAKE, so the periphery powers up with no access running, and falls one registered cycle after the switch has closed.
 
 The `q` latches and drivers stay on `vdd`, because `q` must keep the last word read across retention. Their pull-ups are regular pfet_01v8 at 0.15 um, twice the width of the lvt devices that they replaced: an off pfet_01v8_lvt leaks about 100 nA/um at ff_hot, and the lvt latches drew 2.4 uA in retention. The regular devices cost about 2 ns of access at 1.0 V with slow PMOS (doc/failures.md).
 
