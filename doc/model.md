@@ -47,6 +47,8 @@ The measured column comes within 3% of the replica at every corner (0.99 to 1.03
 
 The CI run on a clean clone of commit 4fa4db2, which holds the control changes for 0.9 V, gave the same model figures within 5 ps at every corner, and errors of 2.82 (tt), 2.60 (ss_cold), 3.23 (ff_hot), 2.89 (sf_cold) and 2.59% (fs_hot). The transistor access times did not move.
 
+The CI run of commit 49b89bc, with the switched periphery and the regular-threshold `q` latches and drivers, gave errors of 5.04 (tt), 4.62 (ss_cold), 5.21 (ff_hot), 5.83 (sf_cold) and 5.17% (fs_hot), against transistor access times of 9.38, 13.42, 7.48, 10.98 and 10.99 ns. The model still takes its output stage from its own sense deck, which holds the new latches, but its stage decks run the periphery from `vdd` with no switch, and it now reads 0.39 to 0.64 ns low at every corner; the switch's drop is one likely part of that, not traced. The table above is from the earlier runs and was not redone.
+
 `split` is the model's split when the replica trips. The read-margin bench measures the split when `sae` rises, after the six gates that follow the replica, and found 429.2 to 754.2 mV in that CI run.
 
 The planted fault `replica_load_on_vss` (README, Sign-off) puts the replica's dummy sense input on vss. On a patched copy of commit dd375ca, before the model took its bitline from the tile, the model bench at tt read `C_rep` 40.3 fF against 34.3, `t_replica` 0.182 ns against 0.155 and a model access time of 8.686 ns against 8.639, with the transistors at 8.940 ns against 8.884. The supply current row catches the fault (163.5 uA in the CI run).
