@@ -60,11 +60,11 @@ characterize: $(addprefix characterize-,$(CHARACTERIZE))
 characterize-%: all
 	$(SIGNOFF) sim benches/characterize.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --out build/characterize/$*
 
-# Every configuration, then what is still open. The job count comes from the memory available
-# (scripts/jobs.sh) unless JOBS is given.
+# Every configuration, then what is still open. The job count comes from the memory available and
+# the cores (scripts/jobs.sh) unless JOBS is given.
 check: all test
 	@jobs=$${JOBS:-$$(bash scripts/jobs.sh)} || exit 1; \
-	echo "== $$jobs runs at once: $$(awk '/^MemAvailable:/ {printf "%.1f", $$2 * 1.024e-6}' /proc/meminfo) GB available, 3.5 GB a whole-macro run and one run spare"; \
+	echo "== $$jobs runs at once: $$(awk '/^MemAvailable:/ {printf "%.1f", $$2 * 1.024e-6}' /proc/meminfo) GB available, $$(nproc) cores, 3.5 GB a whole-macro run and one run spare"; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$config -j $$jobs"; \
 	  $(SIGNOFF) run $$config -j $$jobs || exit 1; \
