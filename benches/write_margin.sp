@@ -28,10 +28,16 @@ rwblb1 wblb1 vdd 100k
 cset0 set0 vss 5f
 creset0 reset0 vss 5f
 
+* The flip level falls as the ramp gets faster, since the cell settles slowly near its trip point.
+* Writing 0 at tt, seed 1, it read 412 mV at 0.1 mV/ns, 346 mV at 1 mV/ns and 249 mV at 10 mV/ns,
+* so the ramps stay at 1 mV/ns. A DC sweep cannot stand in for them, because under signoff's
+* HSPICE compatibility every sweep point is solved afresh and the cell does not keep its state.
+* The 10 ns step limit and bypass moved the means of 200 seeds at tt by less than 1 mV.
+.option klu bypass=1
 .control
 set num_threads=1
 save v(xtile.xcell_r0c0_q) v(xtile.xcell_r0c0_qb) v(wbl0) v(wblb0)
-tran 0.5n 2100n 0 2n
+tran 0.5n 2100n 0 10n
 let state = v(xtile.xcell_r0c0_q) - v(xtile.xcell_r0c0_qb)
 meas tran flip0 find v(wbl0) when state=0 fall=1 td=30n
 meas tran flip1 find v(wblb0) when state=0 rise=1 td=1100n
