@@ -1,7 +1,5 @@
 sense_offset: input split at which the tile's sense amplifier changes its decision
 
-.param split = 0
-
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -10,12 +8,18 @@ vss vss 0 0
 xtile vss vss vss vss vss vss vss vss vss vss vdd vdd sae0 rbl1 rbl0 rblb1 rblb0 wbl1 wbl0 wblb1 wblb0 set0 reset0 vdd vdd vss sacram_tile
 
 * INPUTS
-* The pair sits 50 mV under vdd, where a read leaves the bitlines.
-vrbl0 rbl0_drive 0 {vdd - 0.05 + split / 2}
+* The pair sits 50 mV under vdd, where a read leaves the bitlines. Each half of the split is a
+* source in series with the common level, so that alter sets it without a reset of the netlist.
+vcommon common 0 {vdd - 0.05}
+vhalf_p rbl0_drive common 0
 rrbl0 rbl0_drive rbl0 1k
-vrblb0 rblb0_drive 0 {vdd - 0.05 - split / 2}
+vhalf_n common rblb0_drive 0
 rrblb0 rblb0_drive rblb0 1k
-vsae0 sae0_drive 0 pwl(0 0 2n 0 2.15n {vdd})
+
+* SENSE ENABLE
+* The operating point is already the precharged state, so sae rises at 0.2 ns. The decision is still
+* read 3 ns after the edge, because within 0.5 mV of its offset the amplifier takes about 3 ns to resolve.
+vsae0 sae0_drive 0 pwl(0 0 0.2n 0 0.35n {vdd})
 rsae0 sae0_drive sae0 200
 
 * REST OF THE COLUMNS
@@ -33,16 +37,18 @@ set num_threads=1
 save v(set0) v(reset0) v(vdd)
 
 * BISECTION OVER +-100 MV
-* Bounds are kept as shell variables, since vectors stay in the plot of their run.
+* Eight steps leave a 0.78 mV interval, a tenth of the offset sigma. Against a 10 ps step, 20 ps
+* moved no offset of 20 seeds by more than 0.05 mV.
 set low = -0.1
 set high = 0.1
 let step = 0
-while step < 12
+while step < 8
   let middle = ($low + $high) / 2
+  let half = middle / 2
+  alter vhalf_p dc = half
+  alter vhalf_n dc = half
   set middle = $&middle
-  alterparam split = $middle
-  reset
-  tran 10p 5n
+  tran 20p 3.2n
   let decision = (v(set0)[length(v(set0)) - 1] - v(reset0)[length(v(reset0)) - 1]) / v(vdd)[length(v(vdd)) - 1]
   if decision > 0
     set high = $middle
@@ -55,14 +61,14 @@ let offset = ($low + $high) / 2 * 1000
 set offset = $&offset
 
 * ENDS OF THE RANGE
-alterparam split = 0.1
-reset
-tran 10p 5n
+alter vhalf_p dc = 0.05
+alter vhalf_n dc = 0.05
+tran 20p 3.2n
 let decision = (v(set0)[length(v(set0)) - 1] - v(reset0)[length(v(reset0)) - 1]) / v(vdd)[length(v(vdd)) - 1]
 set top = $&decision
-alterparam split = -0.1
-reset
-tran 10p 5n
+alter vhalf_p dc = -0.05
+alter vhalf_n dc = -0.05
+tran 20p 3.2n
 let decision = (v(set0)[length(v(set0)) - 1] - v(reset0)[length(v(reset0)) - 1]) / v(vdd)[length(v(vdd)) - 1]
 set bottom = $&decision
 
