@@ -16,11 +16,13 @@ rforce_qb force_qb xdut.qb 1e15
 set num_threads=1
 save v(xdut.q) v(xdut.qb)
 
+* Under signoff's HSPICE compatibility each sweep point is a full operating point, about 18
+* iterations, so the step is 5 mV. Against 2 mV it lowered the mean SNM of 200 seeds at tt by 0.3 mV.
 alter rforce_q 1
-dc vforce_q 0 0.7 0.002
+dc vforce_q 0 0.7 0.005
 alter rforce_q 1e15
 alter rforce_qb 1
-dc vforce_qb 0 0.7 0.002
+dc vforce_qb 0 0.7 0.005
 
 wrdata butterfly.txt dc1.v(xdut.q) dc1.v(xdut.qb) dc2.v(xdut.q) dc2.v(xdut.qb)
 .endc
