@@ -138,9 +138,12 @@ vd3 d3 0 0
 
 * Bypass left the nominal tt droop within 0.01 mV
 .option klu bypass=1
+* The run stops at 20 ns, since nothing after the droop window is measured. The window closed by
+* 18.3 ns at tt and 18.8 ns at ss_cold.
+* droop.py fails a run that ends before its window closes.
 .control
 set num_threads=1
-tran 0.02n 24n 0 0.1n
+tran 0.02n 20n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata cells.txt v(wwl0) v(xcell_0.q) v(xcell_1.q) v(xcell_2.q) v(xcell_3.q) v(xcell_4.q) v(xcell_5.q) v(xcell_6.q) v(xcell_7.q) v(xcell_8.q) v(xcell_9.q) v(xcell_10.q) v(xcell_11.q) v(xcell_12.q) v(xcell_13.q) v(xcell_14.q) v(xcell_15.q)

@@ -21,7 +21,10 @@ def write_window(waves, wordline, settle_ns):
     falls = waves.crossings(wordline, level, False)
     if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
         raise WaveError(f"{wordline} must make exactly one pulse, found {len(rises)} rises and {len(falls)} falls")
-    return rises[0], falls[0] + settle_ns * 1e-9
+    stop = falls[0] + settle_ns * 1e-9
+    if stop > waves.time[-1]:
+        raise WaveError(f"the run ends at {waves.time[-1] * 1e9:.2f} ns, before the window closes at {stop * 1e9:.2f} ns")
+    return rises[0], stop
 
 
 def droop(waves, node, start, stop):

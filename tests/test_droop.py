@@ -7,11 +7,11 @@ TIMES = [0, 10e-9, 11e-9, 12e-9, 15e-9, 16e-9, 30e-9]
 WORDLINE = [0, 0, 1.2, 1.2, 1.2, 0, 0]
 
 
-def table(tmp_path, dips, written_end=0.0, wordline=WORDLINE):
+def table(tmp_path, dips, written_end=0.0, wordline=WORDLINE, times=TIMES):
     """Every half-selected q at 1.2 V, dipping by dips[column] at 12 ns."""
     names = ["time", "v(wwl0)"] + [f"v(xcell_{c}.q)" for c in range(16)]
     rows = []
-    for index, time in enumerate(TIMES):
+    for index, time in enumerate(times):
         row = [time, wordline[index]]
         for column in range(16):
             if column in droop.WRITTEN:
@@ -41,3 +41,10 @@ def test_unwritten_word_fails(tmp_path):
 def test_missing_wordline_pulse_fails(tmp_path):
     with pytest.raises(WaveError):
         droop.half_select_droop(table(tmp_path, {}, wordline=[0] * len(TIMES)))
+
+
+def test_run_ending_inside_the_window_fails(tmp_path):
+    # The wordline falls through 10% at 15.9 ns, so the window closes at 17.9 ns
+    with pytest.raises(WaveError):
+        droop.half_select_droop(table(tmp_path, {5: 0.02}, times=TIMES[:-1] + [17.8e-9]))
+    assert droop.half_select_droop(table(tmp_path, {5: 0.02}, times=TIMES[:-1] + [18e-9])) == pytest.approx(0.02)
