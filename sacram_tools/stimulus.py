@@ -175,7 +175,6 @@ def pattern():
     for row in inverse_rows:
         for select in range(4):
             sequence.read(row * 4 + select, checkerboard(row, select) ^ 0b1111, tag="inverse")
-    sequence.idle()
     return sequence
 
 
@@ -184,14 +183,14 @@ ACCESS_ORDER = [0, 4, 8, 12, 0]
 
 
 def access():
-    # A fine time step, so the q edges that set the access time are resolved and not interpolated
+    # A fine time step, so the q edges that set the access time are resolved and not interpolated.
+    # The words are preloaded, since every cycle at this step costs as much as a read and the
+    # writes carry no figure.
     sequence = Sequence("access", step_ns=0.1, max_step_ns=0.2)
+    preload(sequence, ACCESS_WORDS)
     wake(sequence, cycles=SHORT_WAKE)
-    for address, data in ACCESS_WORDS.items():
-        sequence.write(address, data)
     for address in ACCESS_ORDER:
         sequence.read(address, ACCESS_WORDS[address], tag="access")
-    sequence.idle()
     return sequence
 
 
@@ -210,7 +209,6 @@ def address_test():
         sequence.write(address, address_data(address))
     for address in range(WORDS):
         sequence.read(address, address_data(address), tag="address")
-    sequence.idle()
     return sequence
 
 
@@ -273,6 +271,16 @@ def cell_node(row, column, node):
     if row < TILE_ROWS and column < TILE_COLUMNS:
         return f"xdut.xcore.xtile.xcell_r{row}c{column}_{node}"
     return f"xdut.xcore.xcell_{row}_{column}.{node}"
+
+
+def preload(sequence, words):
+    """Sets the cells of these words by initial conditions, at the level that reset leaves on the array."""
+    for address, data in words.items():
+        row, select = address >> 2, address & 3
+        for bit in range(BITS):
+            value = (data >> bit) & 1
+            q, qb = cell_node(row, 4 * bit + select, "q"), cell_node(row, 4 * bit + select, "qb")
+            sequence.ic.append(f".ic v({q})={{{value}*vret}} v({qb})={{{1 - value}*vret}}")
 
 
 RETENTION_SETTLE = 42       # cycles from pd to the first window, while the supplies settle

@@ -155,3 +155,11 @@ The same bench then read 0 of 254 wrong at all five corners at 1.0 V. A trial wi
 ## Checkerboard at 0.9 V, ss_cold with the routed sequencer
 
 With the routed sequencer and the switched periphery, the checkerboard at 0.9 V ss_cold (`signoff sim signoff/sacram.toml pattern --corner ss_cold --at vdd=0.9`, commit ab65e02) read 13 of 288 bits wrong, all in the reads of words 0 to 5, the first six writes. The reads showed the cells' starting data, so those writes had been presented before `ready` rose and were ignored, as the pins allow. The sequencer alone at 0.9 V ss_cold (`seq_spice`, same commit) did not wake at all with its inputs driven through kit buffers (162 of 254 edges wrong), so at 0.9 V the kit cells are beyond what this bench can drive. 0.9 V is below the supply range, and the row is a stretch row. The checkerboard now waits 16 cycles after reset instead of ten before its first write, and the same run then read 0 of 288 wrong with no extra `q` transitions (commit ab65e02 with that stimulus).
+
+## Routed sequencer with a coarse time step
+
+To cut the cost of the sequencer's transistor bench its step limit was raised from 0.2 to 2 ns. The run at tt was then 3.5 times cheaper with no wrong edge, but at 1.0 V sf_cold it got 4 of 254 edges wrong (`signoff sim signoff/sacram.toml seq_spice`, the stimulus of commit 0e81fa0 with a 2 ns limit). The same deck with a 1 ns or 0.5 ns limit read 0 wrong, as the 0.2 ns one did. The sequencer at sf_cold and 1.0 V sits close to its edge, which the review's A2 shows 50 mV lower, so the bench keeps a 0.5 ns limit until that is mended.
+
+## Solver settings that move the access time
+
+While the cost of each whole-macro cycle was being cut, the access deck at tt and 1.0 V was run with other solver settings, each once on the same netlist (the stimulus of commit c10ae91 with its four writes). With the 0.2 ns step limit it read 9.384 ns. With a 2 ns limit it read 9.724 ns, and with 1 ns and 0.5 ns 9.727 and 9.700 ns, so the figure still moves below 0.5 ns. Loosening the tolerances moved it much further: `reltol=2e-3` gave 10.93 ns, `trtol=14` 11.14 ns and `reltol=5e-3` 11.57 ns, and `reltol=5e-3` with a 5 ns limit read a wrong bit. Sources written as B-source tables, which set no breakpoints, cut the time points by a factor of three and read wrong bits, since the steps passed over the 0.15 ns edges. `method=gear` took more points than trapezoidal integration. So every whole-macro bench keeps ngspice's default tolerances, the access and model decks keep the 0.2 ns limit, and the cost was cut by the stimulus instead.
