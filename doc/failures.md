@@ -158,7 +158,7 @@ With the routed sequencer and the switched periphery, the checkerboard at 0.9 V 
 
 ## Routed sequencer with a coarse time step
 
-To cut the cost of the sequencer's transistor bench its step limit was raised from 0.2 to 2 ns. The run at tt was then 3.5 times cheaper with no wrong edge, but at 1.0 V sf_cold it got 4 of 254 edges wrong (`signoff sim signoff/sacram.toml seq_spice`, the stimulus of commit 0e81fa0 with a 2 ns limit). The same deck with a 1 ns or 0.5 ns limit read 0 wrong, as the 0.2 ns one did. The sequencer at sf_cold and 1.0 V sits close to its edge, which the review's A2 shows 50 mV lower, so the bench keeps a 0.5 ns limit until that is mended.
+To cut the cost of the sequencer's transistor bench its step limit was raised from 0.2 to 2 ns. The run at tt was then 3.5 times cheaper with no wrong edge, but at 1.0 V sf_cold it got 4 of 254 edges wrong (`signoff sim signoff/sacram.toml seq_spice`, the stimulus of commit 38b4318 with a 2 ns limit). The same deck with a 1 ns or 0.5 ns limit read 0 wrong, as the 0.2 ns one did. The sequencer at sf_cold and 1.0 V sits close to its edge, which the review's A2 shows 50 mV lower, so the bench keeps a 0.5 ns limit until that is mended.
 
 ## Solver settings that move the access time
 
