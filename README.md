@@ -109,7 +109,7 @@ make margins                          # margin runs for the failure model; an ho
 make -j2 characterize                 # the datasheet's setup, hold, energy and cycle runs, not in CI
 ```
 
-The test command is `make check`. It builds the synthesized sequencer, runs the sequencer through the stock OpenROAD flow (`build/seq_flow/`, about a minute on two threads) and converts the routed netlist to the kit's transistor cells (`build/sacram_seq.spice`, by `scripts/seq_spice_netlist.sh`), types the netlists, draws the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The number of runs at once comes from the memory available when the check starts (`scripts/jobs.sh`: 3.5 GB a whole-macro run, one run's room kept free, at most seven), and `make check` prints it; `make check JOBS=N` sets it by hand.
+The test command is `make check`. It builds the synthesized sequencer, runs the sequencer through the stock OpenROAD flow (`build/seq_flow/`, about a minute on two threads) and converts the routed netlist to the kit's transistor cells (`build/sacram_seq.spice`, by `scripts/seq_spice_netlist.sh`), types the netlists, draws the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The number of runs at once is the smaller of what the memory allows when the check starts and the cores that the process may use (`scripts/jobs.sh`: 3.5 GB a whole-macro run, one run's room kept free, a cgroup memory limit where one is set, `nproc` for the cores, at most seven). `make check` prints the memory, the cores and the choice, and `make check JOBS=N` sets it by hand.
 
 CI was proved on a fresh Python environment with an empty HOME. From the project's root, with `../shared` beside it:
 
