@@ -26,7 +26,6 @@ FIELDS = {
 }
 RUSAGE = re.compile(r"^(%s)\s*=\s*(\S+)" % "|".join(re.escape(key) for key in FIELDS))
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\)\s*=\s*(\S+)")
-TIME = re.compile(r"^\s*(User|System) time \(seconds\):\s*(\S+)")
 
 
 class ProfileError(RuntimeError):
@@ -103,45 +102,33 @@ def read_rusage(log):
     return figures
 
 
-def read_cpu(path):
-    """User plus system seconds from a /usr/bin/time -v report."""
-    seconds = {}
-    with open(path) as handle:
-        for line in handle:
-            match = TIME.match(line)
-            if match:
-                seconds[match.group(1)] = float(match.group(2))
-    if set(seconds) != {"User", "System"}:
-        raise ProfileError(f"{path}: no user and system time")
-    return seconds["User"] + seconds["System"]
-
-
 def find_log(folder, bench):
-    """The ngspice log of a bench's transient run inside a signoff sim folder."""
+    """The ngspice log of a bench's run at tt inside a signoff sim folder (tt_vdd_1.0 where a row sets 1.0 V)."""
     wanted = "access.log" if bench == "model" else "run.log"
-    found = []
+    found = {}
     for parent, _, files in os.walk(folder):
         if wanted in files:
-            found.append(os.path.join(parent, wanted))
-    if len(found) != 1:
-        raise ProfileError(f"{folder}: expected one {wanted}, found {len(found)}")
-    return found[0]
+            found[os.path.basename(parent)] = os.path.join(parent, wanted)
+    for name in ("tt", "tt_vdd_1.0"):
+        if name in found:
+            return found[name]
+    raise ProfileError(f"{folder}: no {wanted} of a run at tt, found {', '.join(sorted(found)) or 'none'}")
 
 
 def table(folder):
-    """One row a bench: CPU of its signoff sim from logs/BENCH.time, the rest from ngspice's rusage."""
-    rows = ["| Bench | CPU s | ngspice s | Time points accepted | rejected | Newton iterations "
-            "| iterations a point | equations | load s | factor s | solve s | expansion s |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    """One row a bench, from ngspice's rusage of its run at tt. ngspice's own times are wall times."""
+    rows = ["| Bench | ngspice s | time points accepted | rejected | Newton iterations | iterations a point "
+            "| load s | load ms an iteration | factor s | solve s | expansion s |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for bench in BENCHES:
         runs = os.path.join(folder, "runs", bench)
         if not os.path.isdir(runs):
             raise ProfileError(f"no run folder {runs}")
         f = read_rusage(find_log(runs, bench))
-        cpu = read_cpu(os.path.join(folder, "logs", f"{bench}.time"))
-        rows.append(f"| {bench} | {cpu:.0f} | {f['elapsed_s']:.0f} | {f['accepted']:.0f} | {f['rejected']:.0f} "
-                    f"| {f['iterations']:.0f} | {f['iterations'] / f['points']:.2f} | {f['equations']:.0f} "
-                    f"| {f['load_s']:.0f} | {f['factor_s']:.0f} | {f['solve_s']:.0f} | {f['expand_s']:.1f} |")
+        rows.append(f"| {bench} | {f['elapsed_s']:.0f} | {f['accepted']:.0f} | {f['rejected']:.0f} "
+                    f"| {f['iterations']:.0f} | {f['iterations'] / f['points']:.2f} | {f['load_s']:.0f} "
+                    f"| {1000 * f['load_s'] / f['iterations']:.1f} | {f['factor_s']:.0f} | {f['solve_s']:.0f} "
+                    f"| {f['expand_s']:.1f} |")
     return "\n".join(rows)
 
 
