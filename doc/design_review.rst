@@ -9,7 +9,8 @@ amplifier alone, added P1 to P4. With every row of the specification met, a revi
 and a review of the plan's answer to them added S1 to S5. The rows of those two reviews that concern the
 sequencer, the first read after a wake-up, the periphery in retention and CI are below; the others (R4,
 R7 to R13, S3, S4) concern the drawn core and the verification, and are not yet handled. Where our own
-simulations contradicted a premise of a finding, the table says so.
+simulations contradicted a premise of a finding, the table says so. The review of the always-on landing
+and of the plan's answer to it has a table of its own at the end.
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +223,9 @@ simulations contradicted a premise of a finding, the table says so.
      - Seven whole-macro runs of 3.03 GiB left 1.9 GB free, so any other process or a smaller machine
        would kill a run.
      - Fixed. ``make check`` takes the job count from the memory available (``scripts/jobs.sh``: 3.5 GB
-       a run and one run spare, at most seven) and prints it.
-     - The count printed in every CI run.
+       a run and one run spare, at most seven), and no more than the cores that it may use, and prints
+       the memory, the cores and the count.
+     - The count printed in every CI run; ``tests/test_jobs.py``.
    * - R14
      - serious
      - In retention at ff_hot the array took 1.0 nA, but the whole macro took 56.2 uA from ``vdd`` with
@@ -262,3 +264,55 @@ simulations contradicted a premise of a finding, the table says so.
        periphery is off. The datasheet's Operation and Timing sections and the ``pd`` search's criterion
        (outputs after the edge that follows the ``pd`` flip-flop) follow the new behaviour.
      - ``make characterize`` (``setup_hold_pd``); not in CI.
+
+Review of the always-on landing
+-------------------------------
+
+A reviewer read the landed sequencer, power switch, control and wake-up bench, and the CI's cost, and a
+second reviewer then read the plan's answer. Their ids are their own, so B3 and B4 below are not the
+first review's. The rows on the pins in retention, the sequencer's supply margin and the wake-up
+stimulus (A1 to A3, B1, B2 and B5) are not yet handled. The rows on CI are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - A4
+     - serious
+     - CI took 64.7 minutes on eight cores and about 5.3 CPU-hours, so a machine of the same kind with
+       two cores would need more than 2.6 hours against the landing's 120 minutes. ``scripts/jobs.sh``
+       set the job count from memory alone.
+     - Partly fixed. The job count is the smaller of what memory allows and the cores. Every
+       whole-macro bench was profiled at tt, and each bench got the shortest run that still shows its
+       row: the sample benches with fewer points, the sequencer bench at a 0.5 ns step limit instead
+       of 0.2 ns, and the access and model decks with their words preloaded, each shown on a paired
+       run. The profile showed that a clocked cycle of the whole macro costs about 5.6 s of CPU,
+       set by the kit's models and by the time step that the figures need, and every solver setting
+       that cut it moved the access time or read a wrong bit. CI on two cores is still over
+       100 minutes, and stands in ``signoff/pending``.
+     - ``tests/test_jobs.py``; the paired runs and the two-core CI run in README, Cost.
+   * - B3
+     - minor
+     - ``scripts/jobs.sh`` keeps a whole run's memory spare, so a two-core machine with little memory
+       would run one job or none.
+     - Fixed. The script also reads a cgroup memory limit where one is set, and takes the smaller of
+       the memory's count and the cores. Every machine of this kind has at least 24 GiB, so two jobs
+       fit there.
+     - ``tests/test_jobs.py`` (2 cores and 24 GB give 2, 8 cores and 10 GB give 1, a cgroup limit of
+       8 GiB gives 1, a missing or garbled meminfo fails, one core under ``taskset`` gives 1).
+   * - B4
+     - serious
+     - A target of 2.5 CPU-hours is below what the specification fixes: the checkerboard's 144
+       accesses at six runs and the address walk's 128 took 139 of the 320 CPU-minutes, and the
+       sample benches' 3,100 runs 83.
+     - Taken as the plan. The binding target is the wall time on two cores, and the cost of each
+       cycle was profiled (README, Cost). Each cycle takes 75 to 100 time points and about five
+       Newton iterations a point, and each iteration loads some 5,000 transistors in 11 to 12 ms.
+       Neither count could be cut without moving a figure, so the checkerboard and the address walk
+       cost what they did.
+     - The profile and the two-core CI run in README, Cost.
