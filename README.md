@@ -30,36 +30,37 @@ Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device mo
 
 ## Results
 
-Every figure below is from the CI run on a clean clone of commit 49b89bc in a fresh Python environment with an empty HOME (the recipe under Running; `signoff run -j 6`), unless a row names another run. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier). Both configurations ended in `SIGNOFF PASS`.
+Every figure below is from a CI run on a clean clone in a fresh Python environment with an empty HOME (the recipe under Running): commit 49b89bc on eight cores (`signoff run -j 6`), and commit 9044c0c on two cores (`taskset -c 0,1`, `signoff run -j 2`), unless a row names another run. Both ended both configurations in `SIGNOFF PASS`. Between them the sample benches, the sequencer bench and the access deck were made cheaper (Cost, below), so the figures of those benches moved a little. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier).
 
-| Row | Limit | Result | Worst corner | Source |
-|---|---|---|---|---|
-| Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | | pattern, extracted tile |
-| Address walk (`address_tt`) | 0 of 256 bits wrong | 0 | tt | address, extracted tile |
-| Read access at 1.0 V (`access_time`) | 20 ns | 13.42 ns (7.48 to 13.42) | ss_cold | access, extracted tile, 0.2 ns time step |
-| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 429.5 mV (429.5 to 752.5) | fs_hot | read_margin, extracted tile |
-| Extra `q` transitions (`q_transitions`, `q_transitions_pattern`, project) | 0 | 0 at all five corners | | access and pattern, extracted tile |
-| Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic cell |
-| Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 145.4 mV (204.6 mean, 14.8 sigma) | fs_hot | write_margin, extracted tile |
-| Write margin of the tile alone, nominal (`tile_write_margin`) | at least 100 mV | 212.3 mV | | write_margin in `signoff/sacram_tile.toml`, extracted tile |
-| Half-select droop, every seed (`half_select_droop`) | 50 mV | 18.0 mV | sf_cold | half_select, schematic row |
-| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.002 uA | ff_hot | retention, extracted tile |
-| Cells flipped by a power-down and wake-up (`retention_data`) | 0 | 0 of 256 | ff_hot | retention, extracted tile |
-| Whole macro in retention, clock running at 25 MHz (`standby_current`, project) | 5 uA | 2.27 uA (0.88 uA with the clock stopped, printed) | ff_hot | retention, extracted tile |
-| Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 172.9 ns | ss_cold | wakeup, extracted tile, routed sequencer |
-| Reads accepted after a wake-up that returned a wrong word (`wakeup_wrong_reads`, project) | 0 | 0 at all five corners, 7 accepted reads each | | wakeup, extracted tile |
-| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 18.28 uA | tt | supply, extracted tile |
-| Model against transistors, access at 1.0 V (`model_access`) | 15% | 4.6 to 5.8% | sf_cold | model against the access deck, extracted tile |
-| Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures, 0 unknown outputs | | seq_rtl, RTL in Icarus |
-| Sequencer codes that hang or step off the table (`seq_codes_synth`, `seq_codes_routed`, project) | 0 | 0 of 512 in both netlists | | gate-level run in Icarus |
-| Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`, and `seq_delay_cells`, project) | 0, 0, at least 0, at least 0, 0 | 0, 0, 26.44 ns, 0.20 ns, 0 | | seq_flow, routed netlist |
-| Routed sequencer in transistors at 1.0 V against the RTL (`seq_spice_outputs`, project) | 0 edges | 0 of 254 at all five corners | | seq_spice, routed netlist |
-| Tile DRC, LVS, extraction | 0 errors, match | 0 errors in both decks, match, 612.1 um2 | | `signoff/sacram_tile.toml` |
-| Sense-amplifier offset mean (`sense_offset_mean`, project) | within 5 mV | -0.21 mV | tt | sense_offset, extracted tile |
-| Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 7.67 mV | tt | sense_offset, extracted tile |
-| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 | ss_cold | pattern, extracted tile |
+| Row | Limit | 49b89bc | 9044c0c | Worst corner | Source |
+|---|---|---|---|---|---|
+| Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | 0 at all five corners | | pattern, extracted tile |
+| Address walk (`address_tt`) | 0 of 256 bits wrong | 0 | 0 | tt | address, extracted tile |
+| Read access at 1.0 V (`access_time`) | 20 ns | 13.42 ns (7.48 to 13.42) | 13.42 ns (7.48 to 13.42) | ss_cold | access, extracted tile, 0.2 ns time step |
+| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 429.5 mV (429.5 to 752.5) | 429.5 mV (429.5 to 752.5) | fs_hot | read_margin, extracted tile |
+| Extra `q` transitions (`q_transitions`, `q_transitions_pattern`, project) | 0 | 0 at all five corners | 0 at all five corners | | access and pattern, extracted tile |
+| Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic cell |
+| Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 145.4 mV (204.6 mean, 14.8 sigma) | 146.6 mV (204.9 mean, 14.6 sigma) | fs_hot | write_margin, extracted tile |
+| Write margin of the tile alone, nominal (`tile_write_margin`) | at least 100 mV | 212.3 mV | 212.2 mV (fs_hot; 212.2 to 440.7 over the five corners) | | write_margin in `signoff/sacram_tile.toml`, extracted tile |
+| Half-select droop, every seed (`half_select_droop`) | 50 mV | 18.0 mV | 18.0 mV | sf_cold | half_select, schematic row |
+| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.002 uA | 0.002 uA | ff_hot | retention, extracted tile |
+| Cells flipped by a power-down and wake-up (`retention_data`) | 0 | 0 of 256 | 0 of 256 | ff_hot | retention, extracted tile |
+| Whole macro in retention, clock running at 25 MHz (`standby_current`, project) | 5 uA | 2.27 uA (0.88 uA with the clock stopped, printed) | 2.27 uA (0.88 uA with the clock stopped) | ff_hot | retention, extracted tile |
+| Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 172.9 ns | 172.9 ns | ss_cold | wakeup, extracted tile, routed sequencer |
+| Reads accepted after a wake-up that returned a wrong word (`wakeup_wrong_reads`, project) | 0 | 0 at all five corners, 7 accepted reads each | the same | | wakeup, extracted tile |
+| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 18.28 uA | 18.28 uA | tt | supply, extracted tile |
+| Model against transistors, access at 1.0 V (`model_access`) | 15% | 4.6 to 5.8% | 4.6 to 5.8% | sf_cold | model against the access deck, extracted tile |
+| Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures, 0 unknown outputs | the same | | seq_rtl, RTL in Icarus |
+| Sequencer codes that hang or step off the table (`seq_codes_synth`, `seq_codes_routed`, project) | 0 | 0 of 512 in both netlists | the same | | gate-level run in Icarus |
+| Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`, and `seq_delay_cells`, project) | 0, 0, at least 0, at least 0, 0 | 0, 0, 26.44 ns, 0.20 ns, 0 | the same | | seq_flow, routed netlist |
+| Routed sequencer in transistors at 1.0 V against the RTL (`seq_spice_outputs`, project) | 0 edges | 0 of 254 at all five corners, 0.2 ns step | 0 of 254 at all five corners, 0.5 ns step | | seq_spice, routed netlist |
+| Tile DRC, LVS, extraction | 0 errors, match | 0 errors in both decks, match, 612.1 um2 | the same | | `signoff/sacram_tile.toml` |
+| Sense-amplifier offset mean (`sense_offset_mean`, project) | within 5 mV | -0.21 mV | -0.19 mV | tt | sense_offset, extracted tile |
+| Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 7.67 mV | 7.67 mV | tt | sense_offset, extracted tile |
+| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 | 0 of 288 | ss_cold | pattern, extracted tile |
+| CI on two cores (`ci_two_cores`, project, pending) | 100 minutes | not run (3,881 s on eight cores) | 150.5 minutes | | `.ci/run` under `taskset -c 0,1` |
 
-The wake-up run also prints the peak current into the periphery as its switch closes: 0.45 mA at ss_cold, 0.82 at fs_hot, 1.37 at sf_cold, 1.41 at tt and 2.56 mA at ff_hot. The access time at 1.0 V rose from 8.88 to 9.38 ns at tt and from 11.79 to 13.42 ns at ss_cold against the previous landing, because the `q` latches that stay on in retention now pull up through regular-threshold devices (doc/failures.md).
+The wake-up run also prints the peak current into the periphery as its switch closes: 0.45 mA at ss_cold, 0.82 at fs_hot, 1.37 at sf_cold, 1.41 at tt and 2.56 mA at ff_hot (both runs). The access time at 1.0 V rose from 8.88 to 9.38 ns at tt and from 11.79 to 13.42 ns at ss_cold against the previous landing, because the `q` latches that stay on in retention now pull up through regular-threshold devices (doc/failures.md).
 
 The sense-amplifier offset after extraction has a sigma of 7.67 mV and a mean of -0.21 mV over the 100 seeds at tt (1.1 V), against a sigma of 8.1 mV on the schematic in the first landing. At 1.0 V the same seeds gave 6.90 mV and -0.02 mV (`make margins`, doc/model.md). With no mismatch, the common-centroid pair (a cross-quad of two ABBA islands, the amplifier drawn as two mirror images) gives -0.07 mV at tt, against 44.5 mV on the first drawing and -3.3 mV on the first pitch-matched one (doc/failures.md).
 
@@ -121,36 +122,114 @@ git clone . /tmp/clean/sacram && cd /tmp/clean/sacram
 PATH=/tmp/fresh/bin:$PATH HOME=/tmp/emptyhome CI=true bash .ci/run
 ```
 
-On commit 49b89bc this installed pytest, numpy and matplotlib into the new environment, passed 208 unit tests, chose six runs at once, ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0 after 3,881 s.
+On commit 49b89bc this installed pytest, numpy and matplotlib into the new environment, passed 208 unit tests, chose six runs at once, ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0 after 3,881 s. On commit 9044c0c, limited to two cores with `taskset -c 0,1`, the same recipe passed 222 unit tests, chose two runs at once and ended both configurations in `SIGNOFF PASS` after 150.5 minutes, which is over the 100 minutes that a two-core machine allows (Cost, Two cores).
 
 Every whole-macro deck holds the routed netlist of the sequencer, the one that the flow times, with the clock tree that CTS builds taken out again (doc/failures.md). The synthesized netlist (`build/seq_synth/`) is only read by the gate-level run from every code.
 
 ## Cost
 
-Each whole-macro run is one ngspice process on one thread with about 5,000 devices and the extracted tile. During the CI run below the largest ngspice process held 3.23 GB (3,233,032 kB resident, sampled every 20 s from the process list), and with six runs going the machine had 4.7 GB available at the least. `make check` allows 3.5 GB a run and keeps one run's room free, so on this machine (24.6 GB available at the start) it chose six runs at once, and printed so.
+Each whole-macro run is one ngspice process on one thread with about 5,000 transistors and the extracted tile, and holds about 3.2 GB. `make check` allows 3.5 GB a run, keeps one run's room free and runs no more at once than the cores that it may use.
 
-| Bench | Runs | Wall minutes a run in the CI run | CPU minutes in all | minutes set |
+### Where a run spends its time
+
+We ran each whole-macro bench once at tt with ngspice's `rusage all` printed at its end, on the benches of commit c10ae91 (`python3 scripts/profile.py prepare` writes a copy of the configuration under `build/profile/` whose decks print it, `signoff sim build/profile/sacram.toml BENCH --corner tt` runs it, and `python3 scripts/profile.py table` reads the logs). The access and model decks run at 1.0 V, since their rows set it. At times up to eleven runs shared the eight cores, and ngspice's own times are wall times, so they read high, the counts exact.
+
+| Bench | ngspice s | time points accepted | rejected | Newton iterations | iterations a point | load s | load ms an iteration | factor s | solve s | expansion s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pattern | 1374 | 13876 | 2781 | 81281 | 4.88 | 944 | 11.6 | 220 | 41 | 14.3 |
+| address | 1206 | 12001 | 2442 | 71648 | 4.96 | 827 | 11.5 | 194 | 37 | 18.2 |
+| access | 281 | 4100 | 38 | 14807 | 3.58 | 174 | 11.7 | 39 | 7 | 19.7 |
+| model | 290 | 4100 | 38 | 14807 | 3.58 | 183 | 12.3 | 42 | 8 | 17.0 |
+| wakeup | 199 | 2043 | 233 | 10755 | 4.73 | 118 | 10.9 | 29 | 5 | 21.2 |
+| retention | 564 | 5126 | 140 | 20283 | 3.85 | 243 | 12.0 | 57 | 11 | 19.7 |
+| supply | 212 | 2384 | 257 | 11830 | 4.48 | 130 | 11.0 | 30 | 6 | 16.7 |
+| seq_spice | 285 | 54521 | 0 | 185671 | 3.41 | 196 | 1.1 | 48 | 20 | 1.0 |
+
+Every whole-macro run solves 27,697 equations. About 25,000 of them are nodes inside the transistors, because each kit device brings its own source and drain resistance and a body-resistance network (`rbodymod = 1`). One Newton iteration loads the 5,000 transistors in 11 to 12 ms whatever the bench, and factoring adds a quarter of that. `bypass` saves only a fifth of the load (12.1 against 15.2 ms an iteration on the access deck with a 2 ns limit), because every transistor is evaluated again at the first iteration of each time point. The netlist takes 14 to 21 s to expand before the first step, since each kit transistor carries its own copy of its model. So a run costs its time points times about five iterations times 12 ms, and the benches differ only in how many points they take.
+
+- pattern and address take about 100 points and 490 iterations for each 40 ns cycle. Of the 89 accepted points of an access cycle of the checkerboard at tt, 14 cluster at each clock edge, where the clock and the inputs set breakpoints and the step starts again from about 15 ps, 49 fall in the rest of the first half, where the access runs, and 12 in the idle second half, where the 2 ns limit rules. One point in six is rejected for its truncation error. None fails to converge, since `itl4=25` left every count unchanged. The checkerboard's 163 cycles and the walk's 137 set their cost.
+- access and the model's access run are the same deck at the same corners. The 0.2 ns step limit sets 3,800 of their 4,138 points, at 3.6 iterations a point.
+- wakeup takes 69 points a cycle over 33 cycles, and supply 110 points for each 100 ns cycle over 24.
+- retention takes 52 points a cycle over 98 cycles and a stopped one of 1 us, since the periphery is off for most of it. The run at tt above printed no current, because its stopped-clock window does not settle at tt, which is known (doc/failures.md). CI runs it at ff_hot only.
+- seq_spice is small (2,814 equations, 1.1 ms an iteration), but its 0.2 ns limit alone set 50,900 of its 54,521 points over 10.18 us of mostly idle clock.
+- Saved nodes cost nothing that shows: the decks save the clock, `q` and a few supplies.
+
+### Levers, each on a paired run
+
+Each lever was run before and after at one corner with the same seeds, by `signoff sim` on the configuration before and after (the whole-macro benches through the profile copy, `--folder build/after` for the after runs), timed with `/usr/bin/time -v` (user plus system, with other runs sharing the machine).
+
+| Lever | Bench, corner | Before | After | CPU s before, after |
 |---|---|---|---|---|
-| pattern | 5 corners and 0.9 V at ss_cold | 18.0 to 23.0 | 121.0 | 60 |
-| address | tt | 17.9 | 17.9 | 50 |
-| model, with its own access run | 5 corners | 4.7 to 5.2 | 24.2 | 20 |
-| access, 0.2 ns step | 5 corners | 4.1 to 4.5 | 21.5 | 20 |
-| seq_spice, routed sequencer alone | 5 corners | 3.8 to 4.3 | 20.4 | 20 |
-| wakeup | 5 corners | 2.7 to 3.4 | 15.3 | 12 |
-| retention | ff_hot | 7.4 | 7.4 | 30 |
-| read_margin | 5 corners | 0.7 to 2.7 | 6.1 | 15 |
-| supply | tt | 3.3 | 3.3 | 15 |
-| write_margin | 1000 samples | | 27.1 | |
-| half_select | 1000 samples | | 30.9 | |
-| hold_snm | 1000 samples | | 12.7 | |
-| sense_offset | 100 samples | | 11.9 | |
-| seq_rtl, seq_codes_synth, seq_codes_routed, seq_flow | one run each | under a minute each | | 3 for seq_flow |
-| the three planted faults of `signoff/sacram.toml` | a copy each, one supply run at tt for two of them | 209 s of the faults check | | |
-| `signoff/sacram_tile.toml` | DRC, LVS, extraction, 5 corners, the layout fault | about 10 s of checks | | |
+| Words preloaded by initial conditions, no writes and no trailing cycle (19 periods to 14) | access, tt, 1.0 V | 0 bits wrong, 0 extra `q` transitions, 9.3840 ns; 4,138 points, 14,807 iterations | 0, 0, 9.3826 ns; 3,049 points, 10,833 iterations | 284, 207 |
+| The same deck in the model | model, tt, 1.0 V | model 8.9107 ns, transistors 9.3840 ns, error 5.043% | 8.9107, 9.3826, 5.029% | 327, 241 |
+| Step limit 0.2 to 0.5 ns | seq_spice, tt, 1.0 V | 0 of 254 edges wrong; 54,521 points, 185,671 iterations | 0 of 254; 24,805 points, 98,829 iterations | 287, about 145 |
+| No trailing idle cycle | pattern, tt | 288 bits checked, 0 wrong, 0 extra `q` transitions; 13,876 and 2,781 rejected points, 81,281 iterations | 288, 0, 0; 13,822 and 2,779 rejected, 81,054 iterations | 1,374, 1,347 (ngspice's wall time, since the signoff run held the 0.9 V run too) |
+| No trailing idle cycle | address, tt | 256 bits checked, 0 wrong, 0 extra `q` transitions; 12,001 and 2,442 rejected points, 71,648 iterations | 256, 0, 0; 11,947 and 2,440 rejected, 71,421 iterations | 1,177, 1,176 |
+| 10 ns step limit and bypass on the 1 mV/ns ramps | write_margin, tt, 1.0 V, 200 seeds | margin mean 333.199, sigma 12.747, min 299.022 mV | 332.492, 12.689, 298.360 mV | 306, 148 |
+| Eight bisection steps of 3.2 ns at 20 ps, the split set by `alter` | sense_offset, tt, 100 seeds | offset mean -0.208, sigma 7.669 mV | -0.187, 7.668 mV | 794, 234 |
+| 5 mV sweep step | hold_snm, tt, 200 seeds | SNM mean 222.902, sigma 3.708, min 213.160 mV | 222.576, 3.681, 212.520 mV | 173, 148 |
+| Run ends at 20 ns, after the droop window | half_select, tt, 200 seeds | droop mean 13.037, sigma 0.489, max 14.310 mV | the same on every seed | 416, 428 |
 
-The times are read from the run folders of the CI run (last file written against the first), so they are wall times with six runs on eight cores, and since each run is one thread they add up to its CPU time: 320 CPU minutes (5.3 CPU hours) for the benches, and about 8 more for `make all` (the flow takes about a minute), the tests and the faults. A machine with two cores would take well over two hours. The spec check took 3,588 s, and the whole CI took 3,881 s (64.7 minutes). The checkerboard waits 16 cycles after reset before its first write, which the routed sequencer needs at 0.9 V, ss_cold (doc/failures.md); the address walk and the access bench wake in six.
+The sequencer bench at 0.5 ns also read 0 wrong edges at the other four corners (721 s of CPU for all five). A 2 ns limit read 0 at tt in 84 s but 4 of 254 wrong at sf_cold, so it was not taken (doc/failures.md). The write margin's ramps stay at 1 mV/ns, because the flip level depends on the ramp rate (412 mV at 0.1 mV/ns, 346 mV at 1 mV/ns and 249 mV at 10 mV/ns, writing 0 at tt, seed 1), and a DC sweep cannot stand in for them: under signoff's HSPICE compatibility every sweep point is solved afresh and the cell does not keep its state. The half-select run's saving is lost in the machine's load, and its loading of some 400 transistor instances (1.2 to 1.6 s of a 2 s run) is what it costs.
 
-We checked `.option klu bypass=1` on the access bench at tt and 1.1 V against KLU alone, with two copies of the access deck that differ only in that option, each run once by `signoff sim`. Both read every bit right. The access time was 6.3949 ns with bypass and 6.3961 ns without, a difference of 1.2 ps, and bypass took 300 s of CPU time against 403 s.
+Solver settings were tried on the access deck, each once, on a copy of the deck that signoff wrote for the access bench at tt and 1.0 V on commit c10ae91 (the stimulus with its four writes), run by ngspice with signoff's start-up file. None was taken, because each one that saved time moved the access time by more than a tenth of its margin to the model's 15% row (about 0.1 ns) or read a wrong bit.
+
+| Setting | Points accepted, rejected | Iterations | Access time |
+|---|---|---|---|
+| 0.2 ns step limit, as the bench | 4,100, 38 | 14,807 | 9.384 ns |
+| 0.5 ns limit | 2,064, 147 | 9,120 | 9.700 ns |
+| 1 ns limit | 1,482, 170 | 7,650 | 9.727 ns |
+| 2 ns limit | 1,231, 172 | 6,952 | 9.724 ns |
+| 10 ns limit | 1,104, 173 | 6,626 | 9.736 ns |
+| 2 ns, without bypass | 1,222, 164 | 6,724 | 9.724 ns |
+| 2 ns, `itl4=25` | 1,231, 172 | 6,952 | 9.724 ns |
+| 2 ns, `abstol=1e-10 vntol=1e-5` | 1,236, 179 | 6,962 | 9.726 ns |
+| 2 ns, `abstol=1e-8 vntol=1e-4` | 1,177, 140 | 6,165 | 9.533 ns |
+| 2 ns, `method=gear` | 1,668, 381 | 9,166 | 9.554 ns |
+| 2 ns, `reltol=2e-3` | 985, 80 | 5,451 | 10.929 ns |
+| 2 ns, `trtol=14` | 984, 77 | 5,596 | 11.143 ns |
+| 2 ns, `reltol=5e-3` | 825, 17 | 4,626 | 11.569 ns |
+| 5 ns, `reltol=3e-3` | 785, 55 | 5,200 | 11.629 ns |
+| 5 ns, `reltol=5e-3` | 710, 36 | 4,957 | a bit read wrong |
+| 2 ns, sources as B-source tables without breakpoints | 444, 47 | 4,170 | bits read wrong |
+
+The access time still moves between the 0.5 and 0.2 ns limits, so the bench keeps 0.2 ns, and the checkerboard and the address walk keep ngspice's default tolerances at their 2 ns limit. The time points and iterations that a cycle needs are set by the accuracy of the read path, and the cycles are set by the specification, so the whole-macro runs could only lose the cycles that carry no figure.
+
+### CI before and after
+
+The table gives each bench's minutes in the CI run of commit 49b89bc (eight cores, six runs at once) and in the CI run of commit 9044c0c below (two cores, two runs at once), read from the run folders as the time from a run's deck to its last file. Each run is one thread, so these add up to its CPU time.
+
+| Bench | Runs | 49b89bc, minutes | 9044c0c, minutes | 9044c0c, a run |
+|---|---|---|---|---|
+| pattern | 5 corners and 0.9 V at ss_cold | 121.0 | 134.9 | 18.0 to 27.0 |
+| address | tt | 17.9 | 17.6 | 17.6 |
+| model, with its own access run | 5 corners | 24.2 | 21.5 | 3.8 to 5.7 |
+| access, 0.2 ns step | 5 corners | 21.5 | 20.5 | 3.7 to 4.8 |
+| seq_spice | 5 corners | 20.4 | 10.4 | 2.0 to 2.2 |
+| wakeup | 5 corners | 15.3 | 14.3 | 2.6 to 3.1 |
+| retention | ff_hot | 7.4 | 8.0 | 8.0 |
+| read_margin | 5 corners | 6.1 | 5.4 | 0.8 to 2.2 |
+| supply | tt | 3.3 | 3.5 | 3.5 |
+| write_margin | 1000 samples | 27.1 | 11.1 | |
+| half_select | 1000 samples | 30.9 | 29.2 | |
+| hold_snm | 1000 samples | 12.7 | 9.5 | |
+| sense_offset | 100 samples | 11.9 | 3.2 | |
+| the three planted faults | a copy each, one supply run at tt for two of them | 3.5 | 3.1 | |
+| all benches | | 320 | 289 | |
+
+A run on two cores costs no less than one of six on eight: the checkerboard's runs took 18.0 to 27.0 minutes against 18.0 to 23.0, the longest at 1.2 V (ff_hot and sf_cold). During the first 35 minutes of the two-core run, two of our own whole-macro runs shared the machine's other six cores, which may have slowed its first four checkerboard runs.
+
+### Two cores
+
+The last CI run was `.ci/run` by the fresh-machine recipe (README, Running) on a clean clone of commit 9044c0c, limited to two cores and timed:
+
+```
+PATH=/tmp/fresh/bin:$PATH HOME=/tmp/emptyhome CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run
+```
+
+It installed pytest, numpy and matplotlib into the new environment, passed 222 unit tests, chose two runs at once (17.9 GB available, 2 cores), ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0. It took 9,029 s (150.5 minutes) of wall time and 17,835 s of CPU (17,354.6 user and 480.4 system, 4.95 CPU hours), and its largest process held 3,254,924 kB. The spec check of `signoff/sacram.toml` took 8,755 s.
+
+That is over the 100 minutes that a two-core machine allows CI, and over the landing's 120 minutes, so the item stands in `signoff/pending`. The cuts above saved 31 of the benches' 320 minutes, since the checkerboard and the address walk, 152 minutes together, could lose no cycle that carries a figure and no time point that the read path needs. signoff started the benches in the order of the rows, the locked rows first: the five checkerboard runs first, two at a time, the access runs at 50 minutes, the sample benches from 67 minutes, the checkerboard at 0.9 V at 112 minutes and the address walk at 116 minutes, and the short sequencer runs last, so the two cores stayed busy to the end and the order costs little.
 
 ## Layout of the repository
 
