@@ -293,8 +293,8 @@ stimulus (A1 to A3, B1, B2 and B5) are not yet handled. The rows on CI are:
        of 0.2 ns, and the access and model decks with their words preloaded, each shown on a paired
        run. The profile showed that a clocked cycle of the whole macro costs about 5.6 s of CPU,
        set by the kit's models and by the time step that the figures need, and every solver setting
-       that cut it moved the access time or read a wrong bit. CI on two cores is still over
-       100 minutes, and stands in ``signoff/pending``.
+       that cut it moved the access time or read a wrong bit. CI on two cores took 150.5 minutes
+       (commit 9044c0c), over the 100 minutes, and stands in ``signoff/pending``.
      - ``tests/test_jobs.py``; the paired runs and the two-core CI run in README, Cost.
    * - B3
      - minor
