@@ -148,3 +148,22 @@ def test_retention_windows_sit_in_retention():
     rise, fall = pd[-3][0], pd[-1][0]
     assert rise < running["from_ns"] - 40.0 * stimulus.RETENTION_SETTLE + 40.0
     assert stopped["to_ns"] < fall < sequence.extra["ready_ns"][-1] - 4 * 40.0
+
+
+def test_preload_puts_each_bit_four_columns_apart():
+    sequence = stimulus.Sequence("preload")
+    stimulus.preload(sequence, {0b000101: 0b0110})
+    # word 5: row 1, select 1, so its bits sit in columns 1, 5, 9 and 13
+    assert sequence.ic == [
+        ".ic v(xdut.xcore.xtile.xcell_r1c1_q)={0*vret} v(xdut.xcore.xtile.xcell_r1c1_qb)={1*vret}",
+        ".ic v(xdut.xcore.xcell_1_5.q)={1*vret} v(xdut.xcore.xcell_1_5.qb)={0*vret}",
+        ".ic v(xdut.xcore.xcell_1_9.q)={1*vret} v(xdut.xcore.xcell_1_9.qb)={0*vret}",
+        ".ic v(xdut.xcore.xcell_1_13.q)={0*vret} v(xdut.xcore.xcell_1_13.qb)={1*vret}",
+    ]
+
+
+def test_access_deck_writes_nothing_and_reads_the_preloaded_words():
+    sequence = stimulus.access()
+    assert not any(cycle.cen == 0 and cycle.wen == 0 for cycle in sequence.cycles)
+    assert [read["expect"] for read in sequence.reads()] == [stimulus.ACCESS_WORDS[a] for a in stimulus.ACCESS_ORDER]
+    assert len(sequence.ic) == 4 * len(stimulus.ACCESS_WORDS)
