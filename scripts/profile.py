@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import tomllib
 
@@ -51,6 +50,12 @@ def with_rusage(path, root):
     return "\n".join(result) + "\n"
 
 
+def replace_once(text, old, new):
+    if old not in text:
+        raise ProfileError(f"the configuration has no {old}")
+    return text.replace(old, new, 1)
+
+
 def prepare(root, folder):
     """Writes folder/sacram.toml and its decks; returns the configuration's path."""
     config_path = os.path.join(root, "signoff", "sacram.toml")
@@ -73,9 +78,8 @@ def prepare(root, folder):
         with open(os.path.join(decks, os.path.basename(deck)), "w") as handle:
             handle.write(with_rusage(os.path.join(root, deck), root))
         if name != "model":
-            text = text.replace(f'deck = "{deck}"', f'deck = "{relative}/{os.path.basename(deck)}"', 1)
-    text = text.replace('command = "python3 -m model"',
-                        f'command = "python3 -m model --deck {relative}/access.sp"', 1)
+            text = replace_once(text, f'deck = "{deck}"', f'deck = "{relative}/{os.path.basename(deck)}"')
+    text = replace_once(text, 'command = "python3 -m model"', f'command = "python3 -m model --deck {relative}/access.sp"')
     # Rows and faults stay in the project's configuration; the copy only runs benches.
     text = re.sub(r"\n\[\[fault\]\][^\[]*", "\n", text)
     out = os.path.join(folder, "sacram.toml")
