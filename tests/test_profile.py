@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
-import profile as cost  # noqa: E402
+import cost_profile as cost  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "profile")
 

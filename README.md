@@ -132,7 +132,7 @@ Each whole-macro run is one ngspice process on one thread with about 5,000 trans
 
 ### Where a run spends its time
 
-We ran each whole-macro bench once at tt with ngspice's `rusage all` printed at its end, on the benches of commit c10ae91 (`python3 scripts/profile.py prepare` writes a copy of the configuration under `build/profile/` whose decks print it, `signoff sim build/profile/sacram.toml BENCH --corner tt` runs it, and `python3 scripts/profile.py table` reads the logs). The access and model decks run at 1.0 V, since their rows set it. At times up to eleven runs shared the eight cores, and ngspice's own times are wall times, so they read high, the counts exact.
+We ran each whole-macro bench once at tt with ngspice's `rusage all` printed at its end, on the benches of commit c10ae91 (`python3 scripts/cost_profile.py prepare` writes a copy of the configuration under `build/profile/` whose decks print it, `signoff sim build/profile/sacram.toml BENCH --corner tt` runs it, and `python3 scripts/cost_profile.py table` reads the logs). The access and model decks run at 1.0 V, since their rows set it. At times up to eleven runs shared the eight cores, and ngspice's own times are wall times, so they read high, the counts exact.
 
 | Bench | ngspice s | time points accepted | rejected | Newton iterations | iterations a point | load s | load ms an iteration | factor s | solve s | expansion s |
 |---|---|---|---|---|---|---|---|---|---|---|
