@@ -11,7 +11,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "profile")
 
 
 def test_rusage_of_an_access_run():
-    figures = cost.read_rusage(os.path.join(CASES, "rusage.log"))
+    figures = cost.read_rusage(os.path.join(CASES, "rusage_access.txt"))
     assert figures["iterations"] == 6952
     assert figures["accepted"] == 1231
     assert figures["rejected"] == 172
@@ -21,7 +21,7 @@ def test_rusage_of_an_access_run():
 
 def test_rusage_without_a_line_fails():
     with pytest.raises(cost.ProfileError, match="load_s"):
-        cost.read_rusage(os.path.join(CASES, "rusage_no_load.log"))
+        cost.read_rusage(os.path.join(CASES, "rusage_no_load.txt"))
 
 
 def test_configuration_without_the_bench_fails():
