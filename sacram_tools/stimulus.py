@@ -7,6 +7,7 @@ WORDS = 64
 ROWS = 16
 BITS = 4
 EDGE_NS = 0.15        # input and clock edges
+SLOW_EDGE_NS = 1.0    # edges of the long functional runs
 SOURCE_OHMS = 1000    # source impedance of every driven pin
 
 PINS = ["clk", "cen", "wen", "a5", "a4", "a3", "a2", "a1", "a0",
@@ -39,6 +40,7 @@ class Sequence:
     ic: list = field(default_factory=list)      # initial conditions, as netlist lines
     step_ns: float = 0.5                         # print step
     max_step_ns: float = 2.0                     # time step limit
+    edge_ns: float = EDGE_NS                     # rise and fall of the clock and the inputs
 
     def add(self, count=1, **inputs):
         for _ in range(count):
@@ -97,7 +99,8 @@ class Sequence:
                     continue
                 following = self.cycles[index + 1] if index + 1 < len(self.cycles) else None
                 gap = edges[index + 1] - edge if following is not None and following.clock else cycle.period_ns
-                points += [(edge, 0), (edge + EDGE_NS, 1), (edge + gap / 2, 1), (edge + gap / 2 + EDGE_NS, 0)]
+                points += [(edge, 0), (edge + self.edge_ns, 1), (edge + gap / 2, 1),
+                           (edge + gap / 2 + self.edge_ns, 0)]
             return points
         level = self.levels(pin, self.cycles[0])
         points = [(0.0, level)]
@@ -106,7 +109,7 @@ class Sequence:
             if new != level:
                 ahead = cycle.period_ns / 2 if cycle.change_ns is None else cycle.change_ns
                 change = edge - ahead
-                points += [(change, level), (change + EDGE_NS, new)]
+                points += [(change, level), (change + self.edge_ns, new)]
                 level = new
         return points
 
@@ -160,7 +163,9 @@ def checkerboard(row, select):
 
 
 def pattern():
-    sequence = Sequence("pattern")
+    # Every breakpoint restarts the step at a tenth of the edge, and the idle half of a cycle needs
+    # no step limit, so these long runs take 1 ns edges and a 10 ns limit (README, Cost)
+    sequence = Sequence("pattern", edge_ns=SLOW_EDGE_NS, max_step_ns=10.0)
     # Sixteen cycles: at 0.9 V, ss_cold the routed sequencer raised ready too late for the first six
     # writes after ten
     wake(sequence, cycles=16)
@@ -203,7 +208,7 @@ def address_data(address):
 
 
 def address_test():
-    sequence = Sequence("address")
+    sequence = Sequence("address", edge_ns=SLOW_EDGE_NS, max_step_ns=10.0)
     wake(sequence, cycles=SHORT_WAKE)
     for address in range(WORDS):
         sequence.write(address, address_data(address))
