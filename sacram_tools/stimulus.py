@@ -151,9 +151,9 @@ class Sequence:
 SHORT_WAKE = 6
 
 
-def wake(sequence, period_ns=40.0, cycles=10):
+def wake(sequence, period_ns=40.0, cycles=10, reset_period_ns=None):
     """Reset into retention, release pd and wait until ready must be up."""
-    sequence.idle(2, rst_n=0, pd=1, period_ns=period_ns)
+    sequence.idle(2, rst_n=0, pd=1, period_ns=reset_period_ns or period_ns)
     sequence.idle(cycles, period_ns=period_ns)
 
 
@@ -193,7 +193,9 @@ def access():
     # writes carry no figure.
     sequence = Sequence("access", step_ns=0.1, max_step_ns=0.2)
     preload(sequence, ACCESS_WORDS)
-    wake(sequence, cycles=SHORT_WAKE)
+
+    # The run starts from the operating point in reset, so the reset cycles need not be long
+    wake(sequence, cycles=SHORT_WAKE, reset_period_ns=10.0)
     for address in ACCESS_ORDER:
         sequence.read(address, ACCESS_WORDS[address], tag="access")
     return sequence
