@@ -156,7 +156,7 @@ Every whole-macro run solves 27,697 equations. About 25,000 of them are nodes in
 
 ### Levers, each on a paired run
 
-Each lever was run before and after at one corner with the same seeds, by `signoff sim` on the configuration before and after (the whole-macro benches through the profile copy, `--folder build/after` for the after runs), timed with `/usr/bin/time -v` (user plus system, with other runs sharing the machine).
+Each lever was run before and after at one corner with the same seeds, by `signoff sim` on the configuration before and after (the whole-macro benches through the profile copy, each run in an `--out` folder of its own), timed with `/usr/bin/time -v` (user plus system, with other runs sharing the machine).
 
 | Lever | Bench, corner | Before | After | CPU s before, after |
 |---|---|---|---|---|
@@ -169,6 +169,10 @@ Each lever was run before and after at one corner with the same seeds, by `signo
 | Eight bisection steps of 3.2 ns at 20 ps, the split set by `alter` | sense_offset, tt, 100 seeds | offset mean -0.208, sigma 7.669 mV | -0.187, 7.668 mV | 794, 234 |
 | 5 mV sweep step | hold_snm, tt, 200 seeds | SNM mean 222.902, sigma 3.708, min 213.160 mV | 222.576, 3.681, 212.520 mV | 173, 148 |
 | Run ends at 20 ns, after the droop window | half_select, tt, 200 seeds | droop mean 13.037, sigma 0.489, max 14.310 mV | the same on every seed | 416, 428 |
+| 1 ns edges and a 10 ns step limit (commit 5c4313e) | pattern, tt | 288 bits checked, 0 wrong, 0 extra `q` transitions; 13,822 and 2,779 rejected points, 81,054 iterations | 288, 0, 0; 11,724 and 2,770 rejected, 74,325 iterations | 1,347, 1,117 (ngspice's wall times, with other runs on the machine) |
+| The same | pattern, tt, 0.9 V | 288, 0, 0; 11,569 and 2,293 rejected, 72,968 iterations | 288, 0, 0; 9,873 and 2,269 rejected, 67,764 iterations | 1,282, 1,000 (wall) |
+| The same | address, tt | 256 bits checked, 0 wrong, 0 extra `q` transitions; 11,947 and 2,440 rejected, 71,421 iterations | 256, 0, 0; 10,215 and 2,391 rejected, 65,645 iterations | 1,171, 970 (wall) |
+| Reset cycles of 10 ns, since the run starts from the operating point in reset (13 periods of 40 ns to 11 and two of 10 ns) | access, tt, 1.0 V | 0 bits wrong, 0 extra `q` transitions, 9.3826 ns; 3,020 and 29 rejected points, 10,833 iterations | 0, 0, 9.3826 ns; 2,720 and 29 rejected, 9,933 iterations | 213, 176 (wall) |
 
 The sequencer bench at 0.5 ns also read 0 wrong edges at the other four corners (721 s of CPU for all five). A 2 ns limit read 0 at tt in 84 s but 4 of 254 wrong at sf_cold, so it was not taken (doc/failures.md). The write margin's ramps stay at 1 mV/ns, because the flip level depends on the ramp rate (412 mV at 0.1 mV/ns, 346 mV at 1 mV/ns and 249 mV at 10 mV/ns, writing 0 at tt, seed 1), and a DC sweep cannot stand in for them: under signoff's HSPICE compatibility every sweep point is solved afresh and the cell does not keep its state. The half-select run's saving is lost in the machine's load, and its loading of some 400 transistor instances (1.2 to 1.6 s of a 2 s run) is what it costs.
 
@@ -193,7 +197,28 @@ Solver settings were tried on the access deck, each once, on a copy of the deck 
 | 5 ns, `reltol=5e-3` | 710, 36 | 4,957 | a bit read wrong |
 | 2 ns, sources as B-source tables without breakpoints | 444, 47 | 4,170 | bits read wrong |
 
-The access time still moves between the 0.5 and 0.2 ns limits, so the bench keeps 0.2 ns, and the checkerboard and the address walk keep ngspice's default tolerances at their 2 ns limit. The time points and iterations that a cycle needs are set by the accuracy of the read path, and the cycles are set by the specification, so the whole-macro runs could only lose the cycles that carry no figure.
+The access time still moves between the 0.5 and 0.2 ns limits, so the bench keeps 0.2 ns, and the checkerboard and the address walk keep ngspice's default tolerances. The time points and iterations that a cycle needs are set by the accuracy of the read path, and the cycles are set by the specification.
+
+### Edges and step limit of the long runs
+
+On the checkerboard at tt a write cycle took about 84 accepted points and a read cycle 95. About 11 of them sat at the falling clock edge, where the inputs move too, and 10 at the rising edge, because after each breakpoint ngspice starts again from a tenth of the distance to the next one, and a 0.15 ns edge makes that 15 ps. The low half of the clock took about 15 more under the 2 ns limit. So the edges and the limit were tried on a copy of the deck that signoff wrote for the checkerboard at tt on commit 9044c0c, cut to its first 42 cycles (the 18 of the wake-up, 12 writes and their 12 reads), each variant once by ngspice with signoff's start-up file, six at once on the eight cores. The access time is the mean of the 36 `q` edges of the 12 reads, from the clock's crossing.
+
+| Variant | CPU s | Points accepted, rejected | Iterations | Bits wrong of 48, extra `q` transitions | Access, ns |
+|---|---|---|---|---|---|
+| 0.15 ns edges, 2 ns limit, as before | 265 | 3,077, 493 | 16,948 | 0, 0 | 6.68 to 7.09 |
+| 10 ns limit | 258 | 2,765, 520 | 16,202 | 0, 0 | |
+| 0.5 ns edges | 251 | 2,887, 476 | 16,157 | 0, 0 | |
+| 1 ns edges | 251 | 2,777, 524 | 15,957 | 0, 0 | |
+| 0.5 ns edges, 10 ns limit | 248 | 2,607, 487 | 15,785 | 0, 0 | |
+| 1 ns edges, 10 ns limit, taken | 232 | 2,466, 534 | 15,173 | 0, 0 | 6.93 to 7.34 |
+| 2 ns edges, 10 ns limit | 226 | 2,304, 546 | 15,175 | 0, 0 | 7.19 to 7.63 |
+| 1 ns edges, 40 ns limit | 240 | 2,477, 523 | 15,823 | 0, 0 | |
+| 1 ns edges, 10 ns limit, `reltol=2e-3` | 183 | 1,822, 267 | 12,144 | 0, 0 | 7.52 to 7.95 |
+| 1 ns edges, 10 ns limit, `method=gear` | 325 | 3,614, 1,204 | 22,477 | 0, 0 | 6.80 to 7.18 |
+
+The checkerboard and the address walk now take 1 ns edges and a 10 ns limit, 12.5% less CPU on this piece. A 1 ns edge is still a real edge at 25 MHz, and these two benches judge only bits and `q` transitions, for which the read path's 0.25 ns more has no bearing. The access and model decks keep 0.15 ns edges, since their figure is the access time. The 2 ns edge saved 2.5% more for another 0.3 ns on the read path, and was not taken. `reltol=2e-3` saved a further 21% and read no bit wrong, but moved the read path by 0.6 ns more, so it is not used, for the same reason as on the access deck: the checkerboard is the macro's main function at every corner, and we keep its solution as accurate as the access bench's. Gear integration took more points, as on the access deck.
+
+With 1 ns edges and the 10 ns limit, the two clock edges of a cycle took about 6 points in place of 21, and the low half of the clock still about 15. About 50 points of a read cycle fall in the 10 ns after the rising edge, where the wordline, the bitlines, the sense amplifier and `q` move in turn, and they are set by the read itself.
 
 ### CI before and after
 
