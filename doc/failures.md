@@ -163,3 +163,10 @@ To cut the cost of the sequencer's transistor bench its step limit was raised fr
 ## Solver settings that move the access time
 
 While the cost of each whole-macro cycle was being cut, the access deck at tt and 1.0 V was run with other solver settings, each once on the same netlist (the stimulus of commit c10ae91 with its four writes). With the 0.2 ns step limit it read 9.384 ns. With a 2 ns limit it read 9.724 ns, and with 1 ns and 0.5 ns 9.727 and 9.700 ns, so the figure still moves below 0.5 ns. Loosening the tolerances moved it much further: `reltol=2e-3` gave 10.93 ns, `trtol=14` 11.14 ns and `reltol=5e-3` 11.57 ns, and `reltol=5e-3` with a 5 ns limit read a wrong bit. Sources written as B-source tables, which set no breakpoints, cut the time points by a factor of three and read wrong bits, since the steps passed over the 0.15 ns edges. `method=gear` took more points than trapezoidal integration. So every whole-macro bench keeps ngspice's default tolerances, the access and model decks keep the 0.2 ns limit, and the cost was cut by the stimulus instead.
+
+## Sequencer below 1.0 V at the cold slow corners
+
+At 0.95 V the routed sequencer read 132 of 254 edges wrong at ss_cold and 135 at sf_cold (`signoff sim signoff/sacram.toml seq_spice --corner ss_cold --at vdd=0.95`), stuck in ACTIVE through `pd` with `arr_on` high in RET. A run of the same deck with the flip-flops' inner nodes saved showed the register of `pd` (a `dfrtp_1`) stop taking a 0 from its seventh edge. Its master passes a 1 through a special_nfet and a pfet_01v8_hvt in the 20 ns low phase of the clock, and at 0 C with slow pfets both sit near threshold, so the master node reached only 0.19 V before the edge and the keeper pulled it back. Every pull-up of the kit's cells is an hvt pfet. An `inv_1` with 5 fF reached only 0.67 V 19 ns after its input fell (ss_cold, 0.9 V).
+
+Every cell with logic that the flow may pick (364) was then run against its Liberty function by `python3 -m sacram_tools.cell_floor`, with 5 fF on each output. Every flip-flop and latch failed at 0.9 V at ss_cold and at sf_cold, and at 0.95 V at sf_cold. At 0.95 V at ss_cold only `dfrbp_1`, `dfrtp_1`, `dlrtp_2` and `dlrtp_4` passed among them, and at 1.0 V 2 of the 36 flip-flops and latches failed at ss_cold and 4 at sf_cold (the set flip-flops). A flow that kept every failing cell but `dfrtp_1` out still read 133 and 138 wrong edges at 0.95 V. A flip-flop of kit NAND gates read 10 or 11 of 48 checks wrong at 0.9 V. So the mend is a drawn flip-flop with standard-threshold pull-ups, which is not made yet. Until then the sequencer's lowest supply is 1.0 V at ss_cold and sf_cold (0.975 V fails at both) and 0.9 V or lower at tt, ff_hot and fs_hot, and the checkerboard at 0.9 V keeps its 16-cycle wait. The 0.95 V row stands in `signoff/pending`.
+
