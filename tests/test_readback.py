@@ -102,14 +102,15 @@ def test_wake_time_from_pd_release(tmp_path):
         " 152e-9 0 0 1 1 0\n"
         " 200e-9 0 0 1 1 0\n")
     waves = Waves.read(str(table))
-    assert wake.wake_time(waves, 0b0110, 4, 1.0) == pytest.approx(152 - 10.1, abs=1e-6)
+    reads = [{"edge_ns": 40.0, "strobe_ns": 79.0}, {"edge_ns": 160.0, "strobe_ns": 199.0}]
+    assert wake.wake_time(waves, reads, 0b0110, 4, 1.0) == pytest.approx(152 - 10.1, abs=1e-6)
 
 
 def test_wake_fails_without_complement_before(tmp_path):
     table = tmp_path / "wake.txt"
     table.write_text(" time v(pd) v(q3) v(q2) v(q1) v(q0)\n 0 1 0 1 1 0\n 1e-8 0 0 1 1 0\n 2e-8 0 0 1 1 0\n")
     with pytest.raises(WaveError):
-        wake.wake_time(Waves.read(str(table)), 0b0110, 4, 1.0)
+        wake.wake_time(Waves.read(str(table)), [{"edge_ns": 15.0, "strobe_ns": 19.0}], 0b0110, 4, 1.0)
 
 
 def test_flipped_cells_counts_wrong_and_undecided():
@@ -192,3 +193,19 @@ def test_missing_table_prints_no_figure(capsys):
         captured = capsys.readouterr()
         assert code == 2
         assert captured.out == ""
+
+
+def test_wake_time_ends_at_the_last_read(tmp_path):
+    # q leaves the word after the last strobe, where the run goes on with other cycles
+    table = tmp_path / "wake.txt"
+    table.write_text(
+        " time v(pd) v(q3) v(q2) v(q1) v(q0)\n"
+        " 0 1 1 0 0 1\n"
+        " 10e-9 1 1 0 0 1\n"
+        " 10.2e-9 0 1 0 0 1\n"
+        " 52e-9 0 0 1 1 0\n"
+        " 100e-9 0 0 1 1 0\n"
+        " 101e-9 0 1 1 1 1\n"
+        " 200e-9 0 1 1 1 1\n")
+    reads = [{"edge_ns": 40.0, "strobe_ns": 79.0}, {"edge_ns": 80.0, "strobe_ns": 99.0}]
+    assert wake.wake_time(Waves.read(str(table)), reads, 0b0110, 4, 1.0) == pytest.approx(52 - 10.1, abs=1e-6)

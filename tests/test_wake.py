@@ -125,3 +125,77 @@ def test_main_fails_without_the_wake_reads(capsys):
     code = wake.main([case("q_two_reads.json"), "--waves", case("wake_right.txt"), "--vdd", "1.0"])
     assert code != 0
     assert "wrong_reads" not in capsys.readouterr().out
+
+
+def pending_entry():
+    with open(case("wake_pending.json")) as handle:
+        return json.load(handle)["pending"]
+
+
+def pending(name):
+    return wake.pending_write(Waves.read(case(name)), pending_entry(), 1.0)
+
+
+def test_pending_write_into_its_own_word_after_ready():
+    # ready rises at 120 ns, so the edge at 140 ns accepts and word 1 takes the data at 145 ns
+    figures = pending("wake_pending_right.txt")
+    assert figures["accept_ns"] == 140.0
+    assert figures["pending_write_errors"] == 0
+
+
+def test_word_written_before_the_accepting_edge_counts():
+    figures = pending("wake_pending_early.txt")
+    assert (figures["early_writes"], figures["stray_writes"], figures["write_lost"]) == (1, 0, 0)
+    assert figures["pending_write_errors"] == 1
+
+
+def test_other_word_changed_after_the_accepting_edge_counts():
+    figures = pending("wake_pending_stray.txt")
+    assert (figures["early_writes"], figures["stray_writes"], figures["write_lost"]) == (0, 1, 0)
+
+
+def test_write_that_never_lands_counts():
+    figures = pending("wake_pending_lost.txt")
+    assert (figures["early_writes"], figures["stray_writes"], figures["write_lost"]) == (0, 0, 1)
+
+
+def test_pending_write_without_ready_fails():
+    with pytest.raises(WaveError):
+        pending("wake_pending_never_ready.txt")
+
+
+def test_pending_write_with_unlisted_cells_fails():
+    data = pending_entry()
+    del data["cells"]["0"]
+    with pytest.raises(WaveError):
+        wake.pending_write(Waves.read(case("wake_pending_right.txt")), data, 1.0)
+
+
+def test_floating_levels_by_group():
+    names = ["time", "v(xdut.rbl0)", "v(xdut.rblb0)", "v(xdut.wbl0)", "v(xdut.wblb0)", "v(xdut.vddp)"]
+    columns = [[0.0, 1e-7], [0.2, 0.4], [0.1, 0.3], [0.5, 0.5], [0.6, 0.8], [0.0, 0.02]]
+    nodes = {"rbl0": "xdut.rbl0", "rblb0": "xdut.rblb0", "wbl0": "xdut.wbl0", "wblb0": "xdut.wblb0",
+             "vddp": "xdut.vddp"}
+    levels, summary = wake.floating_levels(Waves(names, columns), nodes, 50.0)
+    assert levels["rbl0"] == pytest.approx(300.0)
+    assert summary["rbl_low_mv"] == pytest.approx(200.0)
+    assert summary["rbl_high_mv"] == pytest.approx(300.0)
+    assert summary["wbl_high_mv"] == pytest.approx(700.0)
+    assert summary["vddp_mv"] == pytest.approx(10.0)
+    assert "rbl_rep_mv" not in summary
+    with pytest.raises(WaveError):
+        wake.floating_levels(Waves(names, columns), nodes, 150.0)
+
+
+def test_main_prints_the_pending_write_figures(tmp_path, capsys):
+    with open(case("wake.json")) as handle:
+        data = json.load(handle)
+    data["pending"] = pending_entry()
+    path = tmp_path / "wake.json"
+    path.write_text(json.dumps(data))
+    code = wake.main([str(path), "--waves", case("wake_right.txt"), "--cells", case("wake_pending_stray.txt"),
+                      "--vdd", "1.0"])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert "wrong_reads = 0" in output
+    assert "pending_write_errors = 1" in output
