@@ -53,7 +53,8 @@ margins:
 # Datasheet benches that no row uses, so CI does not run them. The energy and cycle runs hold the
 # whole macro at 3.2 GB each, so run at most two of these at once (make -j2).
 CHARACTERIZE = setup_hold.ss_cold setup_hold.ff_hot setup_hold.sf_cold setup_hold.fs_hot setup_hold_pd.ss_cold setup_hold_pd.ff_hot energy.tt \
-	cycle_30.ss_cold cycle_25.ss_cold cycle_23.ss_cold cycle_22.ss_cold cycle_19.ss_cold
+	cycle_30.ss_cold cycle_25.ss_cold cycle_23.ss_cold cycle_22.ss_cold cycle_19.ss_cold \
+	wakeup_settle.ss_cold wakeup_settle.ff_hot
 
 characterize: $(addprefix characterize-,$(CHARACTERIZE))
 

@@ -8,13 +8,16 @@ sacram wake-up from retention at 25 MHz
 set num_threads=1
 run
 
+* Cells and floating nodes at every solved point, before any scalar joins the plot
+set wr_singlescale
+set wr_vecnames
+wrdata cells.txt all
+
 * Rush into the periphery: peak current of both switch fingers, over both wake-ups of the run
 let rush = abs(@m.xdut.xpsw.xswitcha.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xpsw.xswitchb.msky130_fd_pr__pfet_01v8[id])
 meas tran rush_amps max rush from=10n
 let rush_ma = rush_amps * 1000
 echo "rush_ma = $&rush_ma"
-set wr_singlescale
-set wr_vecnames
 wrdata q.txt v(pd) v(clk) v(ready) v(q3) v(q2) v(q1) v(q0)
 .endc
 .end

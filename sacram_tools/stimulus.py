@@ -231,34 +231,99 @@ def supply():
 
 
 WAKE_WORD = 0b0110
+WAKE_ADDRESS = 9
 WAKE_READS = 10
+WAKE_RETENTION = 5        # cycles from the start to the edge before pd falls, two of them in reset
+PENDING_ADDRESS = 45      # 0b101101: half an address released early names another word
+PENDING_DATA = 0b0011
+PENDING_ENTRY = 3         # cycles with pd high before the write is presented, while ready falls
+PENDING_RETENTION = 4     # further cycles in retention with the write on the pins
+PENDING_WRITES = 7
+SETTLE_CYCLES = 126       # cycles with pd high in the long run, just over 5 us
+
+
+def wake_reads(sequence):
+    """pd falls 1 ns after the last edge so far, and a read of the wake word is presented at every edge."""
+    first = len(sequence.cycles)
+    sequence.read(WAKE_ADDRESS, None, change_ns=39.0)
+    for _ in range(WAKE_READS - 1):
+        sequence.read(WAKE_ADDRESS, None)
+    edges = sequence.edges()
+    return [{"edge_ns": round(edge, 4), "strobe_ns": round(edge + cycle.period_ns - 1.0, 4)}
+            for edge, cycle in zip(edges[first:], sequence.cycles[first:])]
 
 
 def wakeup():
-    """Leaves q holding the complement of the word read after the wake-up."""
+    """Wake-up from the settled retention state with a read at every edge, then a second one with a write pending."""
     sequence = Sequence("wakeup")
+
+    # The run starts in retention, so its operating point holds every floating node of the
+    # periphery at the level it leaks to. The cells and the q latches keep their words by .ic.
+    words = {address: WAKE_WORD ^ 0b1111 for address in range(WORDS)}
+    words[WAKE_ADDRESS] = WAKE_WORD
+    preload(sequence, words)
+    for bit in range(BITS):
+        value = (words[0] >> bit) & 1
+        sequence.ic.append(f".ic v(xdut.xctrl.ql{bit})={{{value}*vdd}} v(xdut.xctrl.ql{bit}_b)={{{1 - value}*vdd}}")
+    sequence.idle(2, rst_n=0, pd=1)
+    sequence.idle(WAKE_RETENTION - 2, pd=1)
+    reads = wake_reads(sequence)
+    sequence.extra["wake"] = {"address": WAKE_ADDRESS, "expect": WAKE_WORD, "reads": reads,
+                              "held": words[0], "held_from_ns": sequence.edges()[0], "accesses_ns": []}
+
+    # Back into retention, and a write on the pins from the third edge on, once ready is low
+    sequence.idle(PENDING_ENTRY, pd=1)
+    for _ in range(PENDING_RETENTION):
+        sequence.write(PENDING_ADDRESS, PENDING_DATA, pd=1)
+    first = len(sequence.cycles)
+    sequence.write(PENDING_ADDRESS, PENDING_DATA, change_ns=39.0)
+    for _ in range(PENDING_WRITES - 1):
+        sequence.write(PENDING_ADDRESS, PENDING_DATA)
+    cells = {str(address): [[cell_node(address >> 2, 4 * bit + (address & 3), node) for node in ("q", "qb")]
+                            for bit in range(BITS)] for address in range(WORDS)}
+    sequence.extra["pending"] = {"address": PENDING_ADDRESS, "data": PENDING_DATA,
+                                 "edges_ns": [round(edge, 4) for edge in sequence.edges()[first:]],
+                                 "words": {str(address): word for address, word in words.items()},
+                                 "cells": cells}
+    save_floating(sequence)
+    sequence.ic.append(".save " + " ".join(f"v({q}) v({qb})" for word in cells.values() for q, qb in word))
+    return sequence
+
+
+def wakeup_settle():
+    """The landed wake-up with 5 us of retention, run outside CI for the levels that the periphery leaks to."""
+    sequence = Sequence("wakeup_settle", edge_ns=SLOW_EDGE_NS, max_step_ns=10.0)
     wake(sequence, cycles=SHORT_WAKE)
     setup = len(sequence.cycles)
-    sequence.write(9, WAKE_WORD)
+    sequence.write(WAKE_ADDRESS, WAKE_WORD)
     sequence.write(22, WAKE_WORD ^ 0b1111)
     sequence.read(22, WAKE_WORD ^ 0b1111, tag="before")
     accesses = sequence.edges()[setup:]
     sequence.idle(2)
-    sequence.idle(9, pd=1)
-
-    # pd falls 1 ns after the last edge above; a read is presented at every edge from then on
-    first = len(sequence.cycles)
-    sequence.read(9, None, change_ns=39.0)
-    for _ in range(WAKE_READS - 1):
-        sequence.read(9, None)
-    edges = sequence.edges()
-    reads = [{"edge_ns": round(edge, 4), "strobe_ns": round(edge + cycle.period_ns - 1.0, 4)}
-             for edge, cycle in zip(edges[first:], sequence.cycles[first:])]
+    sequence.idle(SETTLE_CYCLES, pd=1)
+    reads = wake_reads(sequence)
     held = sequence.reads()[-1]
-    sequence.extra["wake"] = {"address": 9, "expect": WAKE_WORD, "reads": reads,
+    sequence.extra["wake"] = {"address": WAKE_ADDRESS, "expect": WAKE_WORD, "reads": reads,
                               "held": held["expect"], "held_from_ns": held["strobe_ns"],
                               "accesses_ns": [round(edge, 4) for edge in accesses]}
+    save_floating(sequence)
     return sequence
+
+
+def floating_nodes():
+    """Nodes of the periphery that float in retention: read, write and replica bitlines, and vddp."""
+    nodes = {"vddp": "xdut.vddp", "pre_n": "xdut.pre_n", "rbl_rep": "xdut.xcore.xreplica.rbl_rep"}
+    for column in range(4 * BITS):
+        for name in ("rbl", "rblb"):
+            nodes[f"{name}{column}"] = f"xdut.xcore.{name}{column}"
+        for name in ("wbl", "wblb"):
+            nodes[f"{name}{column}"] = f"xdut.{name}{column}"
+    return nodes
+
+
+def save_floating(sequence):
+    sequence.extra["floating"] = floating_nodes()
+    sequence.ic.append(".save " + " ".join(f"v({node})" for node in floating_nodes().values()))
 
 
 TILE_ROWS = 4
@@ -412,6 +477,7 @@ SEQUENCES = {
     "address": address_test,
     "supply": supply,
     "wakeup": wakeup,
+    "wakeup_settle": wakeup_settle,
     "retention": retention,
     "energy": energy,
 }

@@ -167,3 +167,66 @@ def test_access_deck_writes_nothing_and_reads_the_preloaded_words():
     assert not any(cycle.cen == 0 and cycle.wen == 0 for cycle in sequence.cycles)
     assert [read["expect"] for read in sequence.reads()] == [stimulus.ACCESS_WORDS[a] for a in stimulus.ACCESS_ORDER]
     assert len(sequence.ic) == 4 * len(stimulus.ACCESS_WORDS)
+
+
+def level_at(sequence, pin, when_ns):
+    level = None
+    for time, value in sequence.waveform(pin):
+        if time <= when_ns:
+            level = value
+    return level
+
+
+def test_wakeup_starts_in_retention_with_every_word_preloaded():
+    sequence = stimulus.wakeup()
+    assert level_at(sequence, "pd", 0.0) == 1 and level_at(sequence, "rst_n", 0.0) == 0
+    cells = [line for line in sequence.ic if line.startswith(".ic") and "xctrl" not in line]
+    assert len(cells) == stimulus.WORDS * stimulus.BITS
+    latches = [line for line in sequence.ic if "xctrl.ql" in line]
+    assert len(latches) == stimulus.BITS
+    wake = sequence.extra["wake"]
+    assert wake["held"] == stimulus.WAKE_WORD ^ 0b1111
+    assert wake["held_from_ns"] < wake["reads"][0]["edge_ns"]
+
+
+def test_both_wakeups_release_pd_just_after_an_edge():
+    sequence = stimulus.wakeup()
+    falls = [time for (time, level), (_, new) in zip(sequence.waveform("pd"), sequence.waveform("pd")[1:])
+             if level == 1 and new == 0]
+    firsts = [sequence.extra["wake"]["reads"][0]["edge_ns"], sequence.extra["pending"]["edges_ns"][0]]
+    assert falls == [first - 39.0 for first in firsts]
+    assert all(fall - 1.0 in sequence.edges() for fall in falls)
+
+
+def test_pending_write_is_on_the_pins_only_after_ready_has_fallen():
+    sequence = stimulus.wakeup()
+    pending = sequence.extra["pending"]
+    edges = sequence.edges()
+    release = edges.index(pending["edges_ns"][0]) - 1
+    entry = max(i for i in range(release) if level_at(sequence, "pd", edges[i] - 1.0) == 0) + 1
+    present = [i for i in range(len(edges)) if level_at(sequence, "cen", edges[i] - 1.0) == 0
+               and level_at(sequence, "wen", edges[i] - 1.0) == 0]
+    # pd is taken at the entry edge and ready falls at the next, so the write may stand from the one after
+    assert min(present) >= entry + 2
+    assert min(present) < release
+    for index in range(min(present), len(edges)):
+        assert level_at(sequence, "cen", edges[index] - 1.0) == 0
+        assert sum(level_at(sequence, f"a{bit}", edges[index] - 1.0) << bit for bit in range(6)) == pending["address"]
+        assert sum(level_at(sequence, f"d{bit}", edges[index] - 1.0) << bit for bit in range(4)) == pending["data"]
+
+
+def test_pending_write_changes_its_word_and_names_every_cell_once():
+    pending = stimulus.wakeup().extra["pending"]
+    assert pending["words"][str(pending["address"])] != pending["data"]
+    nodes = [node for word in pending["cells"].values() for pair in word for node in pair]
+    assert len(nodes) == len(set(nodes)) == 2 * stimulus.WORDS * stimulus.BITS
+
+
+def test_settle_run_holds_retention_for_five_microseconds():
+    sequence = stimulus.wakeup_settle()
+    wake = sequence.extra["wake"]
+    release = wake["reads"][0]["edge_ns"] - 39.0
+    entry = max(time for (time, level), (_, new) in zip(sequence.waveform("pd"), sequence.waveform("pd")[1:])
+                if level == 0 and new == 1)
+    assert release - entry >= 5000.0
+    assert sequence.extra["floating"] == stimulus.wakeup().extra["floating"]

@@ -1,0 +1,23 @@
+sacram wake-up after 5 us of retention at 25 MHz, for the levels of the floating periphery
+.include $ROOT/benches/macro.spice
+.include $ROOT/benches/stim/wakeup_settle.spice
+.save v(clk) v(pd) v(ready) v(q3) v(q2) v(q1) v(q0)
+.save @m.xdut.xpsw.xswitcha.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpsw.xswitchb.msky130_fd_pr__pfet_01v8[id]
+
+.control
+set num_threads=1
+run
+
+* Cells and floating nodes at every solved point, before any scalar joins the plot
+set wr_singlescale
+set wr_vecnames
+wrdata cells.txt all
+
+* Rush into the periphery: peak current of both switch fingers, over both wake-ups of the run
+let rush = abs(@m.xdut.xpsw.xswitcha.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xpsw.xswitchb.msky130_fd_pr__pfet_01v8[id])
+meas tran rush_amps max rush from=10n
+let rush_ma = rush_amps * 1000
+echo "rush_ma = $&rush_ma"
+wrdata q.txt v(pd) v(clk) v(ready) v(q3) v(q2) v(q1) v(q0)
+.endc
+.end
