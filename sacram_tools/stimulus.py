@@ -259,17 +259,18 @@ def wakeup():
 
     # The run starts in retention, so its operating point holds every floating node of the
     # periphery at the level it leaks to. The cells and the q latches keep their words by .ic.
-    words = {address: WAKE_WORD ^ 0b1111 for address in range(WORDS)}
+    complement = WAKE_WORD ^ 0b1111
+    words = {address: complement for address in range(WORDS)}
     words[WAKE_ADDRESS] = WAKE_WORD
     preload(sequence, words)
     for bit in range(BITS):
-        value = (words[0] >> bit) & 1
+        value = (complement >> bit) & 1
         sequence.ic.append(f".ic v(xdut.xctrl.ql{bit})={{{value}*vdd}} v(xdut.xctrl.ql{bit}_b)={{{1 - value}*vdd}}")
     sequence.idle(2, rst_n=0, pd=1)
     sequence.idle(WAKE_RETENTION - 2, pd=1)
     reads = wake_reads(sequence)
     sequence.extra["wake"] = {"address": WAKE_ADDRESS, "expect": WAKE_WORD, "reads": reads,
-                              "held": words[0], "held_from_ns": sequence.edges()[0], "accesses_ns": []}
+                              "held": complement, "held_from_ns": sequence.edges()[0], "accesses_ns": []}
 
     # Back into retention, and a write on the pins from the third edge on, once ready is low
     sequence.idle(PENDING_ENTRY, pd=1)
