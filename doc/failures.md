@@ -170,3 +170,7 @@ At 0.95 V the routed sequencer read 132 of 254 edges wrong at ss_cold and 135 at
 
 Every cell with logic that the flow may pick (364) was then run against its Liberty function by `python3 -m sacram_tools.cell_floor`, with 5 fF on each output. Every flip-flop and latch failed at 0.9 V at ss_cold and at sf_cold, and at 0.95 V at sf_cold. At 0.95 V at ss_cold only `dfrbp_1`, `dfrtp_1`, `dlrtp_2` and `dlrtp_4` passed among them, and at 1.0 V 2 of the 36 flip-flops and latches failed at ss_cold and 4 at sf_cold (the set flip-flops). A flow that kept every failing cell but `dfrtp_1` out still read 133 and 138 wrong edges at 0.95 V. A flip-flop of kit NAND gates read 10 or 11 of 48 checks wrong at 0.9 V. So the mend is a drawn flip-flop with standard-threshold pull-ups, which is not made yet. Until then the sequencer's lowest supply is 1.0 V at ss_cold and sf_cold (0.975 V fails at both) and 0.9 V or lower at tt, ff_hot and fs_hot, and the checkerboard at 0.9 V keeps its 16-cycle wait. The 0.95 V row stands in `signoff/pending`.
 
+## Wake-up judged after a short retention
+
+The wake-up bench held retention for 360 ns, while the read bitlines at ss_cold were still at 222 to 227 mV. In a run with 5 us of retention they were still falling, by about 20 mV for each doubling of the time, and stood at 117 to 119 mV at 5 us (`signoff sim benches/characterize.toml wakeup_settle --corner ss_cold`), while at ff_hot they settle to about 1 mV within 360 ns. The judged wake-up now starts at the operating point in retention, where every floating node of the periphery sits at the level that an endless retention leaves (below 1 mV on the read bitlines at ss_cold), and the cells and the `q` latches take their words by `.ic`. The wake-up time hardly moved (172.93 to 172.81 ns at ss_cold), because the sequencer's count sets it and the precharge finishes well inside it. The long run at ss_cold also passes from its 117 mV (173.38 ns, no wrong read), so both ends are covered. The operating point with 520 initial conditions costs about 90 s of CPU a run more than before.
+
