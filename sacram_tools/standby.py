@@ -14,6 +14,18 @@ def drawn(waves, sources, start, stop):
     return sum(charge(waves, source, start, stop) for source in sources) / (stop - start)
 
 
+def pin_current(waves, pins, start, stop):
+    """Average current that the pin sources deliver over [start, stop], in amperes.
+
+    A pin source that takes current back sits at 0 V and saves vdd nothing, so it counts as zero.
+    """
+    return sum(max(drawn(waves, [pin], start, stop), 0.0) for pin in pins)
+
+
+def total(waves, sources, pins, start, stop):
+    return drawn(waves, sources, start, stop) + pin_current(waves, pins, start, stop)
+
+
 def window_span(window):
     try:
         start, stop = float(window["from_ns"]) * 1e-9, float(window["to_ns"]) * 1e-9
@@ -59,7 +71,7 @@ def check_retention(waves, window, vdd):
     return sum(vdda) / len(vdda)
 
 
-def halves(waves, window, sources):
+def halves(waves, window, sources, pins=()):
     """Average currents over the two halves of the window.
 
     A window that counts cycles is split on a clock edge so that each half holds whole cycles.
@@ -70,15 +82,15 @@ def halves(waves, window, sources):
         if cycles % 2:
             raise WaveError(f"a window of {cycles} cycles cannot be split into whole halves")
     middle = 0.5 * (start + stop)
-    return drawn(waves, sources, start, middle), drawn(waves, sources, middle, stop)
+    return total(waves, sources, pins, start, middle), total(waves, sources, pins, middle, stop)
 
 
-def settled_current(waves, window, sources):
+def settled_current(waves, window, sources, pins=()):
     """Average current over the window and its drift from the first half to the second, as a share of it.
 
     The halves must agree, because a supply that is still decaying reads low.
     """
-    first, second = halves(waves, window, sources)
+    first, second = halves(waves, window, sources, pins)
     mean = 0.5 * (first + second)
     if abs(first - second) > max(DRIFT_SHARE * abs(mean), DRIFT_FLOOR):
         raise WaveError(f"the current moves from {first * 1e6:.4f} to {second * 1e6:.4f} uA between the "
@@ -97,18 +109,23 @@ def array_current(waves, window):
     return abs(switch) + drawn(waves, ["i(vret)"], start, stop)
 
 
-def measure(waves, windows, vdd):
-    """Retention figures of one run, currents in uA and levels in mV."""
+def measure(waves, windows, vdd, pins=()):
+    """Retention figures of one run, currents in uA and levels in mV.
+
+    The macro's currents count the pin sources (vectors in `pins`) as well as vdd and vret.
+    """
     running, stopped = windows.get("running"), windows.get("stopped")
     if not running or not stopped:
         raise WaveError("the expectations need a running and a stopped window")
     check_clock(waves, running, vdd)
     check_clock(waves, stopped, vdd)
     sources = ["i(vdd)", "i(vret)"]
-    macro, drift = settled_current(waves, running, sources)
-    macro_stopped, drift_stopped = settled_current(waves, stopped, sources)
+    macro, drift = settled_current(waves, running, sources, pins)
+    macro_stopped, drift_stopped = settled_current(waves, stopped, sources, pins)
     return {
         "array_ua": array_current(waves, running) * 1e6,
+        "pins_ua": pin_current(waves, pins, *window_span(running)) * 1e6,
+        "pins_stopped_ua": pin_current(waves, pins, *window_span(stopped)) * 1e6,
         "macro_ua": macro * 1e6,
         "macro_drift_pct": drift * 100,
         "macro_stopped_ua": macro_stopped * 1e6,

@@ -288,35 +288,64 @@ def preload(sequence, words):
             sequence.ic.append(f".ic v({q})={{{value}*vret}} v({qb})={{{1 - value}*vret}}")
 
 
+# A host leaves its bus wherever it last was, so retention is measured with the bus pins in each of these
+BUS_PINS = ["cen", "wen", "a5", "a4", "a3", "a2", "a1", "a0", "d3", "d2", "d1", "d0"]
+PIN_STATES = {
+    "low": {pin: 0 for pin in BUS_PINS},
+    "high": {pin: 1 for pin in BUS_PINS},
+    "alternate": {pin: 1 - index % 2 for index, pin in enumerate(BUS_PINS)},
+}
 RETENTION_SETTLE = 42       # cycles from pd to the first window, while the supplies settle
 RETENTION_WINDOW = 30       # whole cycles with the clock running
+STATE_SETTLE = 4            # cycles from a change of the bus levels to the next window
 STOPPED_NS = 1000.0         # one cycle without a clock edge
 STOPPED_MARGIN_NS = 100.0   # from the last edge to the stopped window, and from it to the next edge
 
 
+def bus_levels(levels):
+    """Cycle inputs that put these levels (pin name to 0 or 1) on cen, wen, the address and the data."""
+    inputs = {"cen": levels["cen"], "wen": levels["wen"], "address": 0, "data": 0}
+    for pin, level in levels.items():
+        if pin[0] == "a" and pin[1:].isdigit():
+            inputs["address"] |= level << int(pin[1:])
+        elif pin[0] == "d" and pin[1:].isdigit():
+            inputs["data"] |= level << int(pin[1:])
+    return inputs
+
+
 def retention():
-    """Checkerboard set in the cells at start, one wake-up, retention with the clock running and stopped, a second wake-up."""
+    """Checkerboard set in the cells at start, one wake-up, retention in each pin state with the clock
+    running and stopped, a second wake-up."""
     sequence = Sequence("retention", step_ns=40.0)
     wake(sequence, cycles=SHORT_WAKE)
     sequence.idle(2)
     active = sequence.edges()[-1]
-    sequence.idle(RETENTION_SETTLE, pd=1)
 
-    start = len(sequence.cycles)
-    sequence.idle(RETENTION_WINDOW, pd=1)
-    edges = sequence.edges()
-    running = {"from_ns": edges[start], "to_ns": edges[-1] + sequence.cycles[-1].period_ns,
-               "cycles": RETENTION_WINDOW}
+    # The bus keeps its idle levels until the macro is well inside retention, so no access is requested
+    # at the edge that samples pd
+    sequence.idle(RETENTION_SETTLE - STATE_SETTLE, pd=1)
 
-    # One more edge after the window, because the cycle before a stopped clock draws a little more
-    sequence.idle(pd=1)
-    last = sequence.edges()[-1]
-    sequence.idle(pd=1, clock=False, period_ns=STOPPED_NS)
+    states = []
+    for name, levels in PIN_STATES.items():
+        inputs = bus_levels(levels)
+        sequence.add(STATE_SETTLE, pd=1, **inputs)
+        start = len(sequence.cycles)
+        sequence.add(RETENTION_WINDOW, pd=1, **inputs)
+        edges = sequence.edges()
+        running = {"from_ns": edges[start], "to_ns": edges[-1] + sequence.cycles[-1].period_ns,
+                   "cycles": RETENTION_WINDOW}
+
+        # One more edge after the window, because the cycle before a stopped clock draws a little more
+        sequence.add(pd=1, **inputs)
+        last = sequence.edges()[-1]
+        sequence.add(pd=1, clock=False, period_ns=STOPPED_NS, **inputs)
+        sequence.add(pd=1, **inputs)
+        stopped = {"from_ns": last + STOPPED_MARGIN_NS, "to_ns": sequence.edges()[-1] - STOPPED_MARGIN_NS}
+        states.append({"name": name, "pins": levels, "windows": {"running": running, "stopped": stopped}})
+
     sequence.idle(2, pd=1)
-    stopped = {"from_ns": last + STOPPED_MARGIN_NS, "to_ns": sequence.edges()[-2] - STOPPED_MARGIN_NS}
-
     sequence.idle(2 * SHORT_WAKE)
-    sequence.extra["windows"] = {"running": running, "stopped": stopped}
+    sequence.extra["states"] = states
     sequence.extra["ready_ns"] = [active, sequence.edges()[-1]]
 
     cells = []

@@ -91,27 +91,89 @@ def test_ready_must_stand_before_entry_and_after_wake():
         flips.check_ready(waves, [200.0], 1.0)
 
 
-def test_main_prints_currents_and_flips(tmp_path, capsys):
-    with open(case("supply.json")) as handle:
+def states_run():
+    """Arguments of flips.main for the two-state case, after its expectations."""
+    return ["--waves", case("cells_states.txt"), "--supply", case("supply_states.txt"), "--vdd", "1.0"]
+
+
+def figures_of(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+
+
+def test_main_prints_each_state_and_the_worst(capsys):
+    code = flips.main([case("supply_states.json")] + states_run())
+    figures = figures_of(capsys.readouterr().out)
+    assert code == 0
+    assert figures["macro_ua_low"] == pytest.approx(2.75)
+    assert figures["macro_stopped_ua_low"] == pytest.approx(2.5)
+    assert figures["vddp_mv_low"] == pytest.approx(1.0)
+    # a5 and d0 deliver 3 and 1 uA in the high state, which vdd and vret never see
+    assert figures["pins_ua_high"] == pytest.approx(4.0)
+    assert figures["macro_ua_high"] == pytest.approx(6.75)
+    assert figures["macro_stopped_ua_high"] == pytest.approx(6.5)
+    assert figures["vddp_mv_high"] == pytest.approx(350.0)
+    assert figures["macro_ua"] == pytest.approx(6.75)
+    assert figures["macro_stopped_ua"] == pytest.approx(6.5)
+    assert figures["array_ua"] == pytest.approx(0.8)
+
+
+def test_pin_that_takes_current_back_counts_as_zero(capsys):
+    # a0 takes 1 nA back in the low state, at 0 V
+    flips.main([case("supply_states.json")] + states_run())
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["pins_ua_low"] == 0.0
+    assert figures["macro_ua_low"] == pytest.approx(2.75, abs=1e-9)
+
+
+def test_cells_are_read_at_the_end_of_each_state(capsys):
+    # c2 is intact at the end of the low state and has flipped by the end of the high one
+    flips.main([case("supply_states.json")] + states_run())
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["flipped_cells_low"] == 0
+    assert figures["flipped_cells_high"] == 1
+    assert figures["flipped_cells"] == 1
+    assert figures["checked_cells"] == 2
+
+
+def rewritten(tmp_path, change):
+    with open(case("supply_states.json")) as handle:
         expectations = json.load(handle)
-    expectations["cells"] = [{"q": "x.c0.q", "qb": "x.c0.qb", "expect": 1}]
+    change(expectations)
     path = tmp_path / "retention.json"
     path.write_text(json.dumps(expectations))
-    code = flips.main([str(path), "--waves", case("cells_end.txt"), "--supply", case("supply_settled.txt"),
-                       "--vdd", "1.0"])
-    output = capsys.readouterr().out
-    assert code == 0
-    assert "macro_ua = 2.75" in output
-    assert "macro_stopped_ua = 2.5" in output
-    assert "flipped_cells = 0" in output
+    return str(path)
+
+
+def test_pin_away_from_its_state_fails(tmp_path, capsys):
+    def claim_low(expectations):
+        expectations["states"][1]["pins"]["a3"] = 0
+    code = flips.main([rewritten(tmp_path, claim_low)] + states_run())
+    captured = capsys.readouterr()
+    assert code != 0
+    assert "a3" in captured.err and "macro_ua" not in captured.out
+
+
+def test_expectations_without_states_fail(tmp_path, capsys):
+    def drop(expectations):
+        del expectations["states"]
+    code = flips.main([rewritten(tmp_path, drop)] + states_run())
+    assert code != 0
+    assert "pin states" in capsys.readouterr().err
+
+
+def test_missing_pin_source_fails():
+    waves = Waves.read(case("supply_settled.txt"))
+    with open(case("supply_states.json")) as handle:
+        state = json.load(handle)["states"][0]
+    with pytest.raises(WaveError):
+        standby.measure(waves, state["windows"], 1.0, flips.PIN_SOURCES)
 
 
 def test_main_fails_on_garbled_supply(capsys):
-    code = flips.main([case("supply.json"), "--waves", case("cells_end.txt"), "--supply", case("q_garbled.txt"),
-                       "--vdd", "1.0"])
+    code = flips.main([case("supply_states.json"), "--waves", case("cells_states.txt"),
+                       "--supply", case("q_garbled.txt"), "--vdd", "1.0"])
     assert code != 0
     assert "macro_ua" not in capsys.readouterr().out
-
 
 
 def test_small_drift_passes_with_its_sign():

@@ -136,18 +136,64 @@ def test_stopped_cycle_has_no_clock_pulse():
 
 def test_retention_windows_sit_in_retention():
     sequence = stimulus.retention()
-    windows = sequence.extra["windows"]
-    running, stopped = windows["running"], windows["stopped"]
+    states = sequence.extra["states"]
+    assert [state["name"] for state in states] == ["low", "high", "alternate"]
     edges = [e for e, c in zip(sequence.edges(), sequence.cycles) if c.clock]
-    inside = [e for e in edges if running["from_ns"] <= e < running["to_ns"]]
-    assert len(inside) == running["cycles"] and running["cycles"] % 2 == 0
-    assert running["to_ns"] - running["from_ns"] == pytest.approx(40.0 * running["cycles"])
-    assert running["to_ns"] in edges
-    assert not [e for e in edges if stopped["from_ns"] - 100.0 < e < stopped["to_ns"] + 100.0]
     pd = sequence.waveform("pd")
     rise, fall = pd[-3][0], pd[-1][0]
-    assert rise < running["from_ns"] - 40.0 * stimulus.RETENTION_SETTLE + 40.0
-    assert stopped["to_ns"] < fall < sequence.extra["ready_ns"][-1] - 4 * 40.0
+    for state in states:
+        running, stopped = state["windows"]["running"], state["windows"]["stopped"]
+        inside = [e for e in edges if running["from_ns"] <= e < running["to_ns"]]
+        assert len(inside) == running["cycles"] and running["cycles"] % 2 == 0
+        assert running["to_ns"] - running["from_ns"] == pytest.approx(40.0 * running["cycles"])
+        assert running["to_ns"] in edges
+        assert not [e for e in edges if stopped["from_ns"] - 100.0 < e < stopped["to_ns"] + 100.0]
+        assert rise < running["from_ns"] and stopped["to_ns"] < fall
+    first = states[0]["windows"]["running"]
+    assert rise < first["from_ns"] - 40.0 * stimulus.RETENTION_SETTLE + 40.0
+    assert fall < sequence.extra["ready_ns"][-1] - 4 * 40.0
+
+
+def level_at(sequence, pin, when):
+    level = None
+    for time, value in sequence.waveform(pin):
+        if time <= when:
+            level = value
+    return level
+
+
+def test_retention_pins_hold_each_state_over_its_windows():
+    sequence = stimulus.retention()
+    for state in sequence.extra["states"]:
+        assert set(state["pins"]) == set(stimulus.BUS_PINS)
+        start = state["windows"]["running"]["from_ns"] - 40.0 * stimulus.STATE_SETTLE - 20.0 + stimulus.EDGE_NS
+        stop = state["windows"]["stopped"]["to_ns"]
+        for pin, level in state["pins"].items():
+            changes = [t for t, _ in sequence.waveform(pin) if start < t <= stop]
+            assert not changes, (state["name"], pin)
+            assert level_at(sequence, pin, start) == level
+
+
+def test_retention_states_cover_low_high_and_alternate():
+    states = {state["name"]: state["pins"] for state in stimulus.retention().extra["states"]}
+    assert set(states["low"].values()) == {0}
+    assert set(states["high"].values()) == {1}
+    levels = [states["alternate"][pin] for pin in stimulus.BUS_PINS]
+    assert all(a != b for a, b in zip(levels, levels[1:]))
+
+
+def test_bus_stays_idle_until_retention_has_settled():
+    # No access may be requested at the edge that samples pd
+    sequence = stimulus.retention()
+    entry = next(index for index, cycle in enumerate(sequence.cycles) if cycle.pd)
+    assert all(cycle.cen == 1 and cycle.wen == 1 for cycle in sequence.cycles[entry:entry + 4])
+    assert sequence.cycles[-1].cen == 1 and sequence.cycles[-1].address == 0
+
+
+def test_bus_levels_pack_address_and_data():
+    levels = {pin: 0 for pin in stimulus.BUS_PINS}
+    levels.update({"cen": 1, "a5": 1, "a0": 1, "d2": 1})
+    assert stimulus.bus_levels(levels) == {"cen": 1, "wen": 0, "address": 0b100001, "data": 0b0100}
 
 
 def test_preload_puts_each_bit_four_columns_apart():
