@@ -73,6 +73,8 @@ Every bench drives the inputs through 1 kOhm with 150 ps edges, and the whole-ma
 
 The `a`, `d`, `cen` and `wen` figures are from `signoff sim benches/characterize.toml setup_hold --corner CORNER`, at commit 1daeb16 for ss_cold and ff_hot, 0403c76 for sf_cold and 745f3fd for fs_hot (the deck is the same in all three). The `pd` figures are from `signoff sim benches/characterize.toml setup_hold_pd --corner CORNER` at commit ab65e02, on the routed sequencer. tt was not run for either deck, and `pd` was run at ss_cold and ff_hot only.
 
+The `a` and `d` figures predate the input buffers that keep these pins off the switched periphery's diffusions (doc/periphery.md). In the control alone at ss 1.0 V 0 C the buffers delay the pin's edge at the master latch by 0.55 ns rising and 0.67 ns falling, so their setup is about 0.6 ns longer and their hold about 0.6 ns shorter than the table gives. The searches have not been rerun.
+
 | Parameter | Value | Unit | Corner | Run | Netlist |
 |---|---|---|---|---|---|
 | Read access, `clk` 50% to last `q` within 10% | 13.42 | ns | ss_cold, 1.0 V (7.48 at ff_hot) | CI, access | extracted tile |
