@@ -59,10 +59,27 @@ def check_retention(waves, window, vdd):
     return sum(vdda) / len(vdda)
 
 
+def on_points(waves, start, middle, stop):
+    """The window's ends and middle moved onto simulated time points inside it.
+
+    With the clock stopped the step grows to its limit, and the trapezoidal rule leaves the supply
+    current alternating by microamperes from point to point around its fraction of a microampere.
+    Between simulated points the trapezoid is the simulator's own charge, so the integral is exact
+    there, while a window end interpolated between two points can be off by half a step's ripple.
+    """
+    points = [when for when in waves.time if start - 1e-15 <= when <= stop + 1e-15]
+    if len(points) < 2:
+        return start, middle, stop
+    inner = points[1:-1]
+    nearest = min(inner, key=lambda when: abs(when - middle)) if inner else 0.5 * (points[0] + points[-1])
+    return points[0], nearest, points[-1]
+
+
 def halves(waves, window, sources):
     """Average currents over the two halves of the window.
 
-    A window that counts cycles is split on a clock edge so that each half holds whole cycles.
+    A window that counts cycles is split on a clock edge so that each half holds whole cycles, and
+    its ends are edges, where the simulator has points.
     """
     start, stop = window_span(window)
     cycles = window.get("cycles")
@@ -70,6 +87,8 @@ def halves(waves, window, sources):
         if cycles % 2:
             raise WaveError(f"a window of {cycles} cycles cannot be split into whole halves")
     middle = 0.5 * (start + stop)
+    if not cycles:
+        start, middle, stop = on_points(waves, start, middle, stop)
     return drawn(waves, sources, start, middle), drawn(waves, sources, middle, stop)
 
 

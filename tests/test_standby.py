@@ -129,3 +129,16 @@ def test_window_without_its_end_fails():
     del data["stopped"]["to_ns"]
     with pytest.raises(WaveError):
         standby.measure(Waves.read(case("supply_settled.txt")), data, 1.0)
+
+
+def test_ripple_of_the_trapezoidal_rule_averages_out(tmp_path):
+    # 0.17 uA drawn, with +-5 uA alternating at every 2 ns point, as with the clock stopped
+    table = tmp_path / "ripple.txt"
+    lines = [" time i(vdd) i(vret)"]
+    for index in range(301):
+        lines.append(f" {index * 2e-9:.6e} {-(0.17e-6 + 5e-6 * (-1) ** index):.6e} 0")
+    table.write_text("\n".join(lines) + "\n")
+    window = {"from_ns": 101.0, "to_ns": 499.0}
+    mean, drift = standby.settled_current(Waves.read(str(table)), window, ["i(vdd)", "i(vret)"])
+    assert mean == pytest.approx(0.17e-6, rel=1e-6)
+    assert drift == pytest.approx(0.0, abs=1e-6)
