@@ -269,9 +269,77 @@ Review of the always-on landing
 -------------------------------
 
 A reviewer read the landed sequencer, power switch, control and wake-up bench, and the CI's cost, and a
-second reviewer then read the plan's answer. Their ids are their own, so B3 and B4 below are not the
-first review's. The rows on the pins in retention, the sequencer's supply margin and the wake-up
-stimulus (A1 to A3, B1, B2 and B5) are not yet handled. The rows on CI are:
+second reviewer then read the plan's answer. Their ids are their own, so B1 to B5 below are not the
+first review's. A2 is not mended: the cause lies in the kit's flip-flops, and its row stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - serious
+     - The address and data pins entered the switched periphery through transmission gates whose
+       pfet bodies sit on ``vddp``. Ten pins held high in retention fed the dead rail 161.7 uA at ff
+       1.2 V 70 C and held ``vddp`` at 0.357 V, in a block deck of the control with its switch and
+       10 pF on ``vddp``.
+     - Fixed. Each address and data pin passes two minimum inverters on ``vddp``, so every pin meets
+       the periphery at gates only. ``clk``, ``cen`` and ``wen`` already met it at gates only. The
+       same block deck then drew no pin current at ff, tt and ss, with ``vddp`` below 1 mV. The
+       buffers add about 0.6 ns to the address and data setup at ss_cold (a delay deck, not the
+       setup search).
+     - ``standby_current`` with the bus pins low, high and alternate in one retention run, each
+       state printed with its pin current, ``vddp`` and flipped cells.
+   * - A2
+     - serious
+     - At 0.95 V the routed sequencer read 132 of 254 edges wrong at ss_cold and 135 at sf_cold, stuck
+       in ACTIVE through ``pd``.
+     - Not mended. The register of ``pd`` (a ``dfrtp_1``) stops taking a 0, because its master passes
+       a 1 through a special nfet and an hvt pfet that sit near threshold at 0 C on slow pfets. Every
+       kit flip-flop and latch fails at 0.9 V at ss_cold and sf_cold, and at 0.95 V at sf_cold
+       (``python3 -m sacram_tools.cell_floor``), so keeping cells out of the flow cannot mend it. A
+       drawn flip-flop with standard-threshold pull-ups is the fix. doc/failures.md has the runs.
+     - ``seq_spice_outputs_margin`` at 0.95 V at every corner (in ``signoff/pending``) and the stretch
+       row ``seq_spice_outputs_floor`` at 0.9 V. The lowest working supply is 1.0 V at ss_cold and
+       sf_cold, and 0.9 V or lower at tt, ff_hot and fs_hot.
+   * - A3
+     - minor
+     - The wake-up bench held retention for 360 ns, while the bitlines at ss_cold take microseconds to
+       leak to their settled level.
+     - Fixed. The judged wake-up starts at the operating point in retention, where every floating
+       node of the periphery sits at the level of an endless retention, with the words and the ``q``
+       latches set by initial conditions. ``pd`` still falls 1 ns after an edge and a read is
+       presented at every edge. A recorded run with 5 us of retention (``wakeup_settle`` in
+       ``benches/characterize.toml``) shows the bitlines still falling at ss_cold and passes too.
+     - ``wakeup_time`` and ``wakeup_wrong_reads`` at every corner on the new stimulus.
+   * - B1
+     - serious
+     - The pins are bench sources of their own, so the current that A1 injects never shows in
+       ``i(vdd)`` or ``i(vret)``.
+     - Fixed. The retention checker adds the average current of every pin source to ``vdd`` and
+       ``vret``, and prints the highest ``vddp`` in each bus state.
+     - ``standby_current`` in each bus state.
+   * - B2
+     - serious
+     - A ``pd`` one setup time before the edge is the best phase, not the worst.
+     - Kept as landed: ``pd`` falls 1 ns after an edge, past the flip-flop's hold.
+     - ``wakeup_time`` at every corner.
+   * - B5
+     - serious
+     - A clock gated by ``hold`` would see a second edge mid-cycle, and a pending write could land in
+       a word the host never addressed.
+     - The clock is not gated and meets the periphery at gates only. A second wake-up in the wake-up
+       run releases ``hold`` with a write to word 45 on the pins, every other word holding a known
+       value, and counts the words changed before an accepting edge, the other words changed after
+       it, and a write that never lands.
+     - ``wakeup_pending_write`` at every corner.
+
+The rows on CI are:
 
 .. list-table::
    :header-rows: 1
