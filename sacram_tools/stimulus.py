@@ -264,10 +264,10 @@ def wakeup():
     complement = WAKE_WORD ^ 0b1111
     words = {address: complement for address in range(WORDS)}
     words[WAKE_ADDRESS] = WAKE_WORD
-    preload(sequence, words)
+    preload(sequence, words, true_node_only=True)
     for bit in range(BITS):
         value = (complement >> bit) & 1
-        sequence.ic.append(f".ic v(xdut.xctrl.ql{bit})={{{value}*vdd}} v(xdut.xctrl.ql{bit}_b)={{{1 - value}*vdd}}")
+        sequence.ic.append(f".ic v(xdut.xctrl.ql{bit})={{{value}*vdd}}")
     sequence.idle(2, rst_n=0, pd=1)
     sequence.idle(WAKE_RETENTION - 2, pd=1)
     reads = wake_reads(sequence)
@@ -346,14 +346,21 @@ def cell_node(row, column, node):
     return f"xdut.xcore.xcell_{row}_{column}.{node}"
 
 
-def preload(sequence, words):
-    """Sets the cells of these words by initial conditions, at the level that reset leaves on the array."""
+def preload(sequence, words, true_node_only=False):
+    """Sets the cells of these words by initial conditions, at the level that reset leaves on the array.
+
+    A latch with one node held has a single operating point, so the true node alone is enough, and
+    it halves the conditions that the operating point has to hold.
+    """
     for address, data in words.items():
         row, select = address >> 2, address & 3
         for bit in range(BITS):
             value = (data >> bit) & 1
             q, qb = cell_node(row, 4 * bit + select, "q"), cell_node(row, 4 * bit + select, "qb")
-            sequence.ic.append(f".ic v({q})={{{value}*vret}} v({qb})={{{1 - value}*vret}}")
+            if true_node_only:
+                sequence.ic.append(f".ic v({q})={{{value}*vret}}")
+            else:
+                sequence.ic.append(f".ic v({q})={{{value}*vret}} v({qb})={{{1 - value}*vret}}")
 
 
 # A host leaves its bus wherever it last was, so retention is measured with the bus pins in each of these
