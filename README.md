@@ -174,6 +174,7 @@ Each lever was run before and after at one corner with the same seeds, by `signo
 | The same | address, tt | 256 bits checked, 0 wrong, 0 extra `q` transitions; 11,947 and 2,440 rejected, 71,421 iterations | 256, 0, 0; 10,215 and 2,391 rejected, 65,645 iterations | 1,171, 970 (wall) |
 | Reset cycles of 10 ns, since the run starts from the operating point in reset (13 periods of 40 ns to 11 and two of 10 ns) | access, tt, 1.0 V | 0 bits wrong, 0 extra `q` transitions, 9.3826 ns; 3,020 and 29 rejected points, 10,833 iterations | 0, 0, 9.3826 ns; 2,720 and 29 rejected, 9,933 iterations | 213, 176 (wall) |
 | The same deck in the model | model, tt, 1.0 V | model 8.9107 ns, transistors 9.3826 ns, error 5.029% | 8.9107, 9.3826, 5.029% | 241, 220 |
+| Wake-up from the retention operating point: initial conditions on the true node of each cell and `q` latch alone (520 to 260) | wakeup, ss_cold | 172.761 ns, 7 reads accepted, 0 wrong, 0 pending-write errors; operating point 117 s of 260 s analysis | the same figures (one printed bitline level 0.19 to 0.20 mV); 85 s of 227 s | 271, 238 |
 
 The sequencer bench at 0.5 ns also read 0 wrong edges at the other four corners (721 s of CPU for all five). A 2 ns limit read 0 at tt in 84 s but 4 of 254 wrong at sf_cold, so it was not taken (doc/failures.md). The write margin's ramps stay at 1 mV/ns, because the flip level depends on the ramp rate (412 mV at 0.1 mV/ns, 346 mV at 1 mV/ns and 249 mV at 10 mV/ns, writing 0 at tt, seed 1), and a DC sweep cannot stand in for them: under signoff's HSPICE compatibility every sweep point is solved afresh and the cell does not keep its state. The half-select run's saving is lost in the machine's load, and its loading of some 400 transistor instances (1.2 to 1.6 s of a 2 s run) is what it costs.
 
