@@ -54,7 +54,19 @@ The clock is not gated. The control's clock buffer sits on the switched rail, so
 | `clk` frequency | | | 25 | MHz |
 | Load on each `q` | | | 20 fF and one gate | |
 
-Every bench drives the inputs through 1 kOhm with 150 ps edges, and the whole-macro benches load each `q` with 20 fF and one sky130_fd_sc_hd inv_1. The five corners are listed below. The checkerboard works at 0.9 V, ss_cold (see Characteristics), but no other bench runs there, so `vdd` must not go below 1.0 V.
+Every bench drives the inputs through 1 kOhm with 150 ps edges, except the checkerboard and the address walk, which take 1 ns edges, and the whole-macro benches load each `q` with 20 fF and one sky130_fd_sc_hd inv_1. The five corners are listed below. The checkerboard works at 0.9 V, ss_cold (see Characteristics), but no other bench runs there, so `vdd` must not go below 1.0 V.
+
+The sequencer sets the floor at the cold slow corners. Its kit flip-flops pull up through high-threshold pfets, and the `pd` register stops taking a 0 below 1.0 V at ss_cold and sf_cold. The lowest supply at which the routed sequencer in transistors got every one of its 254 checked edges right is:
+
+| Corner | Lowest working `vdd` | Fails at |
+|---|---|---|
+| tt | 0.9 V or lower | |
+| ss_cold | 1.0 V | 0.975 V (134 edges wrong) |
+| ff_hot | 0.9 V or lower | |
+| sf_cold | 1.0 V | 0.975 V (135 edges wrong) |
+| fs_hot | 0.9 V or lower | |
+
+These are from `signoff sim signoff/sacram.toml seq_spice --corner CORNER --at vdd=V` at 1.0, 0.975 (the two cold corners only), 0.95 and 0.9 V, on the netlists of commit 183ed72. No run went below 0.9 V.
 
 ## Timing
 
