@@ -174,3 +174,11 @@ Every cell with logic that the flow may pick (364) was then run against its Libe
 
 The wake-up bench held retention for 360 ns, while the read bitlines at ss_cold were still at 222 to 227 mV. In a run with 5 us of retention they were still falling, by about 20 mV for each doubling of the time, and stood at 117 to 119 mV at 5 us (`signoff sim benches/characterize.toml wakeup_settle --corner ss_cold`), while at ff_hot they settle to about 1 mV within 360 ns. The judged wake-up now starts at the operating point in retention, where every floating node of the periphery sits at the level that an endless retention leaves (below 1 mV on the read bitlines at ss_cold), and the cells and the `q` latches take their words by `.ic`. The wake-up time hardly moved (172.93 to 172.81 ns at ss_cold), because the sequencer's count sets it and the precharge finishes well inside it. The long run at ss_cold also passes from its 117 mV (173.38 ns, no wrong read), so both ends are covered. The operating point with 520 initial conditions costs about 90 s of CPU a run more than before.
 
+## Pins in retention
+
+The address and data pins entered the switched periphery through the transmission gates of their registers, whose pfet bodies sit on `vddp`. A pin held high in retention forward-biased those junctions and fed the dead rail. In a deck of the control with its switch and 10 pF on `vddp`, ten pins high drew 161.7 uA at ff 1.2 V 70 C and held `vddp` at 0.357 V (78.1 uA at tt 1.1 V 27 C, 24.7 uA at ss 1.0 V 0 C). The retention bench held every pin low and counted only `vdd` and `vret`, so it could not see this. Each address and data pin now passes two minimum inverters on `vddp` before its register, so every pin meets the periphery at gates only, and the same deck drew no pin current with `vddp` below 1 mV. The clock, `cen` and `wen` already met it at gates only. The retention bench now holds the bus low, high and alternate, and adds the current of every pin source to the whole macro's figure. The buffers add about 0.6 ns to the address and data setup at ss_cold, from a delay deck of the buffer and register; the setup search was not rerun.
+
+## Stopped-clock current read as unsettled after the switch was cut
+
+With the periphery switch at 0.17 um the retention run at ff_hot stopped in its post script: the two halves of the stopped-clock window read 0.1864 and 0.1735 uA, more than the 5% that a settled current may move. The current itself was flat (0.169 uA from `vdd` in every 150 ns of the window). With the clock stopped the step grows to its 2 ns limit, and the trapezoidal rule leaves the current of `vdd` alternating by about 5 uA from point to point around its mean. Between simulated points the trapezoid is the simulator's own charge, but the window's ends and middle fell between points, where the interpolated current is off by up to the ripple. The checker now moves the ends and the middle of a stopped window onto simulated points, and the same run read 0.1721 uA with a drift of 0.02%. The same ripple had made the run at tt stop on its stopped window before, with halves of -0.011 and 0.003 uA, and the old switch's 0.72 uA hid it at ff_hot.
+
