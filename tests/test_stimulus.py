@@ -215,12 +215,15 @@ def test_access_deck_writes_nothing_and_reads_the_preloaded_words():
     assert len(sequence.ic) == 4 * len(stimulus.ACCESS_WORDS)
 
 
-def level_at(sequence, pin, when_ns):
-    level = None
-    for time, value in sequence.waveform(pin):
-        if time <= when_ns:
-            level = value
-    return level
+def test_preload_of_the_true_node_alone():
+    sequence = stimulus.Sequence("preload")
+    stimulus.preload(sequence, {0: 0b0001}, true_node_only=True)
+    assert sequence.ic == [
+        ".ic v(xdut.xcore.xtile.xcell_r0c0_q)={1*vret}",
+        ".ic v(xdut.xcore.xcell_0_4.q)={0*vret}",
+        ".ic v(xdut.xcore.xcell_0_8.q)={0*vret}",
+        ".ic v(xdut.xcore.xcell_0_12.q)={0*vret}",
+    ]
 
 
 def test_wakeup_starts_in_retention_with_every_word_preloaded():
