@@ -120,8 +120,8 @@ The minimum cycle time comes from whole-macro runs of one short stimulus at decr
 | Array retention current, into `vdda` through both switches | ff_hot, `vret` = 0.7 V | 0.002 | uA | CI, retention, ff_hot | extracted tile |
 | Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock running | ff_hot, 25 MHz | 1.58 | uA | `signoff sim signoff/sacram.toml retention --corner ff_hot` on the netlists of commit 3e0fd5c | extracted tile |
 | Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock stopped | ff_hot | 0.172 | uA | as above | extracted tile |
-| Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock running | tt, 25 MHz | 1.21 | uA | `signoff sim signoff/sacram.toml retention --corner tt`, commit 2066faf, with the earlier periphery switch; running windows replayed with `sacram_tools/standby.py` | extracted tile |
-| Whole macro in retention, from `vdd`, `vret` and the pins, clock stopped | tt | not resolved, about 0.004 from the blocks | uA | as above | extracted tile |
+| Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock running | tt, 25 MHz | 1.20 | uA | `signoff sim signoff/sacram.toml retention --corner tt` on the netlists of commit 3e0fd5c | extracted tile |
+| Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock stopped | tt | 0.0017, below the 1 nA that the checker resolves | uA | as above | extracted tile |
 | Peak current into the periphery as its switch closes | corner supply | 0.45 (ss_cold) to 2.56 (ff_hot) | mA | CI, wakeup, every corner | extracted tile |
 
 The energy run (`signoff sim benches/characterize.toml energy --corner tt`, deck `benches/energy.sp`) holds the macro and the output loads of the access bench. After a wake-up and two writes that set words 0 and 21, it runs eight idle cycles, eight writes and eight reads at 25 MHz. Every write inverts all four bits of its word, and the reads alternate between the two words, which hold complementary data, so all four `q` change on every read. `sacram_tools/energy.py` integrates the current of the `vdd` source over the whole cycles of each window, by the trapezoid rule on the simulated points, and multiplies by `vdd`. The read and write energies are the cycle energies less that of an idle cycle, which holds the clock buffers and the leakage. They include the charge of the 20 fF on each `q`, but not the load gates, which run from a bench supply of their own. The run read all 36 checked bits right.
@@ -130,13 +130,13 @@ By these figures, reads in every cycle at 25 MHz draw 50.6 uA and writes in ever
 
 The array figure counts the current into `vdda` alone, as the specification's row does. The whole-macro figures add everything that the always-on domain pays in retention, including what the pin sources deliver, because a pin's current can reach the periphery without passing `vdd`. The retention bench (`benches/retention.sp`) enters retention from a checkerboard and holds the bus pins (`cen`, `wen`, `a`, `d`) in three states in turn: all low, all high, and alternate pins high (`cen`, `a5`, `a3`, `a1`, `d3`, `d1`). In each state it averages the current of the `vdd`, `vret` and pin sources over 30 whole cycles of the 25 MHz clock, then holds the clock low and averages over 840 ns. The first state's windows start 42 cycles after `pd`, and each later state's 4 cycles after the bus has moved. The bench prints each state's figures, the highest level of `vddp` and the cells flipped at the end of the state, and the whole-macro figure is the worst state's. Finally it wakes the macro and checks all 256 cells. A pin source that takes current back sits at 0 V and counts as zero. The clock source's average over whole cycles is near zero, since the charge that it puts on the clock buffer returns to it, so the clock pin's own switching charge is not counted.
 
-| Bus state | ff_hot, clock running | ff_hot, clock stopped | ff_hot, from the pins | tt, clock running, earlier switch | Unit |
-|---|---|---|---|---|---|
-| All low | 1.5830 | 0.17208 | 0.0063 | 1.2049 | uA |
-| All high | 1.5831 | 0.17207 | 0.0063 | 1.2055 | uA |
-| Alternate | 1.5830 | 0.17207 | 0.0063 | 1.2055 | uA |
+| Bus state | ff_hot, clock running | ff_hot, clock stopped | ff_hot, from the pins | tt, clock running | tt, clock stopped | Unit |
+|---|---|---|---|---|---|---|
+| All low | 1.5830 | 0.17208 | 0.0063 | 1.2020 | 0.0017 | uA |
+| All high | 1.5831 | 0.17207 | 0.0063 | 1.2019 | 0.0017 | uA |
+| Alternate | 1.5830 | 0.17207 | 0.0063 | 1.2018 | 0.0017 | uA |
 
-The ff_hot columns are from the run on the netlists of commit 3e0fd5c, with the periphery switch of three 100 um fingers at 0.17 um. With the earlier switch of two fingers at 0.15 um the same states read 2.2792 to 2.2794 uA with the clock running and 0.8760 to 0.8761 uA with it stopped (commit 2066faf), and 0.72 uA of that was the off switch's own leakage. At 0.17 um the switch leaks about 40 times less a micron, and its third finger keeps the on-resistance at ss_cold and 1.0 V a little below the old pair's (146 against 159 ohm, from operating points of the single devices). The access time at ss_cold read 13.40 ns against 13.42, the wake-up time 172.8 against 172.9 ns, and the peak current as the switch closes fell from 0.45 to 0.29 mA at ss_cold. With the clock stopped, the whole macro now draws 0.172 uA at ff_hot, against the project's stretch row of 0.5 uA.
+Both corners are from runs on the netlists of commit 3e0fd5c, with the periphery switch of three 100 um fingers at 0.17 um. With the earlier switch of two fingers at 0.15 um the same states read 2.2792 to 2.2794 uA with the clock running and 0.8760 to 0.8761 uA with it stopped (commit 2066faf), and 0.72 uA of that was the off switch's own leakage. At 0.17 um the switch leaks about 40 times less a micron, and its third finger keeps the on-resistance at ss_cold and 1.0 V a little below the old pair's (146 against 159 ohm, from operating points of the single devices). The access time at ss_cold read 13.40 ns against 13.42, the wake-up time 172.8 against 172.9 ns, and the peak current as the switch closes fell from 0.45 to 0.29 mA at ss_cold. With the clock stopped, the whole macro now draws 0.172 uA at ff_hot, against the project's stretch row of 0.5 uA.
 
 In every state and at both corners `vddp` settled below 1 mV with the clock stopped and rose to at most 9.8 mV at the clock edges, and no cell flipped. The pins' share at ff_hot is the clock source's 0.0062 uA, and every other pin source reads within 0.0001 uA of zero in each state. Before the address and data pins were buffered, ten of them high drew 161.7 uA into `vddp` at ff 1.2 V 70 C in a deck of the control with its switch (doc/periphery.md).
 
@@ -150,7 +150,7 @@ The always-on blocks were also run alone in their retention state, each on a sup
 | Header drive, both switches | 0.022 | 0.022 | 0.0002 | 0.0002 | uA |
 | Array, into `vdda` (retention bench) | 0.002 | | 0.0006 | | uA |
 
-At tt the retention run's post script stopped on the first stopped-clock window: its two halves read -0.011 and 0.003 uA, as they did before the bus states were added, and so do those of the two later states. This is the resolution of the integrated supply current and not a settling current. Its running windows were replayed with the same code, and the halves of each agreed within 0.0001 uA. With the clock running, the sequencer's clocked flip-flops draw most of the current. With it stopped, the earlier off periphery switch (200 um of pfet_01v8 at 0.15 um) leaked most at ff_hot; the block figures above are for that switch.
+At tt the stopped-clock windows read 0.0017 uA, with halves that differ by about half of that, which is below the 1 nA that the checker resolves, so the figure is a bound rather than a measurement. Before the checker moved the window's ends onto simulated points, the same windows stopped the run (doc/failures.md). With the clock running, the sequencer's clocked flip-flops draw most of the current. With it stopped, the earlier off periphery switch (200 um of pfet_01v8 at 0.15 um) leaked most at ff_hot; the block figures above are for that switch.
 
 ## Corners
 
