@@ -121,7 +121,7 @@ The minimum cycle time comes from whole-macro runs of one short stimulus at decr
 | Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock running | ff_hot, 25 MHz | 1.58 | uA | `signoff sim signoff/sacram.toml retention --corner ff_hot` on the netlists of commit 3e0fd5c | extracted tile |
 | Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock stopped | ff_hot | 0.172 | uA | as above | extracted tile |
 | Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock running | tt, 25 MHz | 1.20 | uA | `signoff sim signoff/sacram.toml retention --corner tt` on the netlists of commit 3e0fd5c | extracted tile |
-| Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock stopped | tt | 0.0017, below the 1 nA that the checker resolves | uA | as above | extracted tile |
+| Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock stopped | tt | 0.0017, its halves 0.8 nA apart, inside the 1 nA that the checker does not resolve | uA | as above | extracted tile |
 | Peak current into the periphery as its switch closes | corner supply | 0.45 (ss_cold) to 2.56 (ff_hot) | mA | CI, wakeup, every corner | extracted tile |
 
 The energy run (`signoff sim benches/characterize.toml energy --corner tt`, deck `benches/energy.sp`) holds the macro and the output loads of the access bench. After a wake-up and two writes that set words 0 and 21, it runs eight idle cycles, eight writes and eight reads at 25 MHz. Every write inverts all four bits of its word, and the reads alternate between the two words, which hold complementary data, so all four `q` change on every read. `sacram_tools/energy.py` integrates the current of the `vdd` source over the whole cycles of each window, by the trapezoid rule on the simulated points, and multiplies by `vdd`. The read and write energies are the cycle energies less that of an idle cycle, which holds the clock buffers and the leakage. They include the charge of the 20 fF on each `q`, but not the load gates, which run from a bench supply of their own. The run read all 36 checked bits right.
@@ -150,7 +150,7 @@ The always-on blocks were also run alone in their retention state, each on a sup
 | Header drive, both switches | 0.022 | 0.022 | 0.0002 | 0.0002 | uA |
 | Array, into `vdda` (retention bench) | 0.002 | | 0.0006 | | uA |
 
-At tt the stopped-clock windows read 0.0017 uA, with halves that differ by about half of that, which is below the 1 nA that the checker resolves, so the figure is a bound rather than a measurement. Before the checker moved the window's ends onto simulated points, the same windows stopped the run (doc/failures.md). With the clock running, the sequencer's clocked flip-flops draw most of the current. With it stopped, the earlier off periphery switch (200 um of pfet_01v8 at 0.15 um) leaked most at ff_hot; the block figures above are for that switch.
+At tt the stopped-clock windows read 0.0017 uA, with halves that differ by about half of that. A difference below 1 nA is not resolved by the checker, so the figure is good to about 1 nA. Before the checker moved the window's ends onto simulated points, the same windows stopped the run (doc/failures.md). With the clock running, the sequencer's clocked flip-flops draw most of the current. With it stopped, the earlier off periphery switch (200 um of pfet_01v8 at 0.15 um) leaked most at ff_hot; the block figures above are for that switch.
 
 ## Corners
 
