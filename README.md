@@ -30,37 +30,41 @@ Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device mo
 
 ## Results
 
-Every figure below is from a CI run on a clean clone in a fresh Python environment with an empty HOME (the recipe under Running): commit 49b89bc on eight cores (`signoff run -j 6`), and commit 9044c0c on two cores (`taskset -c 0,1`, `signoff run -j 2`), unless a row names another run. Both ended both configurations in `SIGNOFF PASS`. Between them the sample benches, the sequencer bench and the access deck were made cheaper (Cost, below), so the figures of those benches moved a little. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier).
+Every figure below is from a CI run on a clean clone in a fresh Python environment with an empty HOME (the recipe under Running): commit 49b89bc on eight cores (`signoff run -j 6`), commit 9044c0c on two cores (`taskset -c 0,1`, `signoff run -j 2`), and commit 5cafc7a on eight cores (`signoff run -j 5`), unless a row names another run. The first two ended both configurations in `SIGNOFF PASS`. The run of 5cafc7a ended `signoff/sacram_tile.toml` in `SIGNOFF PASS` and `signoff/sacram.toml` in `SIGNOFF OPEN`, because the sequencer row at 0.95 V stands in `signoff/pending` (below). Between them the sample benches, the sequencer bench and the access deck were made cheaper (Cost, below), so the figures of those benches moved a little, and before 5cafc7a the address and data pins got input buffers, the periphery switch a longer channel, and the wake-up bench a new stimulus. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier).
 
-| Row | Limit | 49b89bc | 9044c0c | Worst corner | Source |
-|---|---|---|---|---|---|
-| Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | 0 at all five corners | | pattern, extracted tile |
-| Address walk (`address_tt`) | 0 of 256 bits wrong | 0 | 0 | tt | address, extracted tile |
-| Read access at 1.0 V (`access_time`) | 20 ns | 13.42 ns (7.48 to 13.42) | 13.42 ns (7.48 to 13.42) | ss_cold | access, extracted tile, 0.2 ns time step |
-| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 429.5 mV (429.5 to 752.5) | 429.5 mV (429.5 to 752.5) | fs_hot | read_margin, extracted tile |
-| Extra `q` transitions (`q_transitions`, `q_transitions_pattern`, project) | 0 | 0 at all five corners | 0 at all five corners | | access and pattern, extracted tile |
-| Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic cell |
-| Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 145.4 mV (204.6 mean, 14.8 sigma) | 146.6 mV (204.9 mean, 14.6 sigma) | fs_hot | write_margin, extracted tile |
-| Write margin of the tile alone, nominal (`tile_write_margin`) | at least 100 mV | 212.3 mV | 212.2 mV (fs_hot; 212.2 to 440.7 over the five corners) | | write_margin in `signoff/sacram_tile.toml`, extracted tile |
-| Half-select droop, every seed (`half_select_droop`) | 50 mV | 18.0 mV | 18.0 mV | sf_cold | half_select, schematic row |
-| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.002 uA | 0.002 uA | ff_hot | retention, extracted tile |
-| Cells flipped by a power-down and wake-up (`retention_data`) | 0 | 0 of 256 | 0 of 256 | ff_hot | retention, extracted tile |
-| Whole macro in retention, clock running at 25 MHz (`standby_current`, project) | 5 uA | 2.27 uA (0.88 uA with the clock stopped, printed) | 2.27 uA (0.88 uA with the clock stopped) | ff_hot | retention, extracted tile |
-| Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 172.9 ns | 172.9 ns | ss_cold | wakeup, extracted tile, routed sequencer |
-| Reads accepted after a wake-up that returned a wrong word (`wakeup_wrong_reads`, project) | 0 | 0 at all five corners, 7 accepted reads each | the same | | wakeup, extracted tile |
-| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 18.28 uA | 18.28 uA | tt | supply, extracted tile |
-| Model against transistors, access at 1.0 V (`model_access`) | 15% | 4.6 to 5.8% | 4.6 to 5.8% | sf_cold | model against the access deck, extracted tile |
-| Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures, 0 unknown outputs | the same | | seq_rtl, RTL in Icarus |
-| Sequencer codes that hang or step off the table (`seq_codes_synth`, `seq_codes_routed`, project) | 0 | 0 of 512 in both netlists | the same | | gate-level run in Icarus |
-| Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`, and `seq_delay_cells`, project) | 0, 0, at least 0, at least 0, 0 | 0, 0, 26.44 ns, 0.20 ns, 0 | the same | | seq_flow, routed netlist |
-| Routed sequencer in transistors at 1.0 V against the RTL (`seq_spice_outputs`, project) | 0 edges | 0 of 254 at all five corners, 0.2 ns step | 0 of 254 at all five corners, 0.5 ns step | | seq_spice, routed netlist |
-| Tile DRC, LVS, extraction | 0 errors, match | 0 errors in both decks, match, 612.1 um2 | the same | | `signoff/sacram_tile.toml` |
-| Sense-amplifier offset mean (`sense_offset_mean`, project) | within 5 mV | -0.21 mV | -0.19 mV | tt | sense_offset, extracted tile |
-| Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 7.67 mV | 7.67 mV | tt | sense_offset, extracted tile |
-| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 | 0 of 288 | ss_cold | pattern, extracted tile |
-| CI on two cores (`ci_two_cores`, project, pending) | 100 minutes | not run (3,881 s on eight cores) | 150.5 minutes | | `.ci/run` under `taskset -c 0,1` |
+| Row | Limit | 49b89bc | 9044c0c | 5cafc7a | Worst corner | Source |
+|---|---|---|---|---|---|---|
+| Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | 0 at all five corners | 0 at all five corners | | pattern, extracted tile |
+| Address walk (`address_tt`) | 0 of 256 bits wrong | 0 | 0 | 0 | tt | address, extracted tile |
+| Read access at 1.0 V (`access_time`) | 20 ns | 13.42 ns (7.48 to 13.42) | 13.42 ns (7.48 to 13.42) | 13.40 ns (7.47 to 13.40) | ss_cold | access, extracted tile, 0.2 ns time step |
+| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 429.5 mV (429.5 to 752.5) | 429.5 mV (429.5 to 752.5) | 429.1 mV (429.1 to 753.9) | fs_hot | read_margin, extracted tile |
+| Extra `q` transitions (`q_transitions`, `q_transitions_pattern`, project) | 0 | 0 at all five corners | 0 at all five corners | 0 at all five corners | | access and pattern, extracted tile |
+| Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | 140.5 mV (155.3 mean, 3.7 sigma) | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic cell |
+| Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 145.4 mV (204.6 mean, 14.8 sigma) | 146.6 mV (204.9 mean, 14.6 sigma) | 146.6 mV (204.9 mean, 14.6 sigma) | fs_hot | write_margin, extracted tile |
+| Write margin of the tile alone, nominal (`tile_write_margin`) | at least 100 mV | 212.3 mV | 212.2 mV (fs_hot; 212.2 to 440.7 over the five corners) | 212.2 mV (fs_hot; 212.2 to 440.7) | | write_margin in `signoff/sacram_tile.toml`, extracted tile |
+| Half-select droop, every seed (`half_select_droop`) | 50 mV | 18.0 mV | 18.0 mV | 18.0 mV | sf_cold | half_select, schematic row |
+| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.002 uA | 0.002 uA | 0.003 uA | ff_hot | retention, extracted tile |
+| Cells flipped by a power-down and wake-up (`retention_data`) | 0 | 0 of 256 | 0 of 256 | 0 of 256 | ff_hot | retention, extracted tile |
+| Whole macro in retention, clock running at 25 MHz (`standby_current`, project; bus pins and their sources from 5cafc7a) | 5 uA | 2.27 uA (0.88 uA with the clock stopped, printed) | 2.27 uA (0.88 uA with the clock stopped) | 1.58 uA, worst of the bus low, high and alternate, pin sources counted | ff_hot | retention, extracted tile |
+| Whole macro in retention, clock stopped, stretch (`standby_stopped`, project) | 0.5 uA | 0.88 uA, printed | 0.88 uA, printed | 0.172 uA | ff_hot | retention, extracted tile |
+| Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 172.9 ns | 172.9 ns | 172.8 ns, from the operating point in retention | ss_cold | wakeup, extracted tile, routed sequencer |
+| Reads accepted after a wake-up that returned a wrong word (`wakeup_wrong_reads`, project) | 0 | 0 at all five corners, 7 accepted reads each | the same | 0 at all five corners, 7 accepted reads each | | wakeup, extracted tile |
+| Words changed by a write pending through a wake-up (`wakeup_pending_write`, project) | 0 | not run | not run | 0 at all five corners | | wakeup, extracted tile |
+| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 18.28 uA | 18.28 uA | 17.80 uA | tt | supply, extracted tile |
+| Model against transistors, access at 1.0 V (`model_access`) | 15% | 4.6 to 5.8% | 4.6 to 5.8% | 4.5 to 5.9% | sf_cold | model against the access deck, extracted tile |
+| Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures, 0 unknown outputs | the same | the same | | seq_rtl, RTL in Icarus |
+| Sequencer codes that hang or step off the table (`seq_codes_synth`, `seq_codes_routed`, project) | 0 | 0 of 512 in both netlists | the same | the same | | gate-level run in Icarus |
+| Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`, and `seq_delay_cells`, project) | 0, 0, at least 0, at least 0, 0 | 0, 0, 26.44 ns, 0.20 ns, 0 | the same | the same | | seq_flow, routed netlist |
+| Routed sequencer in transistors at 1.0 V against the RTL (`seq_spice_outputs`, project) | 0 edges | 0 of 254 at all five corners, 0.2 ns step | 0 of 254 at all five corners, 0.5 ns step | 0 of 254 at all five corners, 0.5 ns step | | seq_spice, routed netlist |
+| Routed sequencer in transistors at 0.95 V (`seq_spice_outputs_margin`, project, pending) | 0 edges | not run | not run | 132 at ss_cold and 135 at sf_cold, 0 at the other three | sf_cold | seq_spice, routed netlist |
+| The same at 0.9 V, stretch (`seq_spice_outputs_floor`, project) | 0 edges | not run | not run | 162 at ss_cold and at sf_cold, 0 at the other three | ss_cold | seq_spice, routed netlist |
+| Tile DRC, LVS, extraction | 0 errors, match | 0 errors in both decks, match, 612.1 um2 | the same | the same | | `signoff/sacram_tile.toml` |
+| Sense-amplifier offset mean (`sense_offset_mean`, project) | within 5 mV | -0.21 mV | -0.19 mV | -0.19 mV | tt | sense_offset, extracted tile |
+| Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 7.67 mV | 7.67 mV | 7.67 mV | tt | sense_offset, extracted tile |
+| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 | 0 of 288 | 0 of 288 | ss_cold | pattern, extracted tile |
+| CI on two cores (`ci_two_cores`, project, pending) | 100 minutes | not run (3,881 s on eight cores) | 150.5 minutes | not run on two cores; 60.9 minutes and 16,845 CPU-seconds on eight cores | | `.ci/run` under `taskset -c 0,1` |
 
-The wake-up run also prints the peak current into the periphery as its switch closes: 0.45 mA at ss_cold, 0.82 at fs_hot, 1.37 at sf_cold, 1.41 at tt and 2.56 mA at ff_hot (both runs). The access time at 1.0 V rose from 8.88 to 9.38 ns at tt and from 11.79 to 13.42 ns at ss_cold against the previous landing, because the `q` latches that stay on in retention now pull up through regular-threshold devices (doc/failures.md).
+The wake-up run also prints the peak current into the periphery as its switch closes: 0.45 mA at ss_cold, 0.82 at fs_hot, 1.37 at sf_cold, 1.41 at tt and 2.56 mA at ff_hot in the first two runs, and 0.29, 0.50, 0.92, 0.97 and 1.73 mA in the run of 5cafc7a, whose switch has a third finger and a longer channel, so its gate swings more slowly, and whose wake-up starts from the retention operating point. The access time at 1.0 V rose from 8.88 to 9.38 ns at tt and from 11.79 to 13.42 ns at ss_cold against the previous landing, because the `q` latches that stay on in retention now pull up through regular-threshold devices (doc/failures.md).
 
 The sense-amplifier offset after extraction has a sigma of 7.67 mV and a mean of -0.21 mV over the 100 seeds at tt (1.1 V), against a sigma of 8.1 mV on the schematic in the first landing. At 1.0 V the same seeds gave 6.90 mV and -0.02 mV (`make margins`, doc/model.md). With no mismatch, the common-centroid pair (a cross-quad of two ABBA islands, the amplifier drawn as two mirror images) gives -0.07 mV at tt, against 44.5 mV on the first drawing and -3.3 mV on the first pitch-matched one (doc/failures.md).
 
