@@ -228,39 +228,41 @@ With 1 ns edges and the 10 ns limit, the two clock edges of a cycle took about 6
 
 ### CI before and after
 
-The table gives each bench's minutes in the CI run of commit 49b89bc (eight cores, six runs at once) and in the CI run of commit 9044c0c below (two cores, two runs at once), read from the run folders as the time from a run's deck to its last file. Each run is one thread, so these add up to its CPU time.
+The table gives each bench's minutes in the CI runs of commit 49b89bc (eight cores, six runs at once), commit 9044c0c (two cores, two runs at once) and commit 5cafc7a (eight cores, five runs at once), read from the run folders as the time from a run's deck to its last file. Each run is one thread, so these add up to its CPU time. The run of 5cafc7a holds rows that the others did not: the sequencer at 0.95 and 0.9 V (ten more runs), the wake-up with a write pending, and retention with the bus in three states.
 
-| Bench | Runs | 49b89bc, minutes | 9044c0c, minutes | 9044c0c, a run |
-|---|---|---|---|---|
-| pattern | 5 corners and 0.9 V at ss_cold | 121.0 | 134.9 | 18.0 to 27.0 |
-| address | tt | 17.9 | 17.6 | 17.6 |
-| model, with its own access run | 5 corners | 24.2 | 21.5 | 3.8 to 5.7 |
-| access, 0.2 ns step | 5 corners | 21.5 | 20.5 | 3.7 to 4.8 |
-| seq_spice | 5 corners | 20.4 | 10.4 | 2.0 to 2.2 |
-| wakeup | 5 corners | 15.3 | 14.3 | 2.6 to 3.1 |
-| retention | ff_hot | 7.4 | 8.0 | 8.0 |
-| read_margin | 5 corners | 6.1 | 5.4 | 0.8 to 2.2 |
-| supply | tt | 3.3 | 3.5 | 3.5 |
-| write_margin | 1000 samples | 27.1 | 11.1 | |
-| half_select | 1000 samples | 30.9 | 29.2 | |
-| hold_snm | 1000 samples | 12.7 | 9.5 | |
-| sense_offset | 100 samples | 11.9 | 3.2 | |
-| the three planted faults | a copy each, one supply run at tt for two of them | 3.5 | 3.1 | |
-| all benches | | 320 | 289 | |
+| Bench | Runs in 5cafc7a | 49b89bc, minutes | 9044c0c, minutes | 5cafc7a, minutes | 5cafc7a, a run |
+|---|---|---|---|---|---|
+| pattern | 5 corners and 0.9 V at ss_cold | 121.0 | 134.9 | 108.0 | 15.6 to 19.5 |
+| address | tt | 17.9 | 17.6 | 16.2 | 16.2 |
+| model, with its own access run | 5 corners | 24.2 | 21.5 | 17.2 | 3.3 to 3.8 |
+| access, 0.2 ns step | 5 corners | 21.5 | 20.5 | 15.3 | 2.8 to 3.2 |
+| seq_spice | 5 corners at 1.0, 0.95 and 0.9 V | 20.4 | 10.4 | 30.4 (10.0 at 1.0 V) | 1.6 to 2.4 |
+| wakeup | 5 corners | 15.3 | 14.3 | 19.5 | 3.5 to 4.2 |
+| retention | ff_hot | 7.4 | 8.0 | 10.4 | 10.4 |
+| read_margin | 5 corners | 6.1 | 5.4 | 5.6 | 0.6 to 2.3 |
+| supply | tt | 3.3 | 3.5 | 3.1 | 3.1 |
+| write_margin | 1000 samples | 27.1 | 11.1 | 9.6 | |
+| half_select | 1000 samples | 30.9 | 29.2 | 25.0 | |
+| hold_snm | 1000 samples | 12.7 | 9.5 | 8.2 | |
+| sense_offset | 100 samples | 11.9 | 3.2 | 2.9 | |
+| the three planted faults | a copy each, one supply run at tt for two of them | 3.5 | 3.1 | 3.5 | |
+| all benches | | 320 | 289 | 275 | |
 
-A run on two cores costs no less than one of six on eight: the checkerboard's runs took 18.0 to 27.0 minutes against 18.0 to 23.0, the longest at 1.2 V (ff_hot and sf_cold). During the first 35 minutes of the two-core run, two of our own whole-macro runs shared the machine's other six cores, which may have slowed its first four checkerboard runs.
+The checkerboard's runs took 15.6 to 19.5 minutes in the run of 5cafc7a, against 18.0 to 23.0 in that of 49b89bc on the same machine, and the address walk, the access bench and the model moved by about as much, which the paired runs above account for. The rows added since cost 20.4 minutes of sequencer runs, about 5 more of wake-up and 2.4 more of retention.
 
 ### Two cores
 
-The last CI run was `.ci/run` by the fresh-machine recipe (README, Running) on a clean clone of commit 9044c0c, limited to two cores and timed:
+The last two-core run was `.ci/run` by the fresh-machine recipe (README, Running) on a clean clone of commit 9044c0c, limited to two cores and timed:
 
 ```
 PATH=/tmp/fresh/bin:$PATH HOME=/tmp/emptyhome CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run
 ```
 
-It installed pytest, numpy and matplotlib into the new environment, passed 222 unit tests, chose two runs at once (17.9 GB available, 2 cores), ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0. It took 9,029 s (150.5 minutes) of wall time and 17,835 s of CPU (17,354.6 user and 480.4 system, 4.95 CPU hours), and its largest process held 3,254,924 kB. The spec check of `signoff/sacram.toml` took 8,755 s.
+It installed pytest, numpy and matplotlib into the new environment, passed 222 unit tests, chose two runs at once (17.9 GB available, 2 cores), ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0. It took 9,029 s (150.5 minutes) of wall time and 17,835 s of CPU (17,354.6 user and 480.4 system, 4.95 CPU hours), and its largest process held 3,254,924 kB. The spec check of `signoff/sacram.toml` took 8,755 s. signoff started the benches in the order of the rows, the locked rows first, so the two cores stayed busy to the end and the order costs little.
 
-That is over the 100 minutes that a two-core machine allows CI, and over the landing's 120 minutes, so the item stands in `signoff/pending`. The cuts above saved 31 of the benches' 320 minutes, since the checkerboard and the address walk, 152 minutes together, could lose no cycle that carries a figure and no time point that the read path needs. signoff started the benches in the order of the rows, the locked rows first: the five checkerboard runs first, two at a time, the access runs at 50 minutes, the sample benches from 67 minutes, the checkerboard at 0.9 V at 112 minutes and the address walk at 116 minutes, and the short sequencer runs last, so the two cores stayed busy to the end and the order costs little.
+The CI run of commit 5cafc7a used the same recipe without `taskset`, on the eight cores, because a two-core run takes longer than the session that made these changes had left. It passed 258 unit tests, chose five runs at once (21.1 GB available, 8 cores), ended `signoff/sacram_tile.toml` in `SIGNOFF PASS` and `signoff/sacram.toml` in `SIGNOFF OPEN` (only the pending sequencer row at 0.95 V failed), caught every planted fault, and exited 0. It took 3,654 s (60.9 minutes) of wall time and 16,845 s of CPU (16,361.3 user and 484.0 system, 4.68 CPU hours), and its largest process held 3,303,276 kB. The spec check took 3,352 s. Two cores cannot do that CPU time in less than 140 minutes, which is an estimate and not a run.
+
+So CI on two cores is still over the 100 minutes and over the landing's 120, and the item stands in `signoff/pending`. The cuts of both rounds took the benches from 320 to 275 minutes while ten sequencer runs and two longer benches were added. What is left is set by the spec's own runs: the checkerboard and the address walk, 124 minutes together, take about 75 time points and five Newton iterations a clocked cycle at the tolerances that the read path needs, and the sample benches' 3,100 runs 46 minutes, most of it in loading their netlists.
 
 ## Layout of the repository
 
