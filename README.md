@@ -248,7 +248,7 @@ The table gives each bench's minutes in the CI runs of commit 49b89bc (eight cor
 | the three planted faults | a copy each, one supply run at tt for two of them | 3.5 | 3.1 | 3.5 | |
 | all benches | | 320 | 289 | 275 | |
 
-The checkerboard's runs took 15.6 to 19.5 minutes in the run of 5cafc7a, against 18.0 to 23.0 in that of 49b89bc on the same machine, and the address walk, the access bench and the model moved by about as much, which the paired runs above account for. The rows added since cost 20.4 minutes of sequencer runs, about 5 more of wake-up and 2.4 more of retention.
+The checkerboard's runs took 15.6 to 19.5 minutes in the run of 5cafc7a, against 18.0 to 23.0 in that of 49b89bc, also on eight cores, and the address walk, the access bench and the model moved by about as much, in line with the paired runs above. The rows added since cost 20.4 minutes of sequencer runs, about 5 more of wake-up and 2.4 more of retention.
 
 ### Two cores
 
@@ -262,7 +262,7 @@ It installed pytest, numpy and matplotlib into the new environment, passed 222 u
 
 The CI run of commit 5cafc7a used the same recipe without `taskset`, on the eight cores, because a two-core run takes longer than the session that made these changes had left. It passed 258 unit tests, chose five runs at once (21.1 GB available, 8 cores), ended `signoff/sacram_tile.toml` in `SIGNOFF PASS` and `signoff/sacram.toml` in `SIGNOFF OPEN` (only the pending sequencer row at 0.95 V failed), caught every planted fault, and exited 0. It took 3,654 s (60.9 minutes) of wall time and 16,845 s of CPU (16,361.3 user and 484.0 system, 4.68 CPU hours), and its largest process held 3,303,276 kB. The spec check took 3,352 s. Two cores cannot do that CPU time in less than 140 minutes, which is an estimate and not a run.
 
-So CI on two cores is still over the 100 minutes and over the landing's 120, and the item stands in `signoff/pending`. The cuts of both rounds took the benches from 320 to 275 minutes while ten sequencer runs and two longer benches were added. What is left is set by the spec's own runs: the checkerboard and the address walk, 124 minutes together, take about 75 time points and five Newton iterations a clocked cycle at the tolerances that the read path needs, and the sample benches' 3,100 runs 46 minutes, most of it in loading their netlists.
+So CI on two cores is still over the 100 minutes and over the landing's 120, and the item stands in `signoff/pending`. The cuts of both rounds took the benches from 320 to 275 minutes while ten sequencer runs and two longer benches were added. What is left is set by the spec's own runs: the checkerboard and the address walk, 124 minutes together, take about 75 time points and five Newton iterations a clocked cycle at the tolerances that the read path needs, and the sample benches' 3,100 runs 46 minutes, of which the half-select runs spend most in loading their netlists.
 
 ## Layout of the repository
 
