@@ -358,11 +358,13 @@ The rows on CI are:
      - Partly fixed. The job count is the smaller of what memory allows and the cores. Every
        whole-macro bench was profiled at tt, and each bench got the shortest run that still shows its
        row: the sample benches with fewer points, the sequencer bench at a 0.5 ns step limit instead
-       of 0.2 ns, and the access and model decks with their words preloaded, each shown on a paired
-       run. The profile showed that a clocked cycle of the whole macro costs about 5.6 s of CPU,
-       set by the kit's models and by the time step that the figures need, and every solver setting
-       that cut it moved the access time or read a wrong bit. CI on two cores took 150.5 minutes
-       (commit 9044c0c), over the 100 minutes, and stands in ``signoff/pending``.
+       of 0.2 ns, the access and model decks with their words preloaded and short reset cycles, the
+       checkerboard and the address walk with 1 ns edges and a 10 ns step limit, and the wake-up with
+       half its initial conditions, each shown on a paired run. A clocked cycle of the whole macro
+       still takes about 75 time points and five Newton iterations, and every solver setting that cut
+       it moved the read path's timing or read a wrong bit. CI on two cores took 150.5 minutes
+       (commit 9044c0c), and the CI run of commit 5cafc7a on eight cores took 16,845 s of CPU, which
+       is at least 140 minutes on two. The item stands in ``signoff/pending``.
      - ``tests/test_jobs.py``; the paired runs and the two-core CI run in README, Cost.
    * - B3
      - minor
