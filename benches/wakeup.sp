@@ -2,7 +2,7 @@ sacram wake-up from retention at 25 MHz
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/stim/wakeup.spice
 .save v(clk) v(pd) v(ready) v(q3) v(q2) v(q1) v(q0)
-.save @m.xdut.xpsw.xswitcha.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpsw.xswitchb.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xpsw.xswitcha.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpsw.xswitchb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpsw.xswitchc.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -13,8 +13,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata cells.txt all
 
-* Rush into the periphery: peak current of both switch fingers, over both wake-ups of the run
-let rush = abs(@m.xdut.xpsw.xswitcha.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xpsw.xswitchb.msky130_fd_pr__pfet_01v8[id])
+* Rush into the periphery: peak current of the three switch fingers, over both wake-ups of the run
+let rush = abs(@m.xdut.xpsw.xswitcha.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xpsw.xswitchb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xpsw.xswitchc.msky130_fd_pr__pfet_01v8[id])
 meas tran rush_amps max rush from=10n
 let rush_ma = rush_amps * 1000
 echo "rush_ma = $&rush_ma"

@@ -64,7 +64,7 @@ Every figure below is from a CI run on a clean clone in a fresh Python environme
 | Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 | 0 of 288 | 0 of 288 | ss_cold | pattern, extracted tile |
 | CI on two cores (`ci_two_cores`, project, pending) | 100 minutes | not run (3,881 s on eight cores) | 150.5 minutes | not run on two cores; 60.9 minutes and 16,845 CPU-seconds on eight cores | | `.ci/run` under `taskset -c 0,1` |
 
-The wake-up run also prints the peak current into the periphery as its switch closes: 0.45 mA at ss_cold, 0.82 at fs_hot, 1.37 at sf_cold, 1.41 at tt and 2.56 mA at ff_hot in the first two runs, and 0.29, 0.50, 0.92, 0.97 and 1.73 mA in the run of 5cafc7a, whose switch has a third finger and a longer channel on the same gate driver, and whose wake-up starts from the retention operating point. The access time at 1.0 V rose from 8.88 to 9.38 ns at tt and from 11.79 to 13.42 ns at ss_cold against the previous landing, because the `q` latches that stay on in retention now pull up through regular-threshold devices (doc/failures.md).
+The wake-up run also prints the peak current into the periphery as its switch closes: 0.45 mA at ss_cold, 0.82 at fs_hot, 1.37 at sf_cold, 1.41 at tt and 2.56 mA at ff_hot in the first two runs, and 0.29, 0.50, 0.92, 0.97 and 1.73 mA in the run of 5cafc7a. That run's bench still summed only two of the switch's three identical fingers, so the peak there is 1.5 times the printed value (0.43 mA at ss_cold to 2.60 mA at ff_hot), about what it was with the earlier switch. The bench now sums all three. The access time at 1.0 V rose from 8.88 to 9.38 ns at tt and from 11.79 to 13.42 ns at ss_cold against the previous landing, because the `q` latches that stay on in retention now pull up through regular-threshold devices (doc/failures.md).
 
 The sense-amplifier offset after extraction has a sigma of 7.67 mV and a mean of -0.21 mV over the 100 seeds at tt (1.1 V), against a sigma of 8.1 mV on the schematic in the first landing. At 1.0 V the same seeds gave 6.90 mV and -0.02 mV (`make margins`, doc/model.md). With no mismatch, the common-centroid pair (a cross-quad of two ABBA islands, the amplifier drawn as two mirror images) gives -0.07 mV at tt, against 44.5 mV on the first drawing and -3.3 mV on the first pitch-matched one (doc/failures.md).
 

@@ -122,7 +122,7 @@ The minimum cycle time comes from whole-macro runs of one short stimulus at decr
 | Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock stopped | ff_hot | 0.172 | uA | as above | extracted tile |
 | Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock running | tt, 25 MHz | 1.20 | uA | `signoff sim signoff/sacram.toml retention --corner tt` on the netlists of commit 3e0fd5c | extracted tile |
 | Whole macro in retention, from `vdd`, `vret` and the pins, worst bus state, clock stopped | tt | 0.0017, its halves 0.8 nA apart, inside the 1 nA that the checker does not resolve | uA | as above | extracted tile |
-| Peak current into the periphery as its switch closes | corner supply | 0.45 (ss_cold) to 2.56 (ff_hot) | mA | CI, wakeup, every corner | extracted tile |
+| Peak current into the periphery as its switch closes | corner supply | 0.43 (ss_cold) to 2.60 (ff_hot) | mA | ss_cold: `signoff sim signoff/sacram.toml wakeup --corner ss_cold` on commit 5cafc7a's netlists with the three-finger sum; the other corners 1.5 times the two-finger sum of the CI run of 5cafc7a (0.75 fs_hot, 1.37 sf_cold, 1.45 tt) | extracted tile |
 
 The energy run (`signoff sim benches/characterize.toml energy --corner tt`, deck `benches/energy.sp`) holds the macro and the output loads of the access bench. After a wake-up and two writes that set words 0 and 21, it runs eight idle cycles, eight writes and eight reads at 25 MHz. Every write inverts all four bits of its word, and the reads alternate between the two words, which hold complementary data, so all four `q` change on every read. `sacram_tools/energy.py` integrates the current of the `vdd` source over the whole cycles of each window, by the trapezoid rule on the simulated points, and multiplies by `vdd`. The read and write energies are the cycle energies less that of an idle cycle, which holds the clock buffers and the leakage. They include the charge of the 20 fF on each `q`, but not the load gates, which run from a bench supply of their own. The run read all 36 checked bits right.
 
@@ -136,7 +136,7 @@ The array figure counts the current into `vdda` alone, as the specification's ro
 | All high | 1.5831 | 0.17207 | 0.0063 | 1.2019 | 0.0017 | uA |
 | Alternate | 1.5830 | 0.17207 | 0.0063 | 1.2018 | 0.0017 | uA |
 
-Both corners are from runs on the netlists of commit 3e0fd5c, with the periphery switch of three 100 um fingers at 0.17 um. With the earlier switch of two fingers at 0.15 um the same states read 2.2792 to 2.2794 uA with the clock running and 0.8760 to 0.8761 uA with it stopped (commit 2066faf), and 0.72 uA of that was the off switch's own leakage. At 0.17 um the switch leaks about 40 times less a micron, and its third finger keeps the on-resistance at ss_cold and 1.0 V a little below the old pair's (146 against 159 ohm, from operating points of the single devices). The access time at ss_cold read 13.40 ns against 13.42, the wake-up time 172.8 against 172.9 ns, and the peak current as the switch closes fell from 0.45 to 0.29 mA at ss_cold. With the clock stopped, the whole macro now draws 0.172 uA at ff_hot, against the project's stretch row of 0.5 uA.
+Both corners are from runs on the netlists of commit 3e0fd5c, with the periphery switch of three 100 um fingers at 0.17 um. With the earlier switch of two fingers at 0.15 um the same states read 2.2792 to 2.2794 uA with the clock running and 0.8760 to 0.8761 uA with it stopped (commit 2066faf), and 0.72 uA of that was the off switch's own leakage. At 0.17 um the switch leaks about 40 times less a micron, and its third finger keeps the on-resistance at ss_cold and 1.0 V a little below the old pair's (146 against 159 ohm, from operating points of the single devices). The access time at ss_cold read 13.40 ns against 13.42, and the wake-up time 172.8 against 172.9 ns. With the clock stopped, the whole macro now draws 0.172 uA at ff_hot, against the project's stretch row of 0.5 uA.
 
 In every state and at both corners `vddp` settled below 1 mV with the clock stopped and rose to at most 9.8 mV at the clock edges, and no cell flipped. The pins' share at ff_hot is the clock source's 0.0062 uA, and every other pin source reads within 0.0001 uA of zero in each state. Before the address and data pins were buffered, ten of them high drew 161.7 uA into `vddp` at ff 1.2 V 70 C in a deck of the control with its switch (doc/periphery.md).
 

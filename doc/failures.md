@@ -182,3 +182,7 @@ The address and data pins entered the switched periphery through the transmissio
 
 With the periphery switch at 0.17 um the retention run at ff_hot stopped in its post script: the two halves of the stopped-clock window read 0.1864 and 0.1735 uA, more than the 5% that a settled current may move. The current itself was flat (0.169 uA from `vdd` in every 150 ns of the window). With the clock stopped the step grows to its 2 ns limit, and the trapezoidal rule leaves the current of `vdd` alternating by about 5 uA from point to point around its mean. Between simulated points the trapezoid is the simulator's own charge, but the window's ends and middle fell between points, where the interpolated current is off by up to the ripple. The checker now moves the ends and the middle of a stopped window onto simulated points, and the same run read 0.1721 uA with a drift of 0.02%. The same ripple had made the run at tt stop on its stopped window before, with halves of -0.011 and 0.003 uA, and the old switch's 0.72 uA hid it at ff_hot.
 
+## Switch current summed over two of three fingers
+
+When the periphery switch got its third finger, the wake-up bench still saved and summed the drain currents of `xswitcha` and `xswitchb` only, so the CI run of commit 5cafc7a printed two thirds of the peak current into the periphery (0.288 mA at ss_cold). The figure has no row, so nothing failed. The wake-up decks now sum all three fingers, and the same run at ss_cold printed 0.432 mA with every other figure unchanged (`signoff sim signoff/sacram.toml wakeup --corner ss_cold`).
+
