@@ -16,7 +16,7 @@ While `pre_en` is 0 both precharges are off, and `ready` is then 0 too, so no ac
 
 ## Switched supply and hold
 
-`sacram_pswitch` connects `vddp` to `vdd` through two 100 um pfet_01v8 fingers while `arr_on` is 1, and pulls it to 0 V through a small nfet while `arr_on` is 0. A minimum pull-down drives the switch gate, so the rail comes up over about 20 ns at ss_cold, and the rush into the periphery peaks at 0.45 mA there and 2.56 mA at ff_hot (the wake-up bench prints it at every corner). `hold`, the inverse of the sequencer's `run`, clamps every `rwl`, `wwl`, `rrwl` and `cws` to `vss`, holds the read and write flip-flops' outputs low, and clamps the set and reset inputs of the `q` latches. It stays high through WAKE, so the periphery powers up with no access running, and falls one registered cycle after the switch has closed.
+`sacram_pswitch` connects `vddp` to `vdd` through three 100 um pfet_01v8 fingers at 0.17 um while `arr_on` is 1, and pulls it to 0 V through a small nfet while `arr_on` is 0. The channel is longer than the minimum because at 0.15 um the off switch leaked 0.72 uA at ff_hot, most of the macro's standby with the clock stopped, and the third finger keeps the on-resistance at ss_cold. A minimum pull-down drives the switch gate, so the rail comes up slowly, and the rush into the periphery peaks at 0.43 mA at ss_cold and about 2.6 mA at ff_hot (the wake-up bench prints it at every corner; doc/datasheet.md gives the runs). `hold`, the inverse of the sequencer's `run`, clamps every `rwl`, `wwl`, `rrwl` and `cws` to `vss`, holds the read and write flip-flops' outputs low, and clamps the set and reset inputs of the `q` latches. It stays high through WAKE, so the periphery powers up with no access running, and falls one registered cycle after the switch has closed.
 
 The host's pins meet the switched periphery only at gate terminals, because a host leaves its bus wherever it last was. `clk`, `cen`, `wen` and `ready` drive the gates of the clock buffer and the accept decode directly. The address and data pins pass two minimum inverters on `vddp` ahead of their registers' input transmission gates. Before these were added, a pin held high in retention forward-biased the junctions of those gates' pfets, whose bodies sit on `vddp`, and fed the dead rail. In a deck of the control with its switch and 10 pF on `vddp`, ten pins high drew 161.7 uA at ff 1.2 V 70 C and held `vddp` at 0.357 V (78.1 uA at tt 1.1 V 27 C, 24.7 uA at ss 1.0 V 0 C). With the buffers the pins draw nothing there and `vddp` stays at 0.8 mV. The clock is not gated by `hold`, because `hold` falls while `clk` is high and a gated clock would give the control a second rising edge within the cycle. The buffers add about 0.6 ns from the pin to the master latch at ss_cold and 1.0 V, so the address and data setup times grow and their hold times shrink by about as much.
 
