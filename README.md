@@ -272,7 +272,7 @@ So CI on two cores is still over the 100 minutes and over the landing's 120, and
 | layout/ | the tile's drawing, a klayout.db script (`make layout`) |
 | rtl/ | the wake-up sequencer |
 | benches/ | ngspice decks, and the generated stimulus in `benches/stim/` |
-| sacram_tools/ | measurements that the benches use (readback, access time, SNM, droop, flips) and the stimulus generator |
+| sacram_tools/ | measurements that the benches use (readback, access time, SNM, droop, flips, standby, wake-up) and the stimulus generator; `cell_floor.py` runs each kit cell that the sequencer's flow may pick in transistors at one corner and supply |
 | scripts/ | stimulus generator, sequencer synthesis, flow and RTL bench, plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design notes, the design review and the failure log |
