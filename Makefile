@@ -7,8 +7,8 @@ MARGIN_JOBS ?= 2
 
 GENERATED = build/seq_synth/sacram_seq.v build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
 
-SEQ_FLOW = rtl/sacram_seq.sv flow/seq/config.mk flow/seq/constraint.sdc flow/seq/post_cts.tcl \
-	scripts/seq_flow.sh scripts/seq_spice_netlist.sh sacram_tools/netlist_spice.py
+SEQ_FLOW = rtl/sacram_seq.sv flow/seq/config.mk flow/seq/constraint.sdc flow/seq/post_cts.tcl scripts/seq_flow.sh
+SEQ_ROUTED = build/seq_flow/results/sky130hd/sacram_seq/base/6_final.v
 
 .PHONY: all sim test check stimulus failure margins layout clean characterize
 
@@ -18,8 +18,11 @@ build/seq_synth/sacram_seq.v: rtl/sacram_seq.sv scripts/synth_seq.sh
 	bash scripts/synth_seq.sh
 
 # The macro simulates the routed sequencer, so the flow runs here (about a minute on two threads).
-build/sacram_seq.spice: $(SEQ_FLOW)
+$(SEQ_ROUTED): $(SEQ_FLOW)
 	bash scripts/seq_flow.sh
+
+# The configuration lists the kit cells that are simulated as extracted, and the netlist must use no other.
+build/sacram_seq.spice: $(SEQ_ROUTED) scripts/seq_spice_netlist.sh sacram_tools/netlist_spice.py signoff/sacram.toml
 	bash scripts/seq_spice_netlist.sh
 
 spice/sacram_core.spice: spice/sacram_core.py

@@ -4,6 +4,7 @@ import argparse
 import json
 import re
 import sys
+import tomllib
 
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
@@ -81,6 +82,43 @@ def add_physical_cells(module, components, library_pins, devices):
     return kept, dropped
 
 
+def spef_wire_caps(text):
+    """Return {net: total wire capacitance in pF} from the D_NET lines of a SPEF file."""
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.MULTILINE)
+    if not unit:
+        raise NetlistError("the SPEF has no *C_UNIT line")
+    scale = {"PF": 1.0, "FF": 1e-3}.get(unit.group(2).upper())
+    if scale is None:
+        raise NetlistError(f"the SPEF's capacitance unit {unit.group(2)} is not PF or FF")
+    scale *= float(unit.group(1))
+    names = dict(re.findall(r"^\*(\d+)\s+(\S+)\s*$", text.split("*PORTS")[0], re.MULTILINE))
+    caps = {}
+    for key, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.MULTILINE):
+        name = names.get(key[1:], None) if key.startswith("*") else key
+        if name is None:
+            raise NetlistError(f"the SPEF's net {key} is not in its name map")
+        try:
+            caps[name.replace("\\", "")] = float(value) * scale
+        except ValueError as error:
+            raise NetlistError(f"the SPEF's net {name} has the capacitance {value}") from error
+    if not caps:
+        raise NetlistError("the SPEF holds no D_NET")
+    return caps
+
+
+def extracted_cells(config_path):
+    """Names of the [[cell]] entries of a signoff configuration that are simulated as extracted."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    return {cell["name"] for cell in config.get("cell", []) if cell.get("parasitics") in ("c", "rc")}
+
+
+def unlisted_cells(text, listed):
+    """Kit cells instantiated in a SPICE netlist that are not among `listed`."""
+    used = set(re.findall(r"^x\S*\s.*\s(sky130_fd_sc_\w+)\s*$", text, re.MULTILINE))
+    return sorted(used - set(listed))
+
+
 def port_net_names(ports):
     """Name each port bit, buses as name1 name0 with no brackets."""
     names = {}
@@ -105,7 +143,7 @@ def pin_direction(modules, kind, pin):
     return port["direction"] if port else None
 
 
-def to_spice(netlist, library_pins, top=None, port_order=None):
+def to_spice(netlist, library_pins, top=None, port_order=None, wire_caps=None):
     modules = netlist.get("modules")
     if not modules:
         raise NetlistError("the JSON holds no module")
@@ -183,6 +221,25 @@ def to_spice(netlist, library_pins, top=None, port_order=None):
                 if bit not in driven:
                     raise NetlistError(f"output {name} has no driver")
 
+    # WIRE LOADS
+    # Each routed net's extracted wire capacitance, lumped to vss
+    if wire_caps is not None:
+        verilog_names = {}
+        for name, net in [*module["ports"].items(), *module.get("netnames", {}).items()]:
+            for index, bit in enumerate(net["bits"]):
+                if isinstance(bit, int):
+                    verilog_names[name if len(net["bits"]) == 1 else f"{name}[{index}]"] = bit
+        used_bits = driven | {bit for _, _, bit in loads}
+        for net, farads in sorted(wire_caps.items()):
+            if net not in verilog_names:
+                raise NetlistError(f"the SPEF's net {net} is not in the netlist")
+        unloaded = sorted(names[bit] for bit in used_bits
+                          if bit in names and bit not in {verilog_names[net] for net in wire_caps})
+        if unloaded:
+            raise NetlistError(f"{len(unloaded)} nets have no wire in the SPEF, first {unloaded[0]}")
+        for count, (net, picofarads) in enumerate(sorted(wire_caps.items()), start=1):
+            lines.append(f"cw{count} {names[verilog_names[net]]} vss {picofarads * 1e3:.4g}f")
+
     header = f".subckt {top} {' '.join(order)} vdd vss"
     return "\n".join([header] + lines + [".ends", ""])
 
@@ -195,6 +252,9 @@ def main(argv=None):
     parser.add_argument("--top")
     parser.add_argument("--ports", help="subcircuit pin order, buses as name1 name0")
     parser.add_argument("--def", dest="def_file", help="placed DEF whose physical-only cells are added")
+    parser.add_argument("--spef", help="routed SPEF whose net capacitances are added as wire loads")
+    parser.add_argument("--extracted-in", help="signoff configuration that must list every kit cell used "
+                                               "as extracted")
     args = parser.parse_args(argv)
     try:
         with open(args.json_netlist) as handle:
@@ -208,8 +268,18 @@ def main(argv=None):
             kept, dropped = add_physical_cells(netlist["modules"][args.top], components, library_pins,
                                                read_subckt_devices(args.spice_library))
             print(f"physical cells: {kept} kept, {dropped} without devices dropped")
-        text = to_spice(netlist, library_pins, args.top, args.ports.split() if args.ports else None)
-    except (NetlistError, OSError, ValueError, KeyError) as error:
+        wire_caps = None
+        if args.spef:
+            with open(args.spef) as handle:
+                wire_caps = spef_wire_caps(handle.read())
+        text = to_spice(netlist, library_pins, args.top, args.ports.split() if args.ports else None,
+                        wire_caps)
+        if args.extracted_in:
+            missing = unlisted_cells(text, extracted_cells(args.extracted_in))
+            if missing:
+                raise NetlistError(f"{len(missing)} kit cells are not listed with parasitics in "
+                                   f"{args.extracted_in}: {' '.join(missing)}")
+    except (NetlistError, OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"netlist_spice: {error}", file=sys.stderr)
         return 1
     with open(args.output, "w") as handle:

@@ -12,9 +12,11 @@ lib=$hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # COPY OF THE ROUTED NETLIST
 # The final Verilog leaves out physical-only cells, so the placed DEF comes along to restore
-# those that hold transistors (decaps). Tap and fill cells have none and are dropped.
+# those that hold transistors (decaps). Tap and fill cells have none and are dropped. The SPEF
+# of the routed wires gives each net its wire load.
 cp "$flow/6_final.v" "$work/sacram_seq.v"
 cp "$flow/6_final.def" "$work/sacram_seq.def"
+cp "$flow/6_final.spef" "$work/sacram_seq.spef"
 
 # KIT CELLS AS BLACKBOXES
 yosys -q -l "$work/yosys.log" -p "
@@ -27,5 +29,6 @@ yosys -q -l "$work/yosys.log" -p "
 "
 
 python3 -m sacram_tools.netlist_spice "$work/sacram_seq.json" "$hd/spice/sky130_fd_sc_hd.spice" \
-    build/sacram_seq.spice --top sacram_seq --def "$work/sacram_seq.def" \
+    build/sacram_seq.spice --top sacram_seq --def "$work/sacram_seq.def" --spef "$work/sacram_seq.spef" \
+    --extracted-in signoff/sacram.toml \
     --ports "clk rst_n pd settle1 settle0 arr_on pre_en ready run"

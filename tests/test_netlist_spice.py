@@ -144,3 +144,76 @@ def test_net_name_starting_with_a_digit_gets_a_letter():
     netlist["modules"]["toy"]["netnames"] = {"_06_": {"hide_name": 0, "bits": [6]}}
     lines = netlist_spice.to_spice(netlist, pins, "toy").splitlines()
     assert "x2 sel0 sel1 vss vss vdd vdd w06 sky130_fd_sc_hd__nand2_1" in lines
+
+
+# WIRE LOADS
+
+def test_spef_wire_loads_land_on_their_nets():
+    netlist, pins = load()
+    caps = netlist_spice.spef_wire_caps((CASES / "seq_wires.spef").read_text())
+    assert caps == {"clk": 0.0052, "next": 0.0011, "sel[0]": 0.0007, "sel[1]": 0.0023, "q": 0.004}
+    lines = netlist_spice.to_spice(netlist, pins, "toy", wire_caps=caps).splitlines()
+    assert "cw1 clk vss 5.2f" in lines
+    assert "cw2 next vss 1.1f" in lines
+    assert "cw4 sel0 vss 0.7f" in lines
+    assert "cw5 sel1 vss 2.3f" in lines
+    assert lines[-1] == ".ends"
+
+
+def test_spef_in_femtofarads_is_scaled():
+    text = (CASES / "seq_wires.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    assert netlist_spice.spef_wire_caps(text)["clk"] == pytest.approx(5.2e-6)
+
+
+def test_spef_net_missing_from_netlist_fails():
+    netlist, pins = load()
+    caps = netlist_spice.spef_wire_caps((CASES / "seq_wires.spef").read_text())
+    caps["stray"] = 0.001
+    with pytest.raises(netlist_spice.NetlistError, match="stray is not in the netlist"):
+        netlist_spice.to_spice(netlist, pins, "toy", wire_caps=caps)
+
+
+def test_net_without_wire_fails():
+    netlist, pins = load()
+    caps = netlist_spice.spef_wire_caps((CASES / "seq_wires.spef").read_text())
+    del caps["next"]
+    with pytest.raises(netlist_spice.NetlistError, match="no wire in the SPEF, first next"):
+        netlist_spice.to_spice(netlist, pins, "toy", wire_caps=caps)
+
+
+def test_garbled_spef_fails():
+    text = (CASES / "seq_wires.spef").read_text()
+    with pytest.raises(netlist_spice.NetlistError, match="C_UNIT"):
+        netlist_spice.spef_wire_caps(text.replace("*C_UNIT 1 PF\n", ""))
+    with pytest.raises(netlist_spice.NetlistError, match="name map"):
+        netlist_spice.spef_wire_caps(text.replace("*D_NET *5 ", "*D_NET *9 "))
+    with pytest.raises(netlist_spice.NetlistError, match="capacitance"):
+        netlist_spice.spef_wire_caps(text.replace("*D_NET *5 0.004", "*D_NET *5 0.0x4"))
+    with pytest.raises(netlist_spice.NetlistError, match="no D_NET"):
+        netlist_spice.spef_wire_caps(text.split("*D_NET")[0])
+
+
+# EXTRACTED CELL VIEWS
+
+def test_unlisted_kit_cell_is_found(tmp_path):
+    config = tmp_path / "views.toml"
+    config.write_text('[[cell]]\nname = "sky130_fd_sc_hd__dfrtp_1"\nparasitics = "c"\n\n'
+                      '[[cell]]\nname = "sky130_fd_sc_hd__nand2_1"\n')
+    netlist, pins = load()
+    text = netlist_spice.to_spice(netlist, pins, "toy")
+    listed = netlist_spice.extracted_cells(config)
+    assert listed == {"sky130_fd_sc_hd__dfrtp_1"}
+    assert netlist_spice.unlisted_cells(text, listed) == ["sky130_fd_sc_hd__nand2_1"]
+    assert netlist_spice.unlisted_cells(text, listed | {"sky130_fd_sc_hd__nand2_1"}) == []
+
+
+def test_netlist_with_unlisted_cell_is_not_written(tmp_path):
+    config = tmp_path / "views.toml"
+    config.write_text('[[cell]]\nname = "sky130_fd_sc_hd__dfrtp_1"\nparasitics = "c"\n')
+    out = tmp_path / "out.spice"
+    assert netlist_spice.main([str(CASES / "seq_netlist.json"), str(CASES / "hd_cells.spice"), str(out),
+                               "--top", "toy", "--extracted-in", str(config)]) == 1
+    assert not out.exists()
+    config.write_text("[[cell]\n")
+    assert netlist_spice.main([str(CASES / "seq_netlist.json"), str(CASES / "hd_cells.spice"), str(out),
+                               "--top", "toy", "--extracted-in", str(config)]) == 1
