@@ -6,6 +6,7 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
 from sacram_tools.readback import bench_parser, run_folder, supply_volts
 from sacram_tools.waves import WaveError, Waves, logic_level
@@ -14,22 +15,43 @@ OUTPUTS = ("arr_on", "pre_en", "ready", "run")
 SAMPLE_AHEAD_NS = 1.0
 
 
+class Stimulus(NamedTuple):
+    period: float
+    first: float
+    cycles: list
+    reset_ahead: float
+    pd_ahead: float
+
+
+def phase(data, key, period, path):
+    """A delay ahead of the rising edge, which must fall inside the cycle before it."""
+    if key not in data:
+        raise WaveError(f"{path}: no {key}, the time by which the input moves ahead of its edge")
+    try:
+        ahead = float(data[key])
+    except (ValueError, TypeError) as error:
+        raise WaveError(f"{path}: {key} is not a number: {data[key]!r}") from error
+    if not 0 < ahead < period:
+        raise WaveError(f"{path}: {key} = {ahead} must move the input within the cycle ahead of its edge")
+    return ahead
+
+
 def load_stimulus(path):
     try:
         data = json.loads(Path(path).read_text())
-        period, first, cycles = data["period_ns"], data["first_edge_ns"], data["cycles"]
-        reset_ahead = float(data["reset_ahead_ns"])
+        period, first, cycles = float(data["period_ns"]), float(data["first_edge_ns"]), data["cycles"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise WaveError(f"cannot read the stimulus {path}: {error}") from error
-    if not 0 < reset_ahead < float(period):
-        raise WaveError(f"{path}: rst_n must move within the cycle ahead of its edge")
-    if not cycles or any(len(cycle) != 3 or cycle[0] not in (0, 1) or cycle[1] not in (0, 1)
-                         or cycle[2] not in range(4) for cycle in cycles):
+    reset_ahead = phase(data, "reset_ahead_ns", period, path)
+    pd_ahead = phase(data, "pd_ahead_ns", period, path)
+    if (not isinstance(cycles, list) or not cycles
+            or any(not isinstance(cycle, list) or len(cycle) != 3 or cycle[0] not in (0, 1)
+                   or cycle[1] not in (0, 1) or cycle[2] not in range(4) for cycle in cycles)):
         raise WaveError(f"{path}: every cycle must be [rst_n, pd, settle]")
-    return float(period), float(first), cycles, reset_ahead
+    return Stimulus(period, first, cycles, reset_ahead, pd_ahead)
 
 
-def rtl_bench(period, first, cycles, reset_ahead):
+def rtl_bench(period, first, cycles, reset_ahead, pd_ahead):
     """Icarus testbench that applies the cycles with the deck's timing and prints the outputs."""
     lines = [
         "`timescale 1ns / 1ps",
@@ -41,22 +63,21 @@ def rtl_bench(period, first, cycles, reset_ahead):
         f"    wire {', '.join(OUTPUTS)};",
         "    sacram_seq dut (.*);",
         f"    initial begin #{first} clk = 1'b1; forever #{period / 2} clk = ~clk; end",
-        "    initial begin",
     ]
-    # pd and settle change at the falling edge ahead of each rising edge, and rst_n reset_ahead
-    # ahead of it, as in the deck.
-    lines.append(f"        #{first + period / 2};")
-    for rst_n, pd, settle in cycles[1:]:
-        lines.append(f"        pd = 1'b{pd}; settle = 2'd{settle}; #{period};")
+
+    # INPUTS
+    # Each input of a cycle moves its own time ahead of that cycle's rising edge, as in the deck:
+    # settle at the falling edge, rst_n and pd as the stimulus gives.
+    aheads = (reset_ahead, pd_ahead, period / 2)
+    for column, (name, ahead) in enumerate(zip(("rst_n", "pd", "settle"), aheads)):
+        width = "2'd" if name == "settle" else "1'b"
+        lines += ["    initial begin", f"        #{first + period - ahead};"]
+        for cycle in cycles[1:]:
+            lines.append(f"        {name} = {width}{cycle[column]}; #{period};")
+        lines.append("    end")
+
+    # SAMPLES
     lines += [
-        "    end",
-        "    initial begin",
-        f"        #{first + period - reset_ahead};",
-    ]
-    for rst_n, pd, settle in cycles[1:]:
-        lines.append(f"        rst_n = 1'b{rst_n}; #{period};")
-    lines += [
-        "    end",
         "    initial begin",
         f"        #{first + period - SAMPLE_AHEAD_NS};",
         f"        for (int index = 0; index < {len(cycles)}; index++) begin",
@@ -88,10 +109,10 @@ def parse_rtl(text, count):
     return [expected[index] for index in range(count)]
 
 
-def rtl_outputs(rtl, period, first, cycles, reset_ahead):
+def rtl_outputs(rtl, period, first, cycles, reset_ahead, pd_ahead):
     with tempfile.TemporaryDirectory() as work:
         bench = Path(work) / "tb_seq_spice.sv"
-        bench.write_text(rtl_bench(period, first, cycles, reset_ahead))
+        bench.write_text(rtl_bench(period, first, cycles, reset_ahead, pd_ahead))
         binary = Path(work) / "tb.vvp"
         try:
             subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "tb_seq_spice", str(rtl), str(bench)],
@@ -127,9 +148,10 @@ def main(argv=None):
     try:
         vdd = args.vdd if args.vdd is not None else supply_volts()
         waves = Waves.read(args.waves or os.path.join(run_folder(), "seq.txt"))
-        period, first, cycles, reset_ahead = load_stimulus(args.expectations)
-        expected = rtl_outputs(args.rtl, period, first, cycles, reset_ahead)
-        errors = output_errors(waves, expected, period, first, vdd)
+        stimulus = load_stimulus(args.expectations)
+        expected = rtl_outputs(args.rtl, stimulus.period, stimulus.first, stimulus.cycles,
+                               stimulus.reset_ahead, stimulus.pd_ahead)
+        errors = output_errors(waves, expected, stimulus.period, stimulus.first, vdd)
     except WaveError as error:
         print(f"seq_spice: {error}", file=sys.stderr)
         return 2

@@ -8,10 +8,11 @@ from pathlib import Path
 PERIOD_NS = 40.0
 EDGE_NS = 0.15
 SETTLES = (0, 3, 1, 2)
-# rst_n moves 1 ns after a rising edge, as the system's reset synchronizer drives it; pd and settle
-# move at the falling edge. At 1.0 V sf_cold the kit flip-flops take more than 19 ns from the reset
+# rst_n moves 1 ns after a rising edge, as the system's reset synchronizer drives it, and settle
+# at the falling edge. At 1.0 V sf_cold the kit flip-flops take more than 19 ns from the reset
 # to a falling output, so a reset at the falling edge would read late at the next edge.
 RESET_AHEAD_NS = PERIOD_NS - 1.0
+PD_AHEAD_NS = PERIOD_NS / 2       # seq_spice: pd at the falling edge
 
 
 def segment(settle):
@@ -53,7 +54,7 @@ def cycles():
 
 
 def edge_time(index):
-    """Rising edge of cycle `index`, in ns. Inputs for it change at the falling edge before."""
+    """Rising edge of cycle `index`, in ns. Inputs for it change within the cycle before."""
     return PERIOD_NS * index + PERIOD_NS / 2
 
 
@@ -80,7 +81,7 @@ def clock():
     return f"pulse(0 {{vdd}} {edge_time(0):.4f}n {EDGE_NS}n {EDGE_NS}n {high:.4f}n {PERIOD_NS}n)"
 
 
-def spice(sequence):
+def spice(sequence, pd_ahead=PD_AHEAD_NS):
     stop = edge_time(len(sequence))
     columns = {
         "rst": [cycle[0] for cycle in sequence],
@@ -93,22 +94,26 @@ def spice(sequence):
         f"* seq_spice: {len(sequence)} cycles, {stop:.1f} ns",
         f"vclk clk_source 0 {clock()}",
     ]
-    for name, values in columns.items():
-        ahead = RESET_AHEAD_NS if name == "rst" else PERIOD_NS / 2
-        lines.append(f"v{name} {name}_source 0 {wave(values, ahead)}")
+    aheads = {"rst": RESET_AHEAD_NS, "pd": pd_ahead}
+    for pin, values in columns.items():
+        ahead = aheads.get(pin, PERIOD_NS / 2)
+        lines.append(f"v{pin} {pin}_source 0 {wave(values, ahead)}")
     # At 1.0 V sf_cold a 2 ns step limit got 4 of 254 edges wrong where 1 ns and finer got none,
     # so the limit stays at 0.5 ns.
     lines += [f".tran 0.1n {stop:.1f}n 0 0.5n", ""]
     return "\n".join(lines)
 
 
-def expectations(sequence):
-    return {
+def expectations(sequence, pd_ahead=PD_AHEAD_NS):
+    data = {
+        "generator": "scripts/gen_stimulus.py, from sacram_tools/seq_stimulus.py",
         "period_ns": PERIOD_NS,
         "first_edge_ns": edge_time(0),
         "reset_ahead_ns": RESET_AHEAD_NS,
-        "cycles": [list(cycle) for cycle in sequence],
+        "pd_ahead_ns": pd_ahead,
     }
+    data["cycles"] = [list(cycle) for cycle in sequence]
+    return data
 
 
 def main(argv=None):
@@ -117,8 +122,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     sequence = cycles()
-    (folder / "seq_spice.spice").write_text(spice(sequence))
-    (folder / "seq_spice.json").write_text(json.dumps(expectations(sequence), indent=1) + "\n")
+    (folder / "seq_spice.spice").write_text(spice(sequence, PD_AHEAD_NS))
+    (folder / "seq_spice.json").write_text(json.dumps(expectations(sequence, PD_AHEAD_NS), indent=1) + "\n")
     return 0
 
 

@@ -10,7 +10,8 @@ from sacram_tools.waves import WaveError, Waves
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 RTL = ROOT / "rtl" / "sacram_seq.sv"
-PERIOD, FIRST, RESET_AHEAD = 40.0, 20.0, 39.0
+STIM = ROOT / "benches" / "stim"
+PERIOD, FIRST, RESET_AHEAD, PD_AHEAD, WAKE_PD_AHEAD = 40.0, 20.0, 39.0, 20.0, 39.0
 WAKE = [[0, 1, 0]] * 2 + [[1, 1, 0]] * 3 + [[1, 0, 0]] * 5
 
 
@@ -25,9 +26,19 @@ def waves_for(levels, vdd=1.0):
     return Waves(["time"] + [f"v({name})" for name in seq_spice.OUTPUTS], [time] + columns)
 
 
+def stimulus_json(path, **changes):
+    data = {"period_ns": 40, "first_edge_ns": 20, "reset_ahead_ns": 39, "pd_ahead_ns": 20,
+            "cycles": [[0, 1, 0], [1, 1, 0], [1, 1, 1], [1, 0, 1]]}
+    data.update(changes)
+    for key in [key for key, value in changes.items() if value is None]:
+        del data[key]
+    path.write_text(json.dumps(data))
+    return path
+
+
 def test_rtl_wakes_on_the_third_edge_after_pd_falls():
     # pd falls ahead of edge 5 (E1 takes it): WAKE after edge 6, ACTIVE after edge 7
-    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, WAKE, RESET_AHEAD)
+    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, WAKE, RESET_AHEAD, PD_AHEAD)
     assert expected[:6] == [[0, 0, 0, 0]] * 6
     assert expected[6] == [1, 1, 0, 0]
     assert expected[7:] == [[1, 1, 1, 1]] * 3
@@ -61,18 +72,34 @@ def test_short_table_fails():
 
 def test_garbled_stimulus_fails(tmp_path):
     broken = tmp_path / "stimulus.json"
-    broken.write_text(json.dumps({"period_ns": 40, "first_edge_ns": 20, "reset_ahead_ns": 39, "cycles": [[1, 2, 0]]}))
+    stimulus_json(broken, cycles=[[1, 2, 0]])
     with pytest.raises(WaveError, match="rst_n, pd, settle"):
         seq_spice.load_stimulus(broken)
     broken.write_text('{"period_ns": 40')
     with pytest.raises(WaveError):
         seq_spice.load_stimulus(broken)
-    broken.write_text(json.dumps({"period_ns": 40, "first_edge_ns": 20, "cycles": [[1, 1, 0]]}))
-    with pytest.raises(WaveError):
+    stimulus_json(broken, reset_ahead_ns=None)
+    with pytest.raises(WaveError, match="no reset_ahead_ns"):
         seq_spice.load_stimulus(broken)
-    broken.write_text(json.dumps({"period_ns": 40, "first_edge_ns": 20, "reset_ahead_ns": 45, "cycles": [[1, 1, 0]]}))
+    stimulus_json(broken, reset_ahead_ns=45)
     with pytest.raises(WaveError, match="within the cycle"):
         seq_spice.load_stimulus(broken)
+
+
+def test_missing_or_garbled_pd_phase_fails(tmp_path):
+    broken = tmp_path / "stimulus.json"
+    stimulus_json(broken, pd_ahead_ns=None)
+    with pytest.raises(WaveError, match="no pd_ahead_ns"):
+        seq_spice.load_stimulus(broken)
+    stimulus_json(broken, pd_ahead_ns="rising")
+    with pytest.raises(WaveError, match="pd_ahead_ns is not a number"):
+        seq_spice.load_stimulus(broken)
+    for ahead in (0, 40, -1, 41):
+        stimulus_json(broken, pd_ahead_ns=ahead)
+        with pytest.raises(WaveError, match="pd_ahead_ns .* within the cycle"):
+            seq_spice.load_stimulus(broken)
+    stimulus_json(broken, pd_ahead_ns=39)
+    assert seq_spice.load_stimulus(broken).pd_ahead == 39.0
 
 
 def test_missing_waves_fail(tmp_path, monkeypatch):
@@ -85,7 +112,32 @@ def test_rtl_that_does_not_compile_fails(tmp_path):
     broken = tmp_path / "sacram_seq.sv"
     broken.write_text("module sacram_seq(;\n")
     with pytest.raises(WaveError, match="RTL run failed"):
-        seq_spice.rtl_outputs(broken, PERIOD, FIRST, WAKE, RESET_AHEAD)
+        seq_spice.rtl_outputs(broken, PERIOD, FIRST, WAKE, RESET_AHEAD, PD_AHEAD)
+
+
+def test_rtl_bench_moves_pd_with_its_phase(tmp_path):
+    # The stand-in copies pd to arr_on 10 ns after each rising edge. pd that moves 1 ns after the
+    # edge is the next cycle's there, and pd that moves at the falling edge is still this cycle's.
+    probe = tmp_path / "sacram_seq.sv"
+    probe.write_text(
+        "`timescale 1ns / 1ps\n"
+        "module sacram_seq(input logic clk, rst_n, pd, input logic [1:0] settle,\n"
+        "                  output logic arr_on = 1'b0, output logic pre_en = 1'b0,\n"
+        "                  output logic ready = 1'b0, output logic run = 1'b0);\n"
+        "    always @(posedge clk) #10 arr_on = pd;\n"
+        "endmodule\n")
+    cycles = [[1, pd, 0] for pd in (1, 0, 0, 1, 0, 1, 1, 0)]
+    pds = [cycle[1] for cycle in cycles]
+    late = seq_spice.rtl_outputs(probe, PERIOD, FIRST, cycles, RESET_AHEAD, 39.0)
+    assert [levels[0] for levels in late] == pds[1:] + pds[-1:]
+    falling = seq_spice.rtl_outputs(probe, PERIOD, FIRST, cycles, RESET_AHEAD, 20.0)
+    assert [levels[0] for levels in falling] == pds
+
+
+def test_pd_phase_leaves_the_table_of_seq_spice():
+    sequence = seq_stimulus.cycles()
+    assert (seq_spice.rtl_outputs(RTL, PERIOD, FIRST, sequence, RESET_AHEAD, 39.0)
+            == seq_spice.rtl_outputs(RTL, PERIOD, FIRST, sequence, RESET_AHEAD, 20.0))
 
 
 # STIMULUS
@@ -93,7 +145,7 @@ def test_rtl_that_does_not_compile_fails(tmp_path):
 def test_committed_stimulus_is_current(tmp_path):
     seq_stimulus.main([str(tmp_path)])
     for name in ("seq_spice.spice", "seq_spice.json"):
-        assert (tmp_path / name).read_text() == (ROOT / "benches" / "stim" / name).read_text()
+        assert (tmp_path / name).read_text() == (STIM / name).read_text()
 
 
 def test_inputs_move_at_the_falling_edge_and_reset_after_the_rising_edge():
@@ -122,7 +174,7 @@ def test_settle_takes_every_value_and_moves_only_in_reset():
 
 def test_one_cycle_pd_pulse_in_every_state():
     sequence = seq_stimulus.cycles()
-    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, sequence, RESET_AHEAD)
+    expected = seq_spice.rtl_outputs(RTL, PERIOD, FIRST, sequence, RESET_AHEAD, PD_AHEAD)
     names = {(0, 0, 0, 0): "RET", (1, 1, 0, 0): "WAKE", (1, 1, 1, 1): "ACTIVE", (1, 1, 0, 1): "DOWN"}
     for settle in range(4):
         pulsed = set()
@@ -132,3 +184,4 @@ def test_one_cycle_pd_pulse_in_every_state():
                 # The pulse is taken at edge index and acts at the next one, from the state after index
                 pulsed.add(names[tuple(expected[index])])
         assert pulsed == {"RET", "WAKE", "ACTIVE", "DOWN"}, f"settle {settle}: {sorted(pulsed)}"
+
