@@ -1,4 +1,5 @@
-"""Edges at which the sequencer in transistors leaves an output where the RTL does not put it."""
+"""Edges at which the sequencer in transistors leaves an output where the RTL does not put it, and
+the settle codes with such an edge."""
 
 import json
 import os
@@ -21,6 +22,7 @@ class Stimulus(NamedTuple):
     cycles: list
     reset_ahead: float
     pd_ahead: float
+    segments: list          # None where the stimulus lists no settle segments
 
 
 def phase(data, key, period, path):
@@ -36,6 +38,30 @@ def phase(data, key, period, path):
     return ahead
 
 
+def load_segments(data, count, path):
+    """Each settle code's first and last cycle, or None where the stimulus lists none."""
+    if "segments" not in data:
+        return None
+    segments = data["segments"]
+    if not isinstance(segments, list) or not segments:
+        raise WaveError(f"{path}: segments must be a list of settle codes and their cycles")
+    start, seen = 0, set()
+    for segment in segments:
+        if (not isinstance(segment, dict) or sorted(segment) != ["first", "last", "settle"]
+                or any(type(segment[key]) is not int for key in segment)):
+            raise WaveError(f"{path}: every segment must be {{settle, first, last}}: {segment!r}")
+        settle, first, last = segment["settle"], segment["first"], segment["last"]
+        if settle not in range(4) or settle in seen:
+            raise WaveError(f"{path}: segment {segment} repeats a settle code or has none of 0 to 3")
+        if not start <= first <= last < count:
+            raise WaveError(f"{path}: segment {segment} is out of order or outside the {count} cycles")
+        if any(cycle[2] != settle for cycle in data["cycles"][first:last + 1]):
+            raise WaveError(f"{path}: segment {segment} holds cycles of another settle code")
+        start = last + 1
+        seen.add(settle)
+    return segments
+
+
 def load_stimulus(path):
     try:
         data = json.loads(Path(path).read_text())
@@ -48,7 +74,8 @@ def load_stimulus(path):
             or any(not isinstance(cycle, list) or len(cycle) != 3 or cycle[0] not in (0, 1)
                    or cycle[1] not in (0, 1) or cycle[2] not in range(4) for cycle in cycles)):
         raise WaveError(f"{path}: every cycle must be [rst_n, pd, settle]")
-    return Stimulus(period, first, cycles, reset_ahead, pd_ahead)
+    segments = load_segments(data, len(cycles), path)
+    return Stimulus(period, first, cycles, reset_ahead, pd_ahead, segments)
 
 
 def rtl_bench(period, first, cycles, reset_ahead, pd_ahead):
@@ -125,20 +152,29 @@ def rtl_outputs(rtl, period, first, cycles, reset_ahead, pd_ahead):
     return parse_rtl(run.stdout, len(cycles))
 
 
-def output_errors(waves, expected, period, first, vdd):
+def wrong_edges(waves, expected, period, first, vdd):
     """Edges after which some output is not at the RTL's level just before the next edge."""
-    errors = 0
+    wrong = []
     for index, levels in enumerate(expected):
         when = (first + (index + 1) * period - SAMPLE_AHEAD_NS) * 1e-9
-        wrong = False
-        for name, level in zip(OUTPUTS, levels):
-            value = waves.at(name, when)
-            if value is None:
-                raise WaveError(f"edge {index} at {when * 1e9:.1f} ns is outside the simulated time")
-            if logic_level(value, vdd) != level:
-                wrong = True
-        errors += wrong
-    return errors
+        values = [waves.at(name, when) for name in OUTPUTS]
+        if None in values:
+            raise WaveError(f"edge {index} at {when * 1e9:.1f} ns is outside the simulated time")
+        if [logic_level(value, vdd) for value in values] != list(levels):
+            wrong.append(index)
+    return wrong
+
+
+def output_errors(waves, expected, period, first, vdd):
+    return len(wrong_edges(waves, expected, period, first, vdd))
+
+
+def failing_codes(wrong, segments):
+    """Settle codes with a wrong edge anywhere from the first to the last cycle of their segment."""
+    if not segments:
+        raise WaveError("no settle segments to judge")
+    return sorted({segment["settle"] for segment in segments
+                   if any(segment["first"] <= index <= segment["last"] for index in wrong)})
 
 
 def main(argv=None):
@@ -151,12 +187,19 @@ def main(argv=None):
         stimulus = load_stimulus(args.expectations)
         expected = rtl_outputs(args.rtl, stimulus.period, stimulus.first, stimulus.cycles,
                                stimulus.reset_ahead, stimulus.pd_ahead)
-        errors = output_errors(waves, expected, stimulus.period, stimulus.first, vdd)
+        wrong = wrong_edges(waves, expected, stimulus.period, stimulus.first, vdd)
+        codes = failing_codes(wrong, stimulus.segments) if stimulus.segments is not None else None
     except WaveError as error:
         print(f"seq_spice: {error}", file=sys.stderr)
         return 2
     print(f"checked_edges = {len(expected)}")
-    print(f"output_errors = {errors}")
+    print(f"output_errors = {len(wrong)}")
+    if codes is not None:
+        print(f"failing_codes = {len(codes)}")
+        if codes:
+            print(f"settle codes with a wrong edge: {' '.join(map(str, codes))}")
+    if wrong:
+        print(f"wrong edges: {' '.join(map(str, wrong))}")
     return 0
 
 
