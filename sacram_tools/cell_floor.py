@@ -192,6 +192,16 @@ def chosen_cells(cells, dont_use):
     return out
 
 
+def extracted_library(folder, names, out):
+    """One SPICE library of the cells' extracted netlists (signoff extract's CELL.spice files)."""
+    missing = [name for name in names if not (Path(folder) / f"{name}.spice").exists()]
+    if missing:
+        raise RuntimeError(f"{len(missing)} cells have no extracted netlist in {folder}, first {missing[0]}")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("".join((Path(folder) / f"{name}.spice").read_text() + "\n" for name in names))
+    return Path(out)
+
+
 def spice_ports(kit_spice):
     ports = {}
     for line in Path(kit_spice).read_text().splitlines():
@@ -288,12 +298,17 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--dont-use", default="", help="cell patterns to leave out, as in DONT_USE_CELLS")
     parser.add_argument("--only", default="", help="a regular expression on cell names")
+    parser.add_argument("--extracted", help="folder of extracted cell netlists (signoff extract) to run "
+                                            "in place of the kit's plain ones")
     args = parser.parse_args(argv)
 
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref" / KIT
     cells = read_cells(kit / f"lib/{KIT}__tt_025C_1v80.lib")
-    ports = spice_ports(kit / f"spice/{KIT}.spice")
     names = [name for name in chosen_cells(cells, args.dont_use.split()) if re.search(args.only, name)]
+    library = kit / f"spice/{KIT}.spice"
+    if args.extracted:
+        library = extracted_library(args.extracted, names, Path(args.out) / "cells.spice").resolve()
+    ports = spice_ports(library)
 
     # Some kit netlists leave output pins out of the port list. Such a cell cannot be shown to
     # work, so it counts as failing.
@@ -314,7 +329,7 @@ def main(argv=None):
     def one(number):
         batch = batches[number]
         folder = out / f"batch{number:02d}"
-        run_batch(folder, deck(header, kit / f"spice/{KIT}.spice", batch, plans, ports, args.vdd))
+        run_batch(folder, deck(header, library, batch, plans, ports, args.vdd))
         waves = read_waves(folder / "waves.txt")
         results = {}
         for index, name in enumerate(batch):

@@ -19,7 +19,7 @@ PD_AHEAD_NS = PERIOD_NS / 2       # seq_spice: pd at the falling edge
 WAKE_PD_AHEAD_NS = PERIOD_NS - 1.0
 WAKE_RETENTION = 4          # cycles in RET after reset, before pd falls
 WAKE_HOLD = 10              # edges that must keep ACTIVE after the one that reaches it
-WAKE_DOWN = 3               # cycles with pd high at the end: DOWN, then RET
+WAKE_DOWN = 4               # cycles with pd high at the end: DOWN, then RET for two edges
 
 
 def segment(settle):

@@ -66,3 +66,21 @@ def test_judge_counts_wrong_and_between_levels():
     wrong, slowest = cell_floor.judge(plan, waves, lambda pin: pin.lower(), 0.9)
     assert wrong == 1
     assert 2.0 < slowest < 5.0
+
+
+def test_extracted_library_joins_the_cells_and_refuses_a_missing_one(tmp_path):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / "sky130_fd_sc_hd__inv_1.spice").write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    (folder / "sky130_fd_sc_hd__nand2_1.spice").write_text(".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
+    library = cell_floor.extracted_library(folder, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"],
+                                           tmp_path / "out" / "cells.spice")
+    ports = cell_floor.spice_ports(library)
+    assert ports["sky130_fd_sc_hd__nand2_1"] == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert ports["sky130_fd_sc_hd__inv_1"][0] == "A"
+    try:
+        cell_floor.extracted_library(folder, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_1"], tmp_path / "x.spice")
+    except RuntimeError as error:
+        assert "dfrtp_1" in str(error)
+    else:
+        raise AssertionError("a cell without its extracted netlist was accepted")

@@ -345,7 +345,7 @@ def test_wake_has_one_segment_per_settle_code():
         cycles = sequence[segment["first"]:segment["last"] + 1]
         assert {cycle[2] for cycle in cycles} == {settle}
         assert [cycle[0] for cycle in cycles] == [0, 0] + [1] * (len(cycles) - 2)
-        assert [cycle[1] for cycle in cycles] == [1] * 6 + [0] * (settle + 13) + [1] * 3
+        assert [cycle[1] for cycle in cycles] == [1] * 6 + [0] * (settle + 13) + [1] * 4
 
 
 def test_wake_settle_moves_while_reset_is_low():
@@ -365,4 +365,4 @@ def test_wake_reaches_active_on_the_table_edge_and_holds_it(wake):
         states = "".join(names[tuple(levels)] for levels in expected[segment["first"]:segment["last"] + 1])
         # pd is taken at the seventh edge, WAKE follows and lasts settle + 1 edges, and ACTIVE holds
         # through the ten edges and the one that takes pd high again
-        assert states == "R" * 7 + "W" * (settle + 1) + "A" * 12 + "DR", f"settle {settle}: {states}"
+        assert states == "R" * 7 + "W" * (settle + 1) + "A" * 12 + "DRR", f"settle {settle}: {states}"
