@@ -7,14 +7,15 @@ MARGIN_JOBS ?= 2
 
 GENERATED = build/seq_synth/sacram_seq.v build/sacram_seq.spice spice/sacram_core.spice build/layout/sacram_tile.gds
 
-SEQ_FLOW = rtl/sacram_seq.sv flow/seq/config.mk flow/seq/constraint.sdc flow/seq/post_cts.tcl scripts/seq_flow.sh
+SEQ_FLOW = rtl/sacram_seq.sv flow/seq/config.mk flow/seq/dont_use.txt flow/seq/constraint.sdc flow/seq/post_cts.tcl \
+	scripts/seq_flow.sh
 SEQ_ROUTED = build/seq_flow/results/sky130hd/sacram_seq/base/6_final.v
 
 .PHONY: all sim test check stimulus failure margins layout clean characterize
 
 all: $(GENERATED)
 
-build/seq_synth/sacram_seq.v: rtl/sacram_seq.sv scripts/synth_seq.sh
+build/seq_synth/sacram_seq.v: rtl/sacram_seq.sv flow/seq/dont_use.txt scripts/synth_seq.sh
 	bash scripts/synth_seq.sh
 
 # The macro simulates the routed sequencer, so the flow runs here (about a minute on two threads).

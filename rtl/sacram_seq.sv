@@ -13,11 +13,8 @@ module sacram_seq (
 );
 
     // STATE CODES
-    // The output registers are the state, so every synthesis keeps this encoding.
-    localparam logic [3:0] RET    = 4'b0000;  // {arr_on, pre_en, ready, run}
-    localparam logic [3:0] WAKE   = 4'b1100;
-    localparam logic [3:0] ACTIVE = 4'b1111;
-    localparam logic [3:0] DOWN   = 4'b1101;
+    // The output registers are the state, {arr_on, pre_en, ready, run}: RET 0000, WAKE 1100,
+    // ACTIVE 1111 and DOWN 1101, so every synthesis keeps this encoding.
 
     // RESET SYNCHRONIZER
     // rst_n clears every register at once, and its release reaches the others through these two
@@ -39,61 +36,49 @@ module sacram_seq (
     // that two state flip-flops take on different clock edges. It is stored inverted so that it
     // maps to a flip-flop with reset: the kit's flip-flop with set (dfstp_1) took 25 ns from the
     // clock to a rising output at 1.0 V sf_cold, too late for the next state to settle.
-    logic pd_n_q, pd_q;
+    logic pd_n_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) pd_n_q <= 1'b0;
         else        pd_n_q <= !pd && reset_n;
     end
 
-    assign pd_q = !pd_n_q;
-
     // NEXT STATE
-    (* fsm_encoding = "none" *) logic [3:0] state;
+    // At 1.0 V and 0 C with slow devices a flip-flop's output settles some 20 ns after the edge,
+    // which leaves two or three gates before the next edge. The decode of the state is therefore a
+    // module of its own, which synthesis keeps whole, and pd_n_q and pre_en, which switch on a
+    // wake-up, meet its terms only in the final gates. A code that the table cannot reach,
+    // including a count out of its range, goes to RET within two edges. pd_n_q is 0 while the
+    // synchronizer holds reset, so RET then stays.
+    logic [1:0] count;
+    logic       in_ret, in_active, wake_ok, wake_last;
+    logic       counting;
     logic [3:0] state_next;
-    logic [1:0] count, count_next;
-    logic       in_ret, in_wake, in_active;
+    logic [1:0] count_next;
 
-    assign state = {arr_on, pre_en, ready, run};
+    sacram_seq_decode decode (.arr_on, .pre_en, .ready, .run, .count, .settle,
+                              .in_ret, .in_active, .wake_ok, .wake_last);
 
-    // A code that the table cannot reach, including a count out of its range, decodes as none of
-    // these and goes to RET on the next edge.
-    assign in_ret    = state == RET    && count == 2'd0;
-    assign in_wake   = state == WAKE   && count <= settle;
-    assign in_active = state == ACTIVE && count == 2'd0;
-
-    always_comb begin
-        state_next = RET;
-        count_next = 2'd0;
-        if (!reset_n) begin
-            state_next = RET;
-        end else if (in_ret) begin
-            if (!pd_q) state_next = WAKE;
-        end else if (in_wake) begin
-            if (pd_q) begin
-                state_next = RET;
-            end else if (count == settle) begin
-                state_next = ACTIVE;
-            end else begin
-                state_next = WAKE;
-                count_next = count + 2'd1;
-            end
-        end else if (in_active) begin
-            state_next = pd_q ? DOWN : ACTIVE;
-        end
-    end
+    // {arr_on, pre_en, ready, run}: RET goes to WAKE and WAKE stays on while pd_n_q is 1,
+    // WAKE goes to ACTIVE once the count is done, and ACTIVE goes to DOWN and DOWN to RET.
+    assign state_next[3] = (pd_n_q && (in_ret || (arr_on && pre_en && wake_ok))) || in_active;
+    assign state_next[2] = state_next[3];
+    assign state_next[1] = pd_n_q && (in_active || wake_last);
+    assign state_next[0] = in_active || (pd_n_q && pre_en && wake_last);
+    assign counting      = pd_n_q && pre_en && wake_ok && !wake_last;
+    assign count_next    = counting ? count + 2'd1 : 2'd0;
 
     // STATE AND OUTPUT REGISTERS
     // arr_on and pre_en have the same next state, so they are kept apart by attribute. Merged, they
     // would leave the codes that differ in them untested and tie two ports to one net.
     (* keep *) always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) arr_on <= 1'b0;
-        else          arr_on <= state_next[3];
+        else        arr_on <= state_next[3];
     end
 
     (* keep *) always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) pre_en <= 1'b0;
-        else          pre_en <= state_next[2];
+        else        pre_en <= state_next[2];
     end
 
     // ready also takes the registered pre_en, so it cannot rise before a full cycle of precharge.
@@ -108,5 +93,31 @@ module sacram_seq (
             count <= count_next;
         end
     end
+
+endmodule
+
+// Decode of the sequencer's state into the terms of its next-state logic.
+module sacram_seq_decode (
+    input  logic       arr_on,
+    input  logic       pre_en,
+    input  logic       ready,
+    input  logic       run,
+    input  logic [1:0] count,
+    input  logic [1:0] settle,
+    output logic       in_ret,     // RET
+    output logic       in_active,  // ACTIVE
+    output logic       wake_ok,    // outputs idle and count in range, as in WAKE
+    output logic       wake_last   // the same, on the last cycle of WAKE
+);
+
+    logic idle, count_zero;
+
+    assign idle       = !ready && !run;
+    assign count_zero = count == 2'd0;
+
+    assign in_ret    = !arr_on && !pre_en && idle && count_zero;
+    assign in_active = arr_on && pre_en && ready && run && count_zero;
+    assign wake_ok   = idle && count <= settle;
+    assign wake_last = wake_ok && count == settle;
 
 endmodule

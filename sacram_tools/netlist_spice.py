@@ -229,7 +229,9 @@ def to_spice(netlist, library_pins, top=None, port_order=None, wire_caps=None):
             for index, bit in enumerate(net["bits"]):
                 if isinstance(bit, int):
                     verilog_names[name if len(net["bits"]) == 1 else f"{name}[{index}]"] = bit
-        used_bits = driven | {bit for _, _, bit in loads}
+        # A cell output that nothing reads is not routed, so only nets with a load need a wire.
+        port_bits = {bit for port in module["ports"].values() for bit in port["bits"]}
+        used_bits = {bit for _, _, bit in loads} | port_bits
         for net, farads in sorted(wire_caps.items()):
             if net not in verilog_names:
                 raise NetlistError(f"the SPEF's net {net} is not in the netlist")

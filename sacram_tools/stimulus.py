@@ -268,6 +268,10 @@ def wakeup():
     for bit in range(BITS):
         value = (complement >> bit) & 1
         sequence.ic.append(f".ic v(xdut.xctrl.ql{bit})={{{value}*vdd}}")
+
+    # The sequencer starts in reset, so its outputs are at RET. Given as initial conditions they
+    # spare the operating point a gmin stepping that had not ended after 20 minutes at ss_cold.
+    sequence.ic.append(".ic " + " ".join(f"v(xdut.{port})=0" for port in ("arr_on", "pre_en", "ready", "run")))
     sequence.idle(2, rst_n=0, pd=1)
     sequence.idle(WAKE_RETENTION - 2, pd=1)
     reads = wake_reads(sequence)

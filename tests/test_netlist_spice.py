@@ -217,3 +217,14 @@ def test_netlist_with_unlisted_cell_is_not_written(tmp_path):
     config.write_text("[[cell]\n")
     assert netlist_spice.main([str(CASES / "seq_netlist.json"), str(CASES / "hd_cells.spice"), str(out),
                                "--top", "toy", "--extracted-in", str(config)]) == 1
+
+
+def test_unread_cell_output_needs_no_wire():
+    netlist, pins = load()
+    cells = netlist["modules"]["toy"]["cells"]
+    cells["spare"] = {"type": "sky130_fd_sc_hd__nand2_1", "port_directions": {"Y": "output"},
+                      "connections": {"A": [3], "B": [4], "Y": [9]}}
+    caps = netlist_spice.spef_wire_caps((CASES / "seq_wires.spef").read_text())
+    lines = netlist_spice.to_spice(netlist, pins, "toy", wire_caps=caps).splitlines()
+    assert "x3 sel0 sel1 vss vss vdd vdd n9 sky130_fd_sc_hd__nand2_1" in lines
+    assert not any(line.startswith("cw") and " n9 " in line for line in lines)

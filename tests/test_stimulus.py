@@ -229,10 +229,11 @@ def test_preload_of_the_true_node_alone():
 def test_wakeup_starts_in_retention_with_every_word_preloaded():
     sequence = stimulus.wakeup()
     assert level_at(sequence, "pd", 0.0) == 1 and level_at(sequence, "rst_n", 0.0) == 0
-    cells = [line for line in sequence.ic if line.startswith(".ic") and "xctrl" not in line]
+    cells = [line for line in sequence.ic if line.startswith(".ic") and "xcore" in line]
     assert len(cells) == stimulus.WORDS * stimulus.BITS
     latches = [line for line in sequence.ic if "xctrl.ql" in line]
     assert len(latches) == stimulus.BITS
+    assert ".ic v(xdut.arr_on)=0 v(xdut.pre_en)=0 v(xdut.ready)=0 v(xdut.run)=0" in sequence.ic
     wake = sequence.extra["wake"]
     assert wake["held"] == stimulus.WAKE_WORD ^ 0b1111
     assert wake["held_from_ns"] < wake["reads"][0]["edge_ns"]

@@ -3,8 +3,11 @@ export DESIGN_NICKNAME = sacram_seq
 export PLATFORM        = sky130hd
 
 export VERILOG_FILES      = $(SACRAM_ROOT)/rtl/sacram_seq.sv
-export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SACRAM_ROOT)/flow/seq/constraint.sdc
+
+# The state decode is synthesized whole, so that the registers that switch on a wake-up meet it
+# only in the final gates.
+export SYNTH_KEEP_MODULES = sacram_seq_decode
 export SACRAM_SDC         = $(SACRAM_ROOT)/flow/seq/constraint.sdc
 
 # The machine is shared with simulation runs.
@@ -21,10 +24,12 @@ export DIE_AREA      = 0 0 60 60
 export CORE_AREA     = 7.36 8.16 52.44 51.68
 export PLACE_DENSITY = 0.5
 
-# DELAY CELLS
-# The stock repair takes clkdlybuf4s50 as a port and wire buffer. No delay cell may sit in this
-# block, because at 1.0 V ss_cold each one costs a large part of the cycle.
-export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__dlymetal* sky130_fd_sc_hd__clkdlybuf*
+# CELLS NOT USED
+# The list and its reasons are in dont_use.txt, which the project's own synthesis reads too.
+export DONT_USE_CELLS = $(shell grep -v -e '^\#' -e '^$$' $(SACRAM_ROOT)/flow/seq/dont_use.txt)
+
+# Synthesis maps for depth: the Liberty goes no lower than 1.28 V, where the 40 ns cycle is easy.
+export ABC_CLOCK_PERIOD_IN_PS = 2000
 
 # TIMING REPAIR
 # No hold margin beyond the derate. A hold delay gate sized at the fast corner is many times

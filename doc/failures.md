@@ -186,3 +186,17 @@ With the periphery switch at 0.17 um the retention run at ff_hot stopped in its 
 
 When the periphery switch got its third finger, the wake-up bench still saved and summed the drain currents of `xswitcha` and `xswitchb` only, so the CI run of commit 5cafc7a printed two thirds of the peak current into the periphery (0.288 mA at ss_cold). The figure has no row, so nothing failed. The wake-up decks now sum all three fingers, and the same run at ss_cold printed 0.432 mA with every other figure unchanged (`signoff sim signoff/sacram.toml wakeup --corner ss_cold`).
 
+
+## Sequencer with its cells' layout capacitance
+
+The benches took the sequencer's kit cells from the kit's plain transistor netlists, which carry no junction areas and no wiring capacitance, and the routed nets had no wire load. With each kit cell as Magic extracts the kit's layout (capacitance only) and the routed nets loaded from the flow's SPEF, the routed sequencer read 117 of 254 edges wrong at 1.0 V ss_cold and 132 at 1.0 V sf_cold, 0 at tt (`signoff sim signoff/sacram.toml seq_spice --corner CORNER --at vdd=1.0`, commit 76e84fe). On one netlist the wake-up at ss_cold read 173.02 ns with the plain cells and 252.99 ns with the extracted ones (`wakeup`, same run folder layout, the netlist of the first attempt below).
+
+The cause is the kit's flip-flop at 1.0 V and 0 C. Its master opens only after the inverted clock has risen through an hvt pfet, and its keeper, still on while the transmission gate opens, pulls the input node down. In a probe of a dfxtp_1 at sf, 1.0 V, 0 C the input node fell to 0.02 V as the master opened about 13 ns after the clock fell, and rose to only 0.41 V before the clock rose again, so the flip-flop never took a 0. None of the sixteen positive-edge flip-flops of the kit took a 0 there, with a kit clock buffer or an ideal clock, and at ss_cold a toggling dfrtp_1 took a 0 only every second cycle (decks under `build/try`, not committed; `python3 -m sacram_tools.cell_floor --extracted` on the 62 kit flip-flops and latches failed 47 at ss_cold and 59 at sf_cold). A flip-flop's output settles about 20 ns after the edge there, and a 0 must reach its input some 20 ns before the next edge.
+
+Three attempts were made, each run with the extracted cells:
+
+- Cells and synthesis. The flow left out gates with three or more pull-ups in series, the weakest sizes and single-stage wire buffers, and mapped for depth. The wake-up at ss_cold still read 252.99 ns, and the wake-up bench of the sequencer alone (`seq_wake`) failed all four `settle` codes there.
+- Registers as pairs of kit latches (dlrtp_2, the first gated by an inverted clock). Alone, such a pair took both levels at ss_cold and sf_cold with its input up to 26 and 22 ns after the edge. In the routed sequencer the wake-up at ss_cold read 213.06 ns, one edge late. At tt `pd` was taken one edge early, because the first latch closes after its inverted clock, later than a `pd` that moves 1 ns after the edge. With the state decode also split out, the wake-up read 212.94 ns and the states at ss_cold cycled through illegal codes.
+- Flip-flops with the state decode as a module that synthesis keeps whole, so that `pd_n_q` and `pre_en`, which switch on a wake-up, reach the registers through the final gates only. This is the design now. `seq_wake` reads 0 wrong edges at tt, ff_hot and fs_hot. At ss_cold `settle` = 0 follows the table to DOWN, which lasts one edge too long, and the other codes reach ACTIVE late (27 of 98 edges wrong), and `seq_spice` reads 91 of 254 wrong (from 117). At 1.0 V sf_cold the `pd` register still never takes `pd` = 1, so the macro stays active.
+
+The rows that still fail stand in `signoff/pending` with these figures. The cells and gates that the flow may not use are listed with their reasons in `flow/seq/dont_use.txt`.
