@@ -94,7 +94,7 @@ def spef_wire_caps(text):
     names = dict(re.findall(r"^\*(\d+)\s+(\S+)\s*$", text.split("*PORTS")[0], re.MULTILINE))
     caps = {}
     for key, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.MULTILINE):
-        name = names.get(key[1:], None) if key.startswith("*") else key
+        name = names.get(key[1:]) if key.startswith("*") else key
         if name is None:
             raise NetlistError(f"the SPEF's net {key} is not in its name map")
         try:
@@ -232,11 +232,11 @@ def to_spice(netlist, library_pins, top=None, port_order=None, wire_caps=None):
         # A cell output that nothing reads is not routed, so only nets with a load need a wire.
         port_bits = {bit for port in module["ports"].values() for bit in port["bits"]}
         used_bits = {bit for _, _, bit in loads} | port_bits
-        for net, farads in sorted(wire_caps.items()):
-            if net not in verilog_names:
-                raise NetlistError(f"the SPEF's net {net} is not in the netlist")
-        unloaded = sorted(names[bit] for bit in used_bits
-                          if bit in names and bit not in {verilog_names[net] for net in wire_caps})
+        strays = sorted(net for net in wire_caps if net not in verilog_names)
+        if strays:
+            raise NetlistError(f"the SPEF's net {strays[0]} is not in the netlist")
+        wired = {verilog_names[net] for net in wire_caps}
+        unloaded = sorted(names[bit] for bit in used_bits if bit in names and bit not in wired)
         if unloaded:
             raise NetlistError(f"{len(unloaded)} nets have no wire in the SPEF, first {unloaded[0]}")
         for count, (net, picofarads) in enumerate(sorted(wire_caps.items()), start=1):

@@ -271,7 +271,8 @@ def wakeup():
 
     # The sequencer starts in reset, so its outputs are at RET. Given as initial conditions they
     # spare the operating point a gmin stepping that had not ended after 20 minutes at ss_cold.
-    sequence.ic.append(".ic " + " ".join(f"v(xdut.{port})=0" for port in ("arr_on", "pre_en", "ready", "run")))
+    # ready is a pin of the macro, so its node is the bench's own.
+    sequence.ic.append(".ic v(xdut.arr_on)=0 v(xdut.pre_en)=0 v(ready)=0 v(xdut.run)=0")
     sequence.idle(2, rst_n=0, pd=1)
     sequence.idle(WAKE_RETENTION - 2, pd=1)
     reads = wake_reads(sequence)

@@ -233,7 +233,7 @@ def test_wakeup_starts_in_retention_with_every_word_preloaded():
     assert len(cells) == stimulus.WORDS * stimulus.BITS
     latches = [line for line in sequence.ic if "xctrl.ql" in line]
     assert len(latches) == stimulus.BITS
-    assert ".ic v(xdut.arr_on)=0 v(xdut.pre_en)=0 v(xdut.ready)=0 v(xdut.run)=0" in sequence.ic
+    assert ".ic v(xdut.arr_on)=0 v(xdut.pre_en)=0 v(ready)=0 v(xdut.run)=0" in sequence.ic
     wake = sequence.extra["wake"]
     assert wake["held"] == stimulus.WAKE_WORD ^ 0b1111
     assert wake["held_from_ns"] < wake["reads"][0]["edge_ns"]
