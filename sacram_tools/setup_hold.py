@@ -6,6 +6,13 @@ import re
 import sys
 
 STEPS = 9
+# ngspice's echo prints six significant digits, so a time above 10 ns reads up to 0.05 ps off.
+PRINTED = 5e-6
+
+
+def printed_tolerance(value, floor):
+    """The largest difference that printing alone leaves between a logged time and its true value."""
+    return floor + PRINTED * abs(value)
 
 STEP = re.compile(r"^step (\w+) (pass|fail|step) (\S+) (\S+) (\S+)\s*$")
 FIGURE = re.compile(r"^(\w+)_ps = (\S+)\s*$")
@@ -49,7 +56,7 @@ def replay(name, steps):
     if far_verdict != 0:
         raise SearchError(f"{name}: passes at its failing end")
     for _, value, verdict, _ in steps[2:]:
-        if abs(value - (low + high) / 2) > 5e-14:
+        if abs(value - (low + high) / 2) > printed_tolerance((low + high) / 2, 5e-14):
             raise SearchError(f"{name}: step at {value} s is not the middle of {low} and {high} s")
         if verdict == 1:
             high = value
@@ -77,7 +84,7 @@ def worst_by_pin(steps, figures):
         least = replay(name, found)
         if name not in figures:
             raise SearchError(f"{name}: the deck printed no figure")
-        if abs(figures[name] - least) > 0.05e-12:
+        if abs(figures[name] - least) > printed_tolerance(least, 0.05e-12):
             raise SearchError(f"{name}: the deck printed {figures[name]} s, the steps give {least} s")
         key = pin_of(name)
         worst[key] = max(worst.get(key, least), least)

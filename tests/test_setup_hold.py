@@ -82,3 +82,21 @@ def test_swapped_ends_fail():
     lines = [line.replace("step hold_a3_1 pass 3E-09", "step hold_a3_1 pass -3E-09") for line in case_lines()]
     with pytest.raises(setup_hold.SearchError, match="passing end"):
         setup_hold.worst_by_pin(*setup_hold.parse(lines))
+
+
+def test_steps_above_ten_ns_read_at_print_precision():
+    # A pd search at ss_cold: ends 18 and -1 ns, each step printed with six significant digits.
+    values = [8.5, 13.25, 15.625, 16.8125, 17.40625, 17.703125, 17.8515625, 17.77734375, 17.814453125]
+    verdicts = [0, 0, 0, 0, 0, 0, 1, 0, 0]
+    lines = ["step setup_pd_1 pass 1.8e-08 1 1e-08\n", "step setup_pd_1 fail -1e-09 0 0\n"]
+    lines += [f"step setup_pd_1 step {v * 1e-9:.5e} {d} 1e-08\n" for v, d in zip(values, verdicts)]
+    lines.append("setup_pd_1_ps = 17851.6\n")
+    worst = setup_hold.worst_by_pin(*setup_hold.parse(lines))
+    assert worst[("setup", "pd")] == pytest.approx(17.8516e-9, abs=1e-13)
+
+
+def test_step_off_the_middle_above_ten_ns_fails():
+    lines = ["step setup_pd_1 pass 1.8e-08 1 1e-08\n", "step setup_pd_1 fail -1e-09 0 0\n",
+             "step setup_pd_1 step 8.6e-09 0 0\n"] + ["step setup_pd_1 step 1e-08 0 0\n"] * 8
+    with pytest.raises(setup_hold.SearchError, match="middle"):
+        setup_hold.worst_by_pin(*setup_hold.parse(lines))
