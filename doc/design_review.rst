@@ -305,8 +305,9 @@ first review's. A2 is not mended: the cause lies in the kit's flip-flops, and it
        (``python3 -m sacram_tools.cell_floor``), so keeping cells out of the flow cannot mend it. A
        drawn flip-flop with standard-threshold pull-ups is the fix. doc/failures.md has the runs.
      - ``seq_spice_outputs_margin`` at 0.95 V at every corner (in ``signoff/pending``) and the stretch
-       row ``seq_spice_outputs_floor`` at 0.9 V. The lowest working supply is 1.0 V at ss_cold and
-       sf_cold, and 0.9 V or lower at tt, ff_hot and fs_hot.
+       row ``seq_spice_outputs_floor`` at 0.9 V. On the kit's plain netlists the lowest working
+       supply was 1.0 V at ss_cold and sf_cold; with the cells' layout capacitance 1.0 V fails there
+       too (D1).
    * - A3
      - minor
      - The wake-up bench held retention for 360 ns, while the bitlines at ss_cold take microseconds to
@@ -338,6 +339,12 @@ first review's. A2 is not mended: the cause lies in the kit's flip-flops, and it
        value, and counts the words changed before an accepting edge, the other words changed after
        it, and a write that never lands.
      - ``wakeup_pending_write`` at every corner.
+   * - D1
+     - serious
+     - With extracted cells the sequencer steps late at 1.0 V ss_cold (wake-up 253 ns) and misses
+       ``pd`` = 1 at sf_cold.
+     - Partly: state decode kept whole. Wake-up 173.1 ns; late edges pending.
+     - ``wakeup_time``, ``seq_wake_active``, ``seq_spice_outputs``.
 
 The rows on CI are:
 
@@ -363,8 +370,8 @@ The rows on CI are:
        half its initial conditions, each shown on a paired run. A clocked cycle of the whole macro
        still takes about 75 time points and five Newton iterations, and every solver setting that cut
        it moved the read path's timing or read a wrong bit. CI on two cores took 150.5 minutes
-       (commit 9044c0c), and the CI run of commit 5cafc7a on eight cores took 16,845 s of CPU, which
-       is at least 140 minutes on two. The item stands in ``signoff/pending``.
+       (commit 9044c0c), and the CI run of commit 1b38df4 on seven cores took 28,589 s of CPU, which
+       is at least 238 minutes on two. The item stands in ``signoff/pending``.
      - ``tests/test_jobs.py``; the paired runs and the two-core CI run in README, Cost.
    * - B3
      - minor

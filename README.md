@@ -2,7 +2,7 @@
 
 sacram is a 256-bit low-voltage SRAM hard macro for the always-on domain of a SKY130 microcontroller. It stores 64 words of 4 bits in 16 rows of 16 differential 12T cells, with a cross-point write and a read port that never touches the storage nodes. The four bits of a word sit four columns apart (4:1 interleave). The periphery runs from `vdd` (1.0 to 1.2 V). In power-down a PMOS header moves the array supply from `vdd` to the retention pin `vret` (0.7 V), a second PMOS switch cuts the supply of the whole periphery but the sequencer and the `q` latches, and a small sequencer brings both back and raises `ready`.
 
-Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device models. The wake-up sequencer is SystemVerilog, taken through the stock OpenROAD flow onto sky130_fd_sc_hd at build time, and the macro simulates the flow's routed netlist as the kit's transistor netlists of its cells.
+Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device models. The wake-up sequencer is SystemVerilog, taken through the stock OpenROAD flow onto sky130_fd_sc_hd at build time, and the macro simulates the flow's routed netlist with each kit cell as Magic extracts the kit's own layout (junction areas and the cell's wiring capacitance) and each routed net loaded with its wire capacitance from the flow's SPEF.
 
 ```
  clk cen wen a[5:0] d[3:0]                 pd rst_n settle[1:0]
@@ -30,41 +30,44 @@ Every block is a hand-sized SPICE subcircuit for ngspice on the SKY130 device mo
 
 ## Results
 
-Every figure below is from a CI run on a clean clone in a fresh Python environment with an empty HOME (the recipe under Running): commit 49b89bc on eight cores (`signoff run -j 6`), commit 9044c0c on two cores (`taskset -c 0,1`, `signoff run -j 2`), and commit 5cafc7a on eight cores (`signoff run -j 5`), unless a row names another run. The first two ended both configurations in `SIGNOFF PASS`. The run of 5cafc7a ended `signoff/sacram_tile.toml` in `SIGNOFF PASS` and `signoff/sacram.toml` in `SIGNOFF OPEN`, because the sequencer row at 0.95 V stands in `signoff/pending` (below). Between them the sample benches, the sequencer bench and the access deck were made cheaper (Cost, below), so the figures of those benches moved a little, and before 5cafc7a the address and data pins got input buffers, the periphery switch a longer channel, and the wake-up bench a new stimulus. The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier).
+Every figure below is from a CI run on a clean clone in a fresh Python environment with an empty HOME (the recipe under Running): commit 9044c0c on two cores (`taskset -c 0,1`, `signoff run -j 2`), commit 5cafc7a on eight cores (`signoff run -j 5`) and commit 1b38df4 on seven (`taskset -c 0-6`, `signoff run -j 5`), unless a row names another run. The first ended both configurations in `SIGNOFF PASS`. The others ended `signoff/sacram_tile.toml` in `SIGNOFF PASS` and `signoff/sacram.toml` in `SIGNOFF OPEN`, because rows stand in `signoff/pending` (below). Between 9044c0c and 5cafc7a the sample benches, the sequencer bench and the access deck were made cheaper (Cost, below), so the figures of those benches moved a little, and the address and data pins got input buffers, the periphery switch a longer channel, and the wake-up bench a new stimulus. Up to 5cafc7a every bench took the sequencer's kit cells from the kit's plain transistor netlists, without junction areas or layout capacitance, and its routed nets without wire loads; from 1b38df4 on each kit cell is extracted from the kit's layout and each routed net carries its wire load, and the sequencer's next-state logic is new (doc/failures.md, Sequencer with its cells' layout capacitance). The tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) is drawn, and every bench that holds it simulates its capacitance-only extraction, with the rest of the macro as schematics. The Source column says which. Sample rows use the fixed seeds that signoff assigns (200 a corner, 100 for the sense amplifier).
 
-| Row | Limit | 49b89bc | 9044c0c | 5cafc7a | Worst corner | Source |
+| Row | Limit | 9044c0c | 5cafc7a | 1b38df4 | Worst corner | Source |
 |---|---|---|---|---|---|---|
 | Checkerboard, whole macro (`function_tt`, `function`) | 0 of 288 bits wrong | 0 at all five corners | 0 at all five corners | 0 at all five corners | | pattern, extracted tile |
 | Address walk (`address_tt`) | 0 of 256 bits wrong | 0 | 0 | 0 | tt | address, extracted tile |
-| Read access at 1.0 V (`access_time`) | 20 ns | 13.42 ns (7.48 to 13.42) | 13.42 ns (7.48 to 13.42) | 13.40 ns (7.47 to 13.40) | ss_cold | access, extracted tile, 0.2 ns time step |
-| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 429.5 mV (429.5 to 752.5) | 429.5 mV (429.5 to 752.5) | 429.1 mV (429.1 to 753.9) | fs_hot | read_margin, extracted tile |
+| Read access at 1.0 V, words 0, 4, 8 and 12 (rows 0 to 3, column select 0; the far rows and column selects 1 to 3 are not read) (`access_time`) | 20 ns | 13.42 ns (7.48 to 13.42) | 13.40 ns (7.47 to 13.40) | 13.40 ns (7.47 to 13.40) | ss_cold | access, extracted tile, 0.2 ns time step |
+| Bitline split when `sae` rises, 1.0 V (`read_margin`, project) | at least 65 mV | 429.5 mV (429.5 to 752.5) | 429.1 mV (429.1 to 753.9) | 429.1 mV (429.1 to 753.9) | fs_hot | read_margin, extracted tile |
 | Extra `q` transitions (`q_transitions`, `q_transitions_pattern`, project) | 0 | 0 at all five corners | 0 at all five corners | 0 at all five corners | | access and pattern, extracted tile |
 | Hold SNM at 0.7 V, mean minus 4 sigma (`hold_snm_4sigma_mv`) | at least 60 mV | 140.5 mV (155.3 mean, 3.7 sigma) | 140.5 mV (155.3 mean, 3.7 sigma) | 140.5 mV (155.3 mean, 3.7 sigma) | sf_cold | hold_snm, schematic cell |
-| Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 145.4 mV (204.6 mean, 14.8 sigma) | 146.6 mV (204.9 mean, 14.6 sigma) | 146.6 mV (204.9 mean, 14.6 sigma) | fs_hot | write_margin, extracted tile |
-| Write margin of the tile alone, nominal (`tile_write_margin`) | at least 100 mV | 212.3 mV | 212.2 mV (fs_hot; 212.2 to 440.7 over the five corners) | 212.2 mV (fs_hot; 212.2 to 440.7) | | write_margin in `signoff/sacram_tile.toml`, extracted tile |
+| Write margin at 1.0 V, mean minus 4 sigma (`write_margin_4sigma_mv`) | at least 100 mV | 146.6 mV (204.9 mean, 14.6 sigma) | 146.6 mV (204.9 mean, 14.6 sigma) | 146.6 mV (204.9 mean, 14.6 sigma) | fs_hot | write_margin, extracted tile |
+| Write margin of the tile alone, nominal (`tile_write_margin`) | at least 100 mV | 212.2 mV (fs_hot; 212.2 to 440.7 over the five corners) | 212.2 mV (fs_hot; 212.2 to 440.7) | 212.2 mV (fs_hot; 212.2 to 440.7) | | write_margin in `signoff/sacram_tile.toml`, extracted tile |
 | Half-select droop, every seed (`half_select_droop`) | 50 mV | 18.0 mV | 18.0 mV | 18.0 mV | sf_cold | half_select, schematic row |
-| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.002 uA | 0.002 uA | 0.003 uA | ff_hot | retention, extracted tile |
+| Array retention current at 0.7 V (`retention_current`) | 1 uA | 0.002 uA | 0.003 uA | 0.003 uA | ff_hot | retention, extracted tile |
 | Cells flipped by a power-down and wake-up (`retention_data`) | 0 | 0 of 256 | 0 of 256 | 0 of 256 | ff_hot | retention, extracted tile |
-| Whole macro in retention, clock running at 25 MHz (`standby_current`, project; bus pins and their sources from 5cafc7a) | 5 uA | 2.27 uA (0.88 uA with the clock stopped, printed) | 2.27 uA (0.88 uA with the clock stopped) | 1.58 uA, worst of the bus low, high and alternate, pin sources counted | ff_hot | retention, extracted tile |
-| Whole macro in retention, clock stopped, stretch (`standby_stopped`, project) | 0.5 uA | 0.88 uA, printed | 0.88 uA, printed | 0.172 uA | ff_hot | retention, extracted tile |
-| Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 172.9 ns | 172.9 ns | 172.8 ns, from the operating point in retention | ss_cold | wakeup, extracted tile, routed sequencer |
+| Whole macro in retention, clock running at 25 MHz (`standby_current`, project; bus pins and their sources from 5cafc7a) | 5 uA | 2.27 uA (0.88 uA with the clock stopped) | 1.58 uA, worst of the bus low, high and alternate, pin sources counted | 3.77 uA, the same states | ff_hot | retention, extracted tile |
+| Whole macro in retention, clock stopped, stretch (`standby_stopped`, project) | 0.5 uA | 0.88 uA, printed | 0.172 uA | 0.172 uA | ff_hot | retention, extracted tile |
+| Wake-up, `pd` falling to first correct read (`wakeup_time`) | 200 ns | 172.9 ns | 172.8 ns, from the operating point in retention | 173.1 ns | ss_cold | wakeup, extracted tile, routed sequencer |
 | Reads accepted after a wake-up that returned a wrong word (`wakeup_wrong_reads`, project) | 0 | 0 at all five corners, 7 accepted reads each | the same | 0 at all five corners, 7 accepted reads each | | wakeup, extracted tile |
-| Words changed by a write pending through a wake-up (`wakeup_pending_write`, project) | 0 | not run | not run | 0 at all five corners | | wakeup, extracted tile |
-| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 18.28 uA | 18.28 uA | 17.80 uA | tt | supply, extracted tile |
-| Model against transistors, access at 1.0 V (`model_access`) | 15% | 4.6 to 5.8% | 4.6 to 5.8% | 4.5 to 5.9% | sf_cold | model against the access deck, extracted tile |
+| Words changed by a write pending through a wake-up (`wakeup_pending_write`, project) | 0 | not run | 0 at all five corners | 0 at all five corners | | wakeup, extracted tile |
+| Supply current, reads and writes at 10 MHz, 1.1 V (`supply_current`) | 20 uA | 18.28 uA | 17.80 uA | 18.68 uA | tt | supply, extracted tile |
+| Model against transistors, access at 1.0 V (`model_access`) | 15% | 4.6 to 5.8% | 4.5 to 5.9% | 4.5 to 5.9% | sf_cold | model against the access deck, extracted tile |
 | Sequencer bench and reset test (`seq_bench`, `seq_reset`) | 0 | 0 failures, 0 unknown outputs | the same | the same | | seq_rtl, RTL in Icarus |
 | Sequencer codes that hang or step off the table (`seq_codes_synth`, `seq_codes_routed`, project) | 0 | 0 of 512 in both netlists | the same | the same | | gate-level run in Icarus |
-| Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`, and `seq_delay_cells`, project) | 0, 0, at least 0, at least 0, 0 | 0, 0, 26.44 ns, 0.20 ns, 0 | the same | the same | | seq_flow, routed netlist |
-| Routed sequencer in transistors at 1.0 V against the RTL (`seq_spice_outputs`, project) | 0 edges | 0 of 254 at all five corners, 0.2 ns step | 0 of 254 at all five corners, 0.5 ns step | 0 of 254 at all five corners, 0.5 ns step | | seq_spice, routed netlist |
-| Routed sequencer in transistors at 0.95 V (`seq_spice_outputs_margin`, project, pending) | 0 edges | not run | not run | 132 at ss_cold and 135 at sf_cold, 0 at the other three | sf_cold | seq_spice, routed netlist |
-| The same at 0.9 V, stretch (`seq_spice_outputs_floor`, project) | 0 edges | not run | not run | 162 at ss_cold and at sf_cold, 0 at the other three | ss_cold | seq_spice, routed netlist |
+| Sequencer flow (`seq_routing`, `seq_antenna`, `seq_setup`, `seq_hold`, and `seq_delay_cells`, project) | 0, 0, at least 0, at least 0, 0 | 0, 0, 26.44 ns, 0.20 ns, 0 | the same | 0, 0, 22.39 ns, 0.19 ns, 0 | | seq_flow, routed netlist |
+| Routed sequencer in transistors at 1.0 V against the RTL (`seq_spice_outputs`, project, pending) | 0 edges | 0 of 254 at all five corners, 0.5 ns step | 0 of 254 at all five corners, 0.5 ns step | 91 at ss_cold and 132 at sf_cold, 0 at the other three | sf_cold | seq_spice, routed netlist |
+| Routed sequencer in transistors at 0.95 V (`seq_spice_outputs_margin`, project, pending) | 0 edges | not run | 132 at ss_cold and 135 at sf_cold, 0 at the other three | 162 at ss_cold and at sf_cold, 0 at the other three | ss_cold | seq_spice, routed netlist |
+| The same at 0.9 V, stretch (`seq_spice_outputs_floor`, project) | 0 edges | not run | 162 at ss_cold and at sf_cold, 0 at the other three | 162 at ss_cold and at sf_cold, 12 at tt, 0 at ff_hot and fs_hot | ss_cold | seq_spice, routed netlist |
+| Routed sequencer in transistors reaches ACTIVE on the state table's edge and holds it, 25 MHz, 1.0 V (`seq_wake_active`, project, pending) | 0 of 4 `settle` codes | not run | not run | 4 at ss_cold and at sf_cold, 0 at the other three | ss_cold | seq_wake, routed netlist |
 | Tile DRC, LVS, extraction | 0 errors, match | 0 errors in both decks, match, 612.1 um2 | the same | the same | | `signoff/sacram_tile.toml` |
-| Sense-amplifier offset mean (`sense_offset_mean`, project) | within 5 mV | -0.21 mV | -0.19 mV | -0.19 mV | tt | sense_offset, extracted tile |
+| Sense-amplifier offset mean (`sense_offset_mean`, project) | within 5 mV | -0.19 mV | -0.19 mV | -0.19 mV | tt | sense_offset, extracted tile |
 | Sense-amplifier offset sigma, stretch (`sense_offset`) | 10 mV | 7.67 mV | 7.67 mV | 7.67 mV | tt | sense_offset, extracted tile |
-| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 | 0 of 288 | 0 of 288 | ss_cold | pattern, extracted tile |
-| CI on two cores (`ci_two_cores`, project, pending) | 100 minutes | not run (3,881 s on eight cores) | 150.5 minutes | not run on two cores; 60.9 minutes and 16,845 CPU-seconds on eight cores | | `.ci/run` under `taskset -c 0,1` |
+| Checkerboard at 0.9 V, stretch (`function_0v9`) | 0 | 0 of 288 | 0 of 288 | 144 of 288, the sequencer failing at 0.9 V | ss_cold | pattern, extracted tile |
+| CI on two cores (`ci_two_cores`, project, pending) | 100 minutes | 150.5 minutes | not run on two cores; 60.9 minutes and 16,845 CPU-seconds on eight cores | not run on two cores; 100.7 minutes and 28,589 CPU-seconds on seven cores | | `.ci/run` under `taskset -c 0,1` |
 
-The wake-up run also prints the peak current into the periphery as its switch closes: 0.45 mA at ss_cold, 0.82 at fs_hot, 1.37 at sf_cold, 1.41 at tt and 2.56 mA at ff_hot in the first two runs, and 0.29, 0.50, 0.92, 0.97 and 1.73 mA in the run of 5cafc7a. That run's bench still summed only two of the switch's three identical fingers, so the peak there is 1.5 times the printed value (0.43 mA at ss_cold to 2.60 mA at ff_hot), about what it was with the earlier switch. The bench now sums all three. The access time at 1.0 V rose from 8.88 to 9.38 ns at tt and from 11.79 to 13.42 ns at ss_cold against the previous landing, because the `q` latches that stay on in retention now pull up through regular-threshold devices (doc/failures.md).
+From 1b38df4 on, the benches that hold the routed sequencer simulate its kit cells as extracted from their layout, so the rows that rest on the sequencer (the wake-up, the retention current with the clock running, the sequencer's own rows and the checkerboard at 0.9 V) are not comparable with the earlier columns. The sequencer rows at 1.0 V and the wake-up row `seq_wake_active` fail at ss_cold and sf_cold and stand in `signoff/pending` with three recorded attempts (doc/failures.md); the specification's `wakeup_time` is met at 173.1 ns.
+
+The wake-up run also prints the peak current into the periphery as its switch closes: 0.45 mA at ss_cold, 0.82 at fs_hot, 1.37 at sf_cold, 1.41 at tt and 2.56 mA at ff_hot in the first two runs, and 0.29, 0.50, 0.92, 0.97 and 1.73 mA in the run of 5cafc7a. That run's bench still summed only two of the switch's three identical fingers, so the peak there is 1.5 times the printed value (0.43 mA at ss_cold to 2.60 mA at ff_hot), about what it was with the earlier switch. The bench now sums all three, and the run of 1b38df4 read 0.46 mA at ss_cold, 0.73 at fs_hot, 1.38 at sf_cold, 1.51 at tt and 2.60 mA at ff_hot. The access time at 1.0 V rose from 8.88 to 9.38 ns at tt and from 11.79 to 13.42 ns at ss_cold against the previous landing, because the `q` latches that stay on in retention now pull up through regular-threshold devices (doc/failures.md).
 
 The sense-amplifier offset after extraction has a sigma of 7.67 mV and a mean of -0.21 mV over the 100 seeds at tt (1.1 V), against a sigma of 8.1 mV on the schematic in the first landing. At 1.0 V the same seeds gave 6.90 mV and -0.02 mV (`make margins`, doc/model.md). With no mismatch, the common-centroid pair (a cross-quad of two ABBA islands, the amplifier drawn as two mirror images) gives -0.07 mV at tt, against 44.5 mV on the first drawing and -3.3 mV on the first pitch-matched one (doc/failures.md).
 
@@ -92,7 +95,7 @@ An access is accepted on a rising edge where `ready` was 1 before it. Accesses p
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. There are two configurations. `signoff/sacram.toml` is of kind models and holds every row of the specification and of the project. The drawn tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) has its `layout` key there, so every bench that holds the tile simulates its capacitance-only extraction, and the rest of the array is schematic with wire loads estimated from the drawn pitch. `signoff/sacram_tile.toml` is of kind analog and signs off the tile alone: DRC in KLayout's deck and Magic's, LVS, extraction and the locked row `tile_write_margin`, with the planted layout fault. Every item still open stands in `signoff/pending` with its reason, and CI prints that list after the run. No release is cut while any line of that list stands.
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. There are two configurations. `signoff/sacram.toml` is of kind models and holds every row of the specification and of the project. The drawn tile (rows 0 to 3, columns 0 and 1, with column 0's precharge and sense amplifier) has its `layout` key there, so every bench that holds the tile simulates its capacitance-only extraction, and the rest of the array is schematic with wire loads estimated from the drawn pitch. Each kit cell of the routed sequencer and of the benches' drivers and loads is listed there with `parasitics = "c"`, so every bench simulates it as extracted from the kit's layout. `signoff/sacram_tile.toml` is of kind analog and signs off the tile alone: DRC in KLayout's deck and Magic's, LVS, extraction and the locked row `tile_write_margin`, with the planted layout fault. Every item still open stands in `signoff/pending` with its reason, and CI prints that list after the run. No release is cut while any line of that list stands.
 
 Four planted faults check that the sign-off can see a slip. Each is a patch under `tests/faults/` that signoff applies to a copy of the project, and each is aimed at a row of one short run, because a fault reruns its row at every corner that the row names.
 
@@ -114,7 +117,7 @@ make margins                          # margin runs for the failure model; an ho
 make -j2 characterize                 # the datasheet's setup, hold, energy and cycle runs, not in CI
 ```
 
-The test command is `make check`. It builds the synthesized sequencer, runs the sequencer through the stock OpenROAD flow (`build/seq_flow/`, about a minute on two threads) and converts the routed netlist to the kit's transistor cells (`build/sacram_seq.spice`, by `scripts/seq_spice_netlist.sh`), types the netlists, draws the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The number of runs at once is the smaller of what the memory allows when the check starts and the cores that the process may use (`scripts/jobs.sh`: 3.5 GB a whole-macro run, one run's room kept free, a cgroup memory limit where one is set, `nproc` for the cores, at most seven). `make check` prints the memory, the cores and the choice, and `make check JOBS=N` sets it by hand.
+The test command is `make check`. It builds the synthesized sequencer, runs the sequencer through the stock OpenROAD flow (`build/seq_flow/`, about a minute on two threads) and converts the routed netlist to a SPICE subcircuit of kit cells with the wire load of each routed net (`build/sacram_seq.spice`, by `scripts/seq_spice_netlist.sh`, which refuses a kit cell that `signoff/sacram.toml` does not list for extraction), types the netlists, draws the tile's GDS (`make layout`, written to `build/layout/`), runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The number of runs at once is the smaller of what the memory allows when the check starts and the cores that the process may use (`scripts/jobs.sh`: 3.5 GB a whole-macro run, one run's room kept free, a cgroup memory limit where one is set, `nproc` for the cores, at most seven). `make check` prints the memory, the cores and the choice, and `make check JOBS=N` sets it by hand.
 
 CI was proved on a fresh Python environment with an empty HOME. From the project's root, with `../shared` beside it:
 
@@ -126,7 +129,7 @@ git clone . /tmp/clean/sacram && cd /tmp/clean/sacram
 PATH=/tmp/fresh/bin:$PATH HOME=/tmp/emptyhome CI=true bash .ci/run
 ```
 
-On commit 49b89bc this installed pytest, numpy and matplotlib into the new environment, passed 208 unit tests, chose six runs at once, ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0 after 3,881 s. On commit 9044c0c, limited to two cores with `taskset -c 0,1`, the same recipe passed 222 unit tests, chose two runs at once and ended both configurations in `SIGNOFF PASS` after 150.5 minutes, which is over the 100 minutes that a two-core machine allows (Cost, Two cores).
+On commit 49b89bc this installed pytest, numpy and matplotlib into the new environment, passed 208 unit tests, chose six runs at once, ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0 after 3,881 s. On commit 9044c0c, limited to two cores with `taskset -c 0,1`, the same recipe passed 222 unit tests, chose two runs at once and ended both configurations in `SIGNOFF PASS` after 150.5 minutes, which is over the 100 minutes that a two-core machine allows (Cost, Two cores). On commit 1b38df4, limited to seven cores with `taskset -c 0-6`, it passed 284 unit tests, chose five runs at once, ended `signoff/sacram.toml` in `SIGNOFF OPEN` with only the rows of `signoff/pending` failing and every planted fault caught, ended `signoff/sacram_tile.toml` in `SIGNOFF PASS`, and exited 0 after 6,044 s (100.7 minutes).
 
 Every whole-macro deck holds the routed netlist of the sequencer, the one that the flow times, with the clock tree that CTS builds taken out again (doc/failures.md). The synthesized netlist (`build/seq_synth/`) is only read by the gate-level run from every code.
 
@@ -228,27 +231,28 @@ With 1 ns edges and the 10 ns limit, the two clock edges of a cycle took about 6
 
 ### CI before and after
 
-The table gives each bench's minutes in the CI runs of commit 49b89bc (eight cores, six runs at once), commit 9044c0c (two cores, two runs at once) and commit 5cafc7a (eight cores, five runs at once), read from the run folders as the time from a run's deck to its last file. Each run is one thread, so these add up to its CPU time. The run of 5cafc7a holds rows that the others did not: the sequencer at 0.95 and 0.9 V (ten more runs), the wake-up with a write pending, and retention with the bus in three states.
+The table gives each bench's minutes in the CI runs of commit 49b89bc (eight cores, six runs at once), commit 9044c0c (two cores, two runs at once), commit 5cafc7a (eight cores, five runs at once) and commit 1b38df4 (seven cores, five runs at once), read from the run folders as the time from a run's deck to its last file. Each run is one thread, so these add up to its CPU time, with the load of the other runs in it. The run of 5cafc7a holds rows that the first two did not: the sequencer at 0.95 and 0.9 V (ten more runs), the wake-up with a write pending, and retention with the bus in three states. The run of 1b38df4 adds the sequencer's wake-up bench (`seq_wake`), and every bench in it that holds the routed sequencer simulates its kit cells as extracted, with wire loads on its nets.
 
-| Bench | Runs in 5cafc7a | 49b89bc, minutes | 9044c0c, minutes | 5cafc7a, minutes | 5cafc7a, a run |
-|---|---|---|---|---|---|
-| pattern | 5 corners and 0.9 V at ss_cold | 121.0 | 134.9 | 108.0 | 15.6 to 19.5 |
-| address | tt | 17.9 | 17.6 | 16.2 | 16.2 |
-| model, with its own access run | 5 corners | 24.2 | 21.5 | 17.2 | 3.3 to 3.8 |
-| access, 0.2 ns step | 5 corners | 21.5 | 20.5 | 15.3 | 2.8 to 3.2 |
-| seq_spice | 5 corners at 1.0, 0.95 and 0.9 V | 20.4 | 10.4 | 30.4 (10.0 at 1.0 V) | 1.6 to 2.4 |
-| wakeup | 5 corners | 15.3 | 14.3 | 19.5 | 3.5 to 4.2 |
-| retention | ff_hot | 7.4 | 8.0 | 10.4 | 10.4 |
-| read_margin | 5 corners | 6.1 | 5.4 | 5.6 | 0.6 to 2.3 |
-| supply | tt | 3.3 | 3.5 | 3.1 | 3.1 |
-| write_margin | 1000 samples | 27.1 | 11.1 | 9.6 | |
-| half_select | 1000 samples | 30.9 | 29.2 | 25.0 | |
-| hold_snm | 1000 samples | 12.7 | 9.5 | 8.2 | |
-| sense_offset | 100 samples | 11.9 | 3.2 | 2.9 | |
-| the three planted faults | a copy each, one supply run at tt for two of them | 3.5 | 3.1 | 3.5 | |
-| all benches | | 320 | 289 | 275 | |
+| Bench | Runs in 1b38df4 | 49b89bc, minutes | 9044c0c, minutes | 5cafc7a, minutes | 1b38df4, minutes | 1b38df4, a run |
+|---|---|---|---|---|---|---|
+| pattern | 5 corners and 0.9 V at ss_cold | 121.0 | 134.9 | 108.0 | 146.1 | 25.9 to 29.7, and 6.2 at 0.9 V |
+| address | tt | 17.9 | 17.6 | 16.2 | 24.0 | 24.0 |
+| model, with its own access run | 5 corners | 24.2 | 21.5 | 17.2 | 34.8 | 5.0 to 10.9 |
+| access, 0.2 ns step | 5 corners | 21.5 | 20.5 | 15.3 | 30.4 | 4.4 to 8.4 |
+| seq_spice | 5 corners at 1.0, 0.95 and 0.9 V | 20.4 | 10.4 | 30.4 (10.0 at 1.0 V) | 74.3 | 3.5 to 6.1 |
+| seq_wake | 5 corners | | | | 9.1 | 1.3 to 2.2 |
+| wakeup, bypass off from 1b38df4 | 5 corners | 15.3 | 14.3 | 19.5 | 49.8 | 8.7 to 10.8 |
+| retention | ff_hot | 7.4 | 8.0 | 10.4 | 22.4 | 22.4 |
+| read_margin | 5 corners | 6.1 | 5.4 | 5.6 | 9.7 | 1.2 to 4.1 |
+| supply | tt | 3.3 | 3.5 | 3.1 | 4.2 | 4.2 |
+| write_margin | 1000 samples | 27.1 | 11.1 | 9.6 | 12.8 | |
+| half_select | 1000 samples | 30.9 | 29.2 | 25.0 | 30.7 | |
+| hold_snm | 1000 samples | 12.7 | 9.5 | 8.2 | 10.8 | |
+| sense_offset | 100 samples | 11.9 | 3.2 | 2.9 | 3.6 | |
+| the three planted faults | a copy each, one supply run at tt for two of them | 3.5 | 3.1 | 3.5 | 5.1 | |
+| all benches | | 320 | 289 | 275 | 468 | |
 
-The checkerboard's runs took 15.6 to 19.5 minutes in the run of 5cafc7a, against 18.0 to 23.0 in that of 49b89bc, also on eight cores, and the address walk, the access bench and the model moved by about as much, in line with the paired runs above. The rows added since cost 20.4 minutes of sequencer runs, about 5 more of wake-up and 2.4 more of retention.
+The checkerboard's runs took 15.6 to 19.5 minutes in the run of 5cafc7a, against 18.0 to 23.0 in that of 49b89bc, also on eight cores, and the address walk, the access bench and the model moved by about as much, in line with the paired runs above. In the run of 1b38df4 the same runs took 25.9 to 29.7 minutes, and the whole-macro benches took 35% (the checkerboard) to 115% (retention) longer than in that of 5cafc7a, the sequencer's runs 144% longer, and the sample benches, which hold no sequencer, 23 to 33% longer, so part of the rise is the machine's load. No paired run has split the rest between the extracted cells, the wire loads and the new next-state logic, so it stands here as measured.
 
 ### Two cores
 
@@ -262,6 +266,8 @@ It installed pytest, numpy and matplotlib into the new environment, passed 222 u
 
 The CI run of commit 5cafc7a used the same recipe without `taskset`, on the eight cores, because a two-core run takes longer than the session that made these changes had left. It passed 258 unit tests, chose five runs at once (21.1 GB available, 8 cores), ended `signoff/sacram_tile.toml` in `SIGNOFF PASS` and `signoff/sacram.toml` in `SIGNOFF OPEN` (only the pending sequencer row at 0.95 V failed), caught every planted fault, and exited 0. It took 3,654 s (60.9 minutes) of wall time and 16,845 s of CPU (16,361.3 user and 484.0 system, 4.68 CPU hours), and its largest process held 3,303,276 kB. The spec check took 3,352 s. Two cores cannot do that CPU time in less than 140 minutes, which is an estimate and not a run.
 
+The CI run of commit 1b38df4 used the same recipe under `taskset -c 0-6`, seven cores, since a two-core run takes longer than the session that made these changes had left. It took 6,044 s (100.7 minutes) of wall time and 28,589 s of CPU (27,979.1 user and 609.8 system), and its largest process held 3,333,516 kB. The spec check took 5,628 s. Two cores cannot do that CPU time in less than 238 minutes, which is an estimate and not a run.
+
 So CI on two cores is still over the 100 minutes and over the landing's 120, and the item stands in `signoff/pending`. The cuts of both rounds took the benches from 320 to 275 minutes while ten sequencer runs and two longer benches were added. What is left is set by the spec's own runs: the checkerboard and the address walk, 124 minutes together, take about 75 time points and five Newton iterations a clocked cycle at the tolerances that the read path needs, and the sample benches' 3,100 runs 46 minutes, of which the half-select runs spend most in loading their netlists.
 
 ## Layout of the repository
@@ -269,6 +275,7 @@ So CI on two cores is still over the 100 minutes and over the landing's 120, and
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block; `sacram.spice` is the top level; the core, the row decoder and the replica are typed by the Python scripts beside them |
+| flow/ | the sequencer's flow configuration, its constraints and the kit cells that it may not use (`dont_use.txt`) |
 | layout/ | the tile's drawing, a klayout.db script (`make layout`) |
 | rtl/ | the wake-up sequencer |
 | benches/ | ngspice decks, and the generated stimulus in `benches/stim/` |

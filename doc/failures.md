@@ -189,14 +189,18 @@ When the periphery switch got its third finger, the wake-up bench still saved an
 
 ## Sequencer with its cells' layout capacitance
 
-The benches took the sequencer's kit cells from the kit's plain transistor netlists, which carry no junction areas and no wiring capacitance, and the routed nets had no wire load. With each kit cell as Magic extracts the kit's layout (capacitance only) and the routed nets loaded from the flow's SPEF, the routed sequencer read 117 of 254 edges wrong at 1.0 V ss_cold and 132 at 1.0 V sf_cold, 0 at tt (`signoff sim signoff/sacram.toml seq_spice --corner CORNER --at vdd=1.0`, commit 76e84fe). On one netlist the wake-up at ss_cold read 173.02 ns with the plain cells and 252.99 ns with the extracted ones (`wakeup`, same run folder layout, the netlist of the first attempt below).
+The benches took the sequencer's kit cells from the kit's plain transistor netlists, which carry no junction areas and no wiring capacitance, and the routed nets had no wire load. With each kit cell as Magic extracts the kit's layout (capacitance only) and each routed net loaded from the flow's SPEF, the routed sequencer read 117 of 254 edges wrong at 1.0 V ss_cold and 132 at 1.0 V sf_cold, and 0 at tt (`signoff sim signoff/sacram.toml seq_spice --corner CORNER --at vdd=1.0`, commit 76e84fe). On one routed netlist (the first attempt below) the wake-up at ss_cold read 173.02 ns with the plain cells and 252.99 ns with the extracted ones.
 
-The cause is the kit's flip-flop at 1.0 V and 0 C. Its master opens only after the inverted clock has risen through an hvt pfet, and its keeper, still on while the transmission gate opens, pulls the input node down. In a probe of a dfxtp_1 at sf, 1.0 V, 0 C the input node fell to 0.02 V as the master opened about 13 ns after the clock fell, and rose to only 0.41 V before the clock rose again, so the flip-flop never took a 0. None of the sixteen positive-edge flip-flops of the kit took a 0 there, with a kit clock buffer or an ideal clock, and at ss_cold a toggling dfrtp_1 took a 0 only every second cycle (decks under `build/try`, not committed; `python3 -m sacram_tools.cell_floor --extracted` on the 62 kit flip-flops and latches failed 47 at ss_cold and 59 at sf_cold). A flip-flop's output settles about 20 ns after the edge there, and a 0 must reach its input some 20 ns before the next edge.
+The cause is the kit's flip-flop at 1.0 V and 0 C, where every pull-up is an hvt pfet near threshold. Its output settles about 20 ns after the edge, and a 0 must reach its input about 20 ns before the next one. Its master opens only once the inverted clock has risen through such a pfet, and the master's keeper, still on while the transmission gate opens, pulls the input node down. In a dfxtp_1 at sf, 1.0 V, 0 C the input node fell to 0.02 V as the master opened, about 13 ns after the clock fell, and rose to only 0.41 V before the clock rose, so the flip-flop never took a 0. None of the sixteen positive-edge flip-flops of the kit took a 0 there, with a kit clock buffer or with an ideal clock, and at ss_cold a toggling dfrtp_1 took its 0 only every second cycle. These came from short decks of single cells, run once and not kept. `python3 -m sacram_tools.cell_floor --extracted` failed 47 of the kit's 62 flip-flops and latches at ss_cold and 59 at sf_cold, with inputs that change 15 ns before the edge.
 
-Three attempts were made, each run with the extracted cells:
+We made three attempts, each run with the extracted cells:
 
-- Cells and synthesis. The flow left out gates with three or more pull-ups in series, the weakest sizes and single-stage wire buffers, and mapped for depth. The wake-up at ss_cold still read 252.99 ns, and the wake-up bench of the sequencer alone (`seq_wake`) failed all four `settle` codes there.
-- Registers as pairs of kit latches (dlrtp_2, the first gated by an inverted clock). Alone, such a pair took both levels at ss_cold and sf_cold with its input up to 26 and 22 ns after the edge. In the routed sequencer the wake-up at ss_cold read 213.06 ns, one edge late. At tt `pd` was taken one edge early, because the first latch closes after its inverted clock, later than a `pd` that moves 1 ns after the edge. With the state decode also split out, the wake-up read 212.94 ns and the states at ss_cold cycled through illegal codes.
-- Flip-flops with the state decode as a module that synthesis keeps whole, so that `pd_n_q` and `pre_en`, which switch on a wake-up, reach the registers through the final gates only. This is the design now. `seq_wake` reads 0 wrong edges at tt, ff_hot and fs_hot. At ss_cold `settle` = 0 follows the table to DOWN, which lasts one edge too long, and the other codes reach ACTIVE late (27 of 98 edges wrong), and `seq_spice` reads 91 of 254 wrong (from 117). At 1.0 V sf_cold the `pd` register still never takes `pd` = 1, so the macro stays active.
+- Cells and synthesis. The flow left out gates with three or more pull-ups in series, the weakest sizes and single-stage wire buffers, and synthesis mapped for depth. The wake-up at ss_cold still read 252.99 ns, and `seq_wake` read 36 of 98 edges wrong there, in all four `settle` codes.
+- Every register but the reset synchronizer as a pair of kit latches (dlrtp_2, the first gated by an inverted clock). Alone, such a pair took both levels at ss_cold and sf_cold with its input up to 26 and 22 ns after the edge. In the routed sequencer the wake-up at ss_cold read 213.06 ns, one edge late, and `seq_wake` at tt took `pd` one edge early, because the first latch closes after its inverted clock, later than a `pd` that moves 1 ns after the edge. With the state decode split out as below, the states at ss_cold cycled through codes off the table.
+- Flip-flops as before, with the slow gates still left out and the state decode as a module that synthesis keeps whole, so that `pd_n_q` and `pre_en`, which switch on a wake-up, reach the registers through the final gates only. This is the design now. The wake-up at ss_cold reads 173.09 ns in the CI run of commit 1b38df4, and `seq_wake` 0 wrong edges at tt, ff_hot and fs_hot. At ss_cold `settle` = 0 follows the table to DOWN, which lasts one edge too long, and the other codes reach ACTIVE late (27 of 98 edges wrong), and `seq_spice` reads 91 of 254 wrong. At 1.0 V sf_cold the `pd` register still never takes `pd` = 1, so the macro stays active there.
 
-The rows that still fail stand in `signoff/pending` with these figures. The cells and gates that the flow may not use are listed with their reasons in `flow/seq/dont_use.txt`.
+The wake-up deck of the last attempt first stayed in gmin stepping for more than 20 minutes at ss_cold. The sequencer's outputs now start at their reset level by initial conditions, and the operating point converges. The rows that still fail stand in `signoff/pending`.
+
+## Held word lost in the wake-up run at tt
+
+The CI run of commit bea287f read one wrong word in the wake-up run at tt (`wakeup_wrong_reads`): bit 1 of `q` rose at 289.6 ns, in WAKE, before any access was accepted, and the first accepted read then restored the right word. A copy of that deck with more nodes saved, run by ngspice with signoff's start-up file, showed the `q` latch of bit 1 going from 0 to 0.96 V within one 1.2 ns step while the periphery's rail rose through 0.84 V, with its set and reset inputs both held at 0.01 V by the `hold` clamps. No device drives the latch there, so the solver had taken the latch's other state. The same deck with bypass off, or with bypass on and a 0.5 ns step limit, held the word; without signoff's start-up file (no HSPICE compatibility) it held the word with bypass on too. The wake-up bench now runs with bypass off, which costs about a fifth more time a run.
