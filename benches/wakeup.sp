@@ -4,7 +4,7 @@ sacram wake-up from retention at 25 MHz
 
 * Bypass off. With it on, the run at tt moved the q latch of bit 1 to its other state within one
 * 1.2 ns step while the periphery's rail rose, with the latch's set and reset both held at 0.01 V,
-* which no device drives; with it off the latch holds. It costs about a fifth more time.
+* which no device drives; with it off the latch holds.
 .option bypass=0
 .save v(clk) v(pd) v(ready) v(q3) v(q2) v(q1) v(q0)
 .save @m.xdut.xpsw.xswitcha.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpsw.xswitchb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpsw.xswitchc.msky130_fd_pr__pfet_01v8[id]

@@ -199,8 +199,8 @@ We made three attempts, each run with the extracted cells:
 - Every register but the reset synchronizer as a pair of kit latches (dlrtp_2, the first gated by an inverted clock). Alone, such a pair took both levels at ss_cold and sf_cold with its input up to 26 and 22 ns after the edge. In the routed sequencer the wake-up at ss_cold read 213.06 ns, one edge late, and `seq_wake` at tt took `pd` one edge early, because the first latch closes after its inverted clock, later than a `pd` that moves 1 ns after the edge. With the state decode split out as below, the states at ss_cold cycled through codes off the table.
 - Flip-flops as before, with the slow gates still left out and the state decode as a module that synthesis keeps whole, so that `pd_n_q` and `pre_en`, which switch on a wake-up, reach the registers through the final gates only. This is the design now. The wake-up at ss_cold reads 173.09 ns in the CI run of commit 1b38df4, and `seq_wake` 0 wrong edges at tt, ff_hot and fs_hot. At ss_cold `settle` = 0 follows the table to DOWN, which lasts one edge too long, and the other codes reach ACTIVE late (27 of 98 edges wrong), and `seq_spice` reads 91 of 254 wrong. At 1.0 V sf_cold the `pd` register still never takes `pd` = 1, so the macro stays active there.
 
-The wake-up deck of the last attempt first stayed in gmin stepping for more than 20 minutes at ss_cold. The sequencer's outputs now start at their reset level by initial conditions, and the operating point converges. The rows that still fail stand in `signoff/pending`.
+The wake-up deck of the last attempt first stayed in gmin stepping for more than 20 minutes at ss_cold. The sequencer's outputs now start at their reset level by initial conditions, and the operating point converges. The rows that still fail stand in `signoff/pending`. The cells and gates that the flow may not use are listed with their reasons in `flow/seq/dont_use.txt`.
 
 ## Held word lost in the wake-up run at tt
 
-The CI run of commit bea287f read one wrong word in the wake-up run at tt (`wakeup_wrong_reads`): bit 1 of `q` rose at 289.6 ns, in WAKE, before any access was accepted, and the first accepted read then restored the right word. A copy of that deck with more nodes saved, run by ngspice with signoff's start-up file, showed the `q` latch of bit 1 going from 0 to 0.96 V within one 1.2 ns step while the periphery's rail rose through 0.84 V, with its set and reset inputs both held at 0.01 V by the `hold` clamps. No device drives the latch there, so the solver had taken the latch's other state. The same deck with bypass off, or with bypass on and a 0.5 ns step limit, held the word; without signoff's start-up file (no HSPICE compatibility) it held the word with bypass on too. The wake-up bench now runs with bypass off, which costs about a fifth more time a run.
+The CI run of commit bea287f read one wrong word in the wake-up run at tt (`wakeup_wrong_reads`): bit 1 of `q` rose at 289.6 ns, in WAKE, before any access was accepted, and the first accepted read then restored the right word. A copy of that deck with more nodes saved, run by ngspice with signoff's start-up file, showed the `q` latch of bit 1 going from 0 to 0.96 V within one 1.2 ns step while the periphery's rail rose through 0.84 V, with its set and reset inputs both held at 0.01 V by the `hold` clamps. No device drives the latch there, so the solver had taken the latch's other state. The same deck with bypass off, or with bypass on and a 0.5 ns step limit, held the word; without signoff's start-up file (no HSPICE compatibility) it held the word with bypass on too. The wake-up bench now runs with bypass off. Its runs took 8.7 to 10.8 minutes in the CI run of commit 1b38df4, against 5.5 to 13.9 minutes with bypass on in that of bea287f; with other runs sharing the machine, the two do not resolve what bypass saves.
