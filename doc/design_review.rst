@@ -341,9 +341,9 @@ first review's. A2 is not mended: the cause lies in the kit's flip-flops, and it
      - ``wakeup_pending_write`` at every corner.
    * - D1
      - serious
-     - With extracted cells the sequencer steps late at 1.0 V ss_cold (wake-up 253 ns) and misses
-       ``pd`` = 1 at sf_cold.
-     - Partly: state decode kept whole. Wake-up 173.1 ns; late edges pending.
+     - Extracted cells: at 1.0 V ss_cold the states step late, and ``settle`` 2 or 3 leaves ACTIVE
+       with ``pd`` low; at sf_cold ``pd`` = 1 is missed.
+     - Partly: state decode kept whole; wake-up 173.1 ns.
      - ``wakeup_time``, ``seq_wake_active``, ``seq_spice_outputs``.
 
 The rows on CI are:

@@ -84,7 +84,7 @@ The hold SNM bench holds one cell and the half-select bench one row of cells, wh
 | d[3:0] | in | write data |
 | q[3:0] | out | read data, held from one read to the next |
 | pd | in | power-down request, synchronous; 1 puts the array in retention |
-| settle[1:0] | in | static; the sequencer waits `settle`+1 cycles after the header closes |
+| settle[1:0] | in | static; the sequencer waits `settle`+1 cycles after the header closes; at 1.0 V `settle` 1 to 3 fail at ss_cold and 2 at sf_cold (datasheet, Operating conditions) |
 | rst_n | in | reset, active low, asynchronous assertion, released through two flip-flops; puts the array in retention |
 | ready | out | 1 while accesses are accepted |
 | vdd | supply | periphery, and the array when active |

@@ -37,7 +37,7 @@ The clock is not gated. The control's clock buffer sits on the switched rail, so
 | d[3:0] | in | write data |
 | q[3:0] | out | read data, held from one read to the next |
 | pd | in | power-down request, sampled on the rising edge; 1 puts the array in retention |
-| settle[1:0] | in | static; the sequencer waits `settle`+1 cycles after the header closes |
+| settle[1:0] | in | static; the sequencer waits `settle`+1 cycles after the header closes; at 1.0 V `settle` 1 to 3 fail at ss_cold and 2 at sf_cold (Operating conditions) |
 | rst_n | in | reset, active low, asserted asynchronously and released through two flip-flops; puts the array in retention |
 | ready | out | 1 while accesses are accepted |
 | vdd | supply | periphery, and the array when active |
@@ -56,7 +56,14 @@ The clock is not gated. The control's clock buffer sits on the switched rail, so
 
 Every bench drives the inputs through 1 kOhm with 150 ps edges, except the checkerboard and the address walk, which take 1 ns edges, and the whole-macro benches load each `q` with 20 fF and one sky130_fd_sc_hd inv_1. The five corners are listed below. The checkerboard also runs at 0.9 V, ss_cold, as a stretch goal, and fails there (see Characteristics).
 
-The sequencer sets the floor at the cold slow corners, and there it misses the specification's 1.0 V. Its kit flip-flops pull up through high-threshold pfets near their threshold, and with the junction and wiring capacitance of the extracted cells a flip-flop's output settles about 20 ns after the edge at 1.0 V and 0 C. At 1.0 V ss_cold the states step off the table in all four `settle` codes: with `settle` = 0 DOWN lasts one edge too long, and the other codes reach ACTIVE late. The wake-up there still meets its 200 ns (Timing). At 1.0 V sf_cold its `pd` register never takes `pd` = 1, so the macro stays active. Both stand in `signoff/pending`. The lowest supply at which the routed sequencer in transistors got every one of its 254 checked edges right is:
+The sequencer sets the floor at the cold slow corners, and there it misses the specification's 1.0 V. Its kit flip-flops pull up through high-threshold pfets near their threshold, and with the junction and wiring capacitance of the extracted cells a flip-flop's output settles about 20 ns after the edge at 1.0 V and 0 C. At 1.0 V and 0 C the sequencer steps off its table in every `settle` code. In the `seq_wake` run (routed netlist with its kit cells extracted, `pd` held low after a wake-up, outputs read 5 ns before each edge at half the supply):
+
+- ss_cold: `settle` = 0 reaches ACTIVE on the table's edge and holds it, but on entering retention DOWN lasts one edge too long. `settle` = 1 reaches ACTIVE one edge late. With `settle` = 2 and 3 the sequencer reaches ACTIVE two edges late and leaves it again while `pd` stays low: with 3 it holds ACTIVE for three edges and then alternates between ACTIVE and WAKE on every edge, so `ready` and `run` toggle every cycle; with 2 it drops to RET for one edge, which opens the header and the periphery's switch, passes through DOWN, and then alternates in the same way. Use `settle` = 0 there; with it the wake-up bench meets its 200 ns (Timing).
+- sf_cold: the `pd` register never takes `pd` = 1, so the macro stays active. With `settle` = 2 the sequencer stays in WAKE and never raises `ready`; the other codes reach ACTIVE one edge late.
+
+These are failures, listed in `signoff/pending`. The runs were `signoff sim signoff/sacram.toml seq_wake --corner ss_cold` and `--corner sf_cold` at commit 06829e4, whose circuits and benches are those of the CI run of commit 1b38df4; they read 27 and 25 of 98 edges wrong.
+
+The lowest supply at which the routed sequencer in transistors got every one of its 254 checked edges right is:
 
 | Corner | Lowest working `vdd` | Fails at |
 |---|---|---|

@@ -197,7 +197,7 @@ We made three attempts, each run with the extracted cells:
 
 - Cells and synthesis. The flow left out gates with three or more pull-ups in series, the weakest sizes and single-stage wire buffers, and synthesis mapped for depth. The wake-up at ss_cold still read 252.99 ns, and `seq_wake` read 36 of 98 edges wrong there, in all four `settle` codes.
 - Every register but the reset synchronizer as a pair of kit latches (dlrtp_2, the first gated by an inverted clock). Alone, such a pair took both levels at ss_cold and sf_cold with its input up to 26 and 22 ns after the edge. In the routed sequencer the wake-up at ss_cold read 213.06 ns, one edge late, and `seq_wake` at tt took `pd` one edge early, because the first latch closes after its inverted clock, later than a `pd` that moves 1 ns after the edge. With the state decode split out as below, the states at ss_cold cycled through codes off the table.
-- Flip-flops as before, with the slow gates still left out and the state decode as a module that synthesis keeps whole, so that `pd_n_q` and `pre_en`, which switch on a wake-up, reach the registers through the final gates only. This is the design now. The wake-up at ss_cold reads 173.09 ns in the CI run of commit 1b38df4, and `seq_wake` 0 wrong edges at tt, ff_hot and fs_hot. At ss_cold `settle` = 0 follows the table to DOWN, which lasts one edge too long, and the other codes reach ACTIVE late (27 of 98 edges wrong), and `seq_spice` reads 91 of 254 wrong. At 1.0 V sf_cold the `pd` register still never takes `pd` = 1, so the macro stays active there.
+- Flip-flops as before, with the slow gates still left out and the state decode as a module that synthesis keeps whole, so that `pd_n_q` and `pre_en`, which switch on a wake-up, reach the registers through the final gates only. This is the design now. The wake-up at ss_cold reads 173.09 ns in the CI run of commit 1b38df4, and `seq_wake` 0 wrong edges at tt, ff_hot and fs_hot. At ss_cold `seq_wake` reads 27 of 98 edges wrong and `seq_spice` 91 of 254. There `settle` = 0 follows the table to DOWN, which lasts one edge too long, and `settle` = 1 reaches ACTIVE one edge late; with `settle` = 2 and 3 the sequencer leaves ACTIVE again with `pd` low and then alternates between ACTIVE and WAKE on every edge, and with 2 it drops once to RET, opening the header. At 1.0 V sf_cold the `pd` register still never takes `pd` = 1, so the macro stays active there, and with `settle` = 2 it never leaves WAKE. The documents first called all of this a late ACTIVE, which would have let a user pick `settle` 2 or 3 at the cold corner; the edge by edge reading is from `signoff sim signoff/sacram.toml seq_wake --corner ss_cold` and `--corner sf_cold` at commit 06829e4, outputs read 5 ns before each edge at half the supply, and the datasheet (Operating conditions) and the `settle` pin row now give it.
 
 The wake-up deck of the last attempt first stayed in gmin stepping for more than 20 minutes at ss_cold. The sequencer's outputs now start at their reset level by initial conditions, and the operating point converges. The rows that still fail stand in `signoff/pending`. The cells and gates that the flow may not use are listed with their reasons in `flow/seq/dont_use.txt`.
 
