@@ -129,7 +129,7 @@ git clone . /tmp/clean/sacram && cd /tmp/clean/sacram
 PATH=/tmp/fresh/bin:$PATH HOME=/tmp/emptyhome CI=true bash .ci/run
 ```
 
-On commit 49b89bc this installed pytest, numpy and matplotlib into the new environment, passed 208 unit tests, chose six runs at once, ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0 after 3,881 s. On commit 9044c0c, limited to two cores with `taskset -c 0,1`, the same recipe passed 222 unit tests, chose two runs at once and ended both configurations in `SIGNOFF PASS` after 150.5 minutes, which is over the 100 minutes that a two-core machine allows (Cost, Two cores). On commit 1b38df4, limited to seven cores with `taskset -c 0-6`, it passed 284 unit tests, chose five runs at once, ended `signoff/sacram.toml` in `SIGNOFF OPEN` with only the rows of `signoff/pending` failing and every planted fault caught, ended `signoff/sacram_tile.toml` in `SIGNOFF PASS`, and exited 0 after 6,044 s (100.7 minutes).
+On commit 49b89bc this installed pytest, numpy and matplotlib into the new environment, passed 208 unit tests, chose six runs at once, ended both configurations in `SIGNOFF PASS` with every planted fault caught, and exited 0 after 3,881 s. On commit 9044c0c, limited to two cores with `taskset -c 0,1`, the same recipe passed 222 unit tests, chose two runs at once and ended both configurations in `SIGNOFF PASS` after 150.5 minutes, which is over the 100 minutes that a two-core machine allows (Cost, Two cores). On commit 1b38df4, limited to seven cores with `taskset -c 0-6`, it passed 284 unit tests, chose five runs at once, ended `signoff/sacram.toml` in `SIGNOFF OPEN` with only the rows of `signoff/pending` failing and every planted fault caught, ended `signoff/sacram_tile.toml` in `SIGNOFF PASS`, and exited 0 after 6,044 s (100.7 minutes). On commit 42f0da8, whose circuits and benches are those of 1b38df4, the same recipe under `taskset -c 0-6` ended the same way and exited 0 after 5,110 s (85.2 minutes).
 
 Every whole-macro deck holds the routed netlist of the sequencer, the one that the flow times, with the clock tree that CTS builds taken out again (doc/failures.md). The synthesized netlist (`build/seq_synth/`) is only read by the gate-level run from every code.
 
@@ -266,7 +266,7 @@ It installed pytest, numpy and matplotlib into the new environment, passed 222 u
 
 The CI run of commit 5cafc7a used the same recipe without `taskset`, on the eight cores, because a two-core run takes longer than the session that made these changes had left. It passed 258 unit tests, chose five runs at once (21.1 GB available, 8 cores), ended `signoff/sacram_tile.toml` in `SIGNOFF PASS` and `signoff/sacram.toml` in `SIGNOFF OPEN` (only the pending sequencer row at 0.95 V failed), caught every planted fault, and exited 0. It took 3,654 s (60.9 minutes) of wall time and 16,845 s of CPU (16,361.3 user and 484.0 system, 4.68 CPU hours), and its largest process held 3,303,276 kB. The spec check took 3,352 s. Two cores cannot do that CPU time in less than 140 minutes, which is an estimate and not a run.
 
-The CI run of commit 1b38df4 used the same recipe under `taskset -c 0-6`, seven cores, since a two-core run takes longer than the session that made these changes had left. It took 6,044 s (100.7 minutes) of wall time and 28,589 s of CPU (27,979.1 user and 609.8 system), and its largest process held 3,333,516 kB. The spec check took 5,628 s. Two cores cannot do that CPU time in less than 238 minutes, which is an estimate and not a run.
+The CI run of commit 1b38df4 used the same recipe under `taskset -c 0-6`, seven cores, since a two-core run takes longer than the session that made these changes had left. It took 6,044 s (100.7 minutes) of wall time and 28,589 s of CPU (27,979.1 user and 609.8 system), and its largest process held 3,333,516 kB. The spec check took 5,628 s. Two cores cannot do that CPU time in less than 238 minutes, which is an estimate and not a run. The CI run of commit 42f0da8, same recipe and cores, took 5,110 s of wall time and 28,707 s of CPU (28,061.4 user and 645.3 system), its largest process held 3,333,144 kB, and its spec check took 4,733 s; on two cores that is at least 239 minutes, also an estimate.
 
 So CI on two cores is still over the 100 minutes and over the landing's 120, and the item stands in `signoff/pending`. The cuts of both rounds took the benches from 320 to 275 minutes while ten sequencer runs and two longer benches were added. What is left is set by the spec's own runs: the checkerboard and the address walk, 124 minutes together, take about 75 time points and five Newton iterations a clocked cycle at the tolerances that the read path needs, and the sample benches' 3,100 runs 46 minutes, of which the half-select runs spend most in loading their netlists.
 

@@ -61,7 +61,7 @@ The sequencer sets the floor at the cold slow corners, and there it misses the s
 - ss_cold: `settle` = 0 reaches ACTIVE on the table's edge and holds it, but on entering retention DOWN lasts one edge too long. `settle` = 1 reaches ACTIVE one edge late. With `settle` = 2 and 3 the sequencer reaches ACTIVE two edges late and leaves it again while `pd` stays low: with 3 it holds ACTIVE for three edges and then alternates between ACTIVE and WAKE on every edge, so `ready` and `run` toggle every cycle; with 2 it drops to RET for one edge, which opens the header and the periphery's switch, passes through DOWN, and then alternates in the same way. Use `settle` = 0 there; with it the wake-up bench meets its 200 ns (Timing).
 - sf_cold: the `pd` register never takes `pd` = 1, so the macro stays active. With `settle` = 2 the sequencer stays in WAKE and never raises `ready`; the other codes reach ACTIVE one edge late.
 
-These are failures, listed in `signoff/pending`. The runs were `signoff sim signoff/sacram.toml seq_wake --corner ss_cold` and `--corner sf_cold` at commit 06829e4, whose circuits and benches are those of the CI run of commit 1b38df4; they read 27 and 25 of 98 edges wrong.
+These are failures, listed in `signoff/pending`. The runs were `signoff sim signoff/sacram.toml seq_wake --corner ss_cold` and `--corner sf_cold` at commit 06829e4, whose circuits and benches are those of the CI run of commit 1b38df4; they read 27 and 25 of 98 edges wrong, and the CI run of commit 42f0da8 read the same edges.
 
 The lowest supply at which the routed sequencer in transistors got every one of its 254 checked edges right is:
 
